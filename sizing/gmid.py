@@ -91,6 +91,21 @@ class Device:
         return snap(self.ron_um(vgs, length_um) / resistance)
 
 
-def fingers(width_um, finger_um):
+def fingers(width_um, finger_um=10.0):
     """Finger count for a wide device, at most finger_um each."""
     return max(1, math.ceil(width_um / finger_um))
+
+
+def with_fingers(table, finger_um=10.0):
+    """Add ng to every device wider than two fingers."""
+    for values in table.values():
+        if "ng" not in values and values["w"] > 2 * finger_um:
+            values["ng"] = fingers(values["w"], finger_um)
+    return table
+
+
+def inverter(resistance, supply=3.3, length_n=0.45, length_p=0.4):
+    """NMOS and PMOS widths in um for an inverter whose two sides have this on-resistance."""
+    nmos = Device("sg13_hv_nmos")
+    pmos = Device("sg13_hv_pmos")
+    return nmos.switch_width(resistance, supply, length_n), pmos.switch_width(resistance, supply, length_p)

@@ -1,0 +1,27 @@
+* bias reference, branch current and start-up from an AVIN ramp
+vavin avin 0 pwl(0 0 1u {vdd})
+xb avin 0 o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 bias
+* each branch into a diode-connected PMOS like its consumer
+xd1 o1 o1 avin avin sg13_hv_pmos w=27.5u l=2u ng=3
+xd2 o2 o2 avin avin sg13_hv_pmos w=27.5u l=2u ng=3
+vm3 avin o3 0
+vm4 avin o4 0
+vm5 avin o5 0
+vm6 avin o6 0
+vm7 avin o7 0
+vm8 avin o8 0
+vm9 avin o9 0
+vm10 avin o10 0
+vm11 avin o11 0
+.tran 10n 20u
+.control
+run
+meas tran ib avg i(vm3) from=15u to=20u
+meas tran iavin avg i(vavin) from=15u to=20u
+let ib_ua = ib * 1e6
+let iself_ua = (-iavin - 11 * ib) * 1e6
+meas tran t_set when i(vm3)=9.5e-6 rise=1
+echo "ib_ua = $&ib_ua"
+echo "iself_ua = $&iself_ua"
+.endc
+.end

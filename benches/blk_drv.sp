@@ -1,0 +1,37 @@
+* power stage and gate drivers, dead times at 150 mA
+.option method=gear reltol=1e-4
+vpvin pvin 0 {vdd}
+xdrv pvin 0 hs_p ls_p gp gn drv_hsls
+xout pvin 0 sw_a sw_b fw ga gb gf drv_out
+xpwr pvin 0 lx y vc1 vc2 gp gn ga gb gf pvin_k lx_k pwr_stage
+vc1 vc1 0 1.2
+vc2 vc2 0 1.8
+* inductor current stands in as a current source from LX to Y
+il lx y dc 150m
+* sequencer-like inputs through 50 ohm with 1 ns edges
+vhs hs0 0 pulse(0 {vdd} 10n 1n 1n 60n 250n)
+vls ls0 0 pulse({vdd} 0 10n 1n 1n 60n 250n)
+vsa sa0 0 pulse({vdd} 0 200n 1n 1n 250n 500n)
+vsb sb0 0 pulse(0 {vdd} 200n 1n 1n 250n 500n)
+vfw fw0 0 0
+rhs hs0 hs_p 50
+rls ls0 ls_p 50
+rsa sa0 sw_a 50
+rsb sb0 sw_b 50
+rfw fw0 fw 50
+.tran 0.05n 500n
+.control
+run
+meas tran t_gp_fall trig v(hs_p) val=1.65 rise=1 targ v(gp) val=1.65 fall=1
+meas tran t_gn_rise trig v(ls_p) val=1.65 rise=1 targ v(gn) val=1.65 rise=1
+meas tran t_gb_fall trig v(sw_b) val=1.65 rise=1 targ v(gb) val=1.65 fall=1
+meas tran lx_min min v(lx) from=0 to=500n
+meas tran y_min min v(y) from=0 to=500n
+meas tran lx_max max v(lx) from=0 to=500n
+echo "t_gp_fall_ns = $&t_gp_fall"
+echo "t_gn_rise_ns = $&t_gn_rise"
+echo "t_gb_fall_ns = $&t_gb_fall"
+echo "lx_min_v = $&lx_min"
+echo "y_min_v = $&y_min"
+.endc
+.end

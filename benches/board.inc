@@ -1,0 +1,48 @@
+* Board around the macro: supplies, inductor, output capacitors, clock, reference and trim
+
+* SUPPLY
+* 3.3 V source through 20 mOhm and 1 nH to 10 uF at each supply pin
+vsup sup 0 {vdd}
+rsup_p sup sp1 20m
+lsup_p sp1 sp2 1n
+cpvin sp2 0 10u
+vmpvin sp2 pvin 0
+rsup_a sup sa1 20m
+lsup_a sa1 sa2 1n
+cavin sa2 0 10u
+vmavin sa2 avin 0
+
+* INDUCTOR AND OUTPUT CAPACITORS
+lind lx lmid 2.2u ic={i_preset}
+rdcr lmid y 80m
+cvc1 vc1 c1a 4.7u ic=1.2
+rc1 c1a c1b 5m
+lc1 c1b 0 0.5n
+cvc2 vc2 c2a 4.7u ic=1.8
+rc2 c2a c2b 5m
+lc2 c2b 0 0.5n
+cvo1 vo1 0 100n
+cvo2 vo2 0 100n
+
+* CLOCK, ENABLE, TEST
+* CLK at VDDL levels through 50 ohm with 2 ns edges, EN released after a reset pulse
+vclk clk0 0 pulse(0 1.2 100n 2n 2n 123n 250n)
+rclk clk0 clk 50
+ven en0 0 pwl(0 0 20n 0 22n 1.2)
+ren en0 en 50
+vtest test0 0 0
+rtest test0 test 50
+
+* REFERENCE AND TRIM
+vref vref0 0 0.6
+rvref vref0 vref 200
+rtrim4 avin trim4 1k
+rtrim3 trim3 0 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+
+* MACRO
+* VDDL is tied to VO1 on the board
+xdut pvin avin 0 lx y vc1 vc2 vo1 vo2 vo1 clk en test trim4 trim3 trim2 trim1 trim0 vref sns cendual
+rsns sns 0 1meg

@@ -1,0 +1,250 @@
+#!/usr/bin/env python3
+"""Figures of the converter benches from the waveforms that each deck writes.
+
+Usage: python3 benches/waves.py BENCH [DATAFILE]
+BENCH is step_core, step_io, full or dc. DATAFILE defaults to waves.txt in $SIGNOFF_DIR
+(or the current folder). Every figure is printed as "name = value".
+"""
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+NOMINAL = {"vo1": 1.2, "vo2": 1.8}
+PERIOD = 250e-9
+T_STEP = 10e-6
+STEP_A = 50e-3
+CLAMP_LOW = 0.2           # V, lowest V_C the comparator accepts
+CLAMP_HIGH = 1.6
+CLAMP_MARGIN = 0.05
+SHORTEST_CHARGE = 20e-9   # s, a CHARGE this short means the loop has lost control
+SETTLE = 1e-6             # s at the start that no figure reads
+LOGIC_HIGH = 0.6          # V, half of VDDL
+
+
+class WaveError(RuntimeError):
+    pass
+
+
+def read_waves(path):
+    """ngspice wrdata with wr_singlescale and wr_vecnames: one time column, names on line one."""
+    path = Path(path)
+    if not path.exists():
+        raise WaveError(f"{path}: no waveform file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise WaveError(f"{path}: too few lines")
+    names = [name.lower() for name in lines[0].split()]
+    if not names or names[0] != "time":
+        raise WaveError(f"{path}: first line must name the columns, starting with time")
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise WaveError(f"{path}: unreadable number ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise WaveError(f"{path}: {len(names)} names but rows of another length")
+    if not np.all(np.isfinite(data)):
+        raise WaveError(f"{path}: non-finite values")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise WaveError(f"{path}: time runs backwards")
+    return {name.replace("v(", "").replace(")", ""): data[:, k] for k, name in enumerate(names)}
+
+
+def window(time, values, start, stop):
+    mask = (time >= start) & (time <= stop)
+    if mask.sum() < 2:
+        raise WaveError(f"no samples between {start} and {stop}")
+    return time[mask], values[mask]
+
+
+def mean(time, values, start, stop):
+    """Time average over [start, stop] by the trapezoid rule."""
+    t, v = window(time, values, start, stop)
+    return float(np.trapezoid(v, t) / (t[-1] - t[0]))
+
+
+def moving_average(time, values, width):
+    """Average over the preceding width seconds at every sample, from the running integral."""
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
+    earlier = np.interp(time - width, time, integral)
+    smooth = (integral - earlier) / width
+    smooth[time < time[0] + width] = np.nan
+    return time, smooth
+
+
+def peak_deviation(time, values, start, stop, reference, width=500e-9):
+    grid, smooth = moving_average(time, values, width)
+    mask = (grid >= start + width) & (grid <= stop)
+    if not mask.any():
+        raise WaveError("window shorter than the moving average")
+    return float(np.nanmax(np.abs(smooth[mask] - reference)))
+
+
+def slope(time, values, start, stop):
+    t, v = window(time, values, start, stop)
+    return float(np.polyfit(t, v, 1)[0])
+
+
+def pulses(time, logic, start, stop, threshold=LOGIC_HIGH):
+    """Start times and widths of the high pulses that begin and end inside [start, stop]."""
+    high = logic > threshold
+    edges = np.flatnonzero(np.diff(high.astype(int)))
+    found = []
+    rise = None
+    for k in edges:
+        # interpolate the crossing
+        t0, t1, v0, v1 = time[k], time[k + 1], logic[k], logic[k + 1]
+        crossing = t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+        if not high[k]:
+            rise = crossing
+        elif rise is not None:
+            if start <= rise and crossing <= stop:
+                found.append((rise, crossing - rise))
+            rise = None
+    return found
+
+
+def rising_edges(time, logic, start, stop, threshold=LOGIC_HIGH):
+    high = logic > threshold
+    edges = np.flatnonzero(np.diff(high.astype(int)) > 0)
+    return [time[k] for k in edges if start <= time[k] <= stop]
+
+
+def high_share(time, logic, start, stop, threshold=LOGIC_HIGH):
+    t, v = window(time, logic, start, stop)
+    return mean(t, (v > threshold).astype(float), start, stop)
+
+
+def stress(waves):
+    """Peak drain-source and gate-drain voltage of each power device."""
+    pairs = {
+        "mp": ("pvin", "lx", "gp"),
+        "mn": ("lx", "gnd", "gn"),
+        "ma": ("y", "vc1", "ga"),
+        "mb": ("vc2", "y", "gb"),
+        "mf": ("y", "gnd", "gf"),
+    }
+    zero = np.zeros_like(waves["time"])
+    figures = {}
+    for device, (high, low, gate) in pairs.items():
+        vh = waves.get(high, zero) if high != "gnd" else zero
+        vl = waves.get(low, zero) if low != "gnd" else zero
+        figures[f"vds_{device}_v"] = float(np.max(np.abs(vh - vl)))
+        # the drain is the node that is not the source for each device
+        drain = {"mp": "lx", "mn": "lx", "ma": "y", "mb": "y", "mf": "y"}[device]
+        figures[f"vgd_{device}_v"] = float(np.max(np.abs(waves[gate] - waves[drain])))
+    return figures
+
+
+def charge_figures(waves, start, stop):
+    time = waves["time"]
+    charges = pulses(time, waves["hs_on"], start, stop)
+    edges = rising_edges(time, waves["clk"], start, stop)
+    if not charges:
+        raise WaveError("no CHARGE pulse")
+    return {
+        "shortest_charge_ns": min(w for _, w in charges) * 1e9,
+        "charge_pulses": len(charges),
+        "clock_edges": len(edges),
+    }, charges
+
+
+def lost_control(waves, charges, start, stop):
+    """True when a V_C is near a clamp or a CHARGE is at its shortest in [start, stop]."""
+    time = waves["time"]
+    for name in ("vcomp1", "vcomp2"):
+        _, v = window(time, waves[name], start, stop)
+        if v.min() < CLAMP_LOW + CLAMP_MARGIN or v.max() > CLAMP_HIGH - CLAMP_MARGIN:
+            return True
+    return any(start <= t and width <= SHORTEST_CHARGE for t, width in charges)
+
+
+def step_figures(waves, bench):
+    time = waves["time"]
+    end = time[-1]
+    stepped, other = ("vo1", "vo2") if bench == "step_core" else ("vo2", "vo1")
+    before = (T_STEP - 2e-6, T_STEP)
+    figures = {}
+
+    reference = mean(time, waves[other], *before)
+    figures["xreg_mv_per_ma"] = peak_deviation(time, waves[other], T_STEP, end, reference) * 1e3 / (STEP_A * 1e3)
+    if bench == "step_core":
+        level = mean(time, waves["vo1"], *before)
+        _, after = window(time, waves["vo1"], T_STEP, end)
+        figures["undershoot_mv"] = (level - after.min()) * 1e3
+
+    last = (end - 4e-6, end)
+    errors = [abs(mean(time, waves[r], *last) - NOMINAL[r]) / NOMINAL[r] * 100 for r in NOMINAL]
+    counts, charges = charge_figures(waves, SETTLE, end)
+    figures["reg_err_pct"] = 100.0 if lost_control(waves, charges, *last) else max(errors)
+    figures["rail_err_vo1_pct"] = errors[0]
+    figures["rail_err_vo2_pct"] = errors[1]
+    figures["slope_vo1_mv_per_us"] = slope(time, waves["vo1"], *last) * 1e-3
+    figures["slope_vo2_mv_per_us"] = slope(time, waves["vo2"], *last) * 1e-3
+    figures.update(counts)
+    figures["y_min_v"] = float(waves["y"].min())
+    figures.update(stress(waves))
+    return figures
+
+
+def full_figures(waves):
+    time = waves["time"]
+    end = time[-1]
+    span = (end - 20 * PERIOD, end)
+    power_in = mean(time, waves["pvin"] * waves["i_pvin"] + waves["avin"] * waves["i_avin"], *span)
+    power_out = mean(time, waves["vo1"] * waves["i_load1"] + waves["vo2"] * waves["i_load2"], *span)
+    if power_in <= 0:
+        raise WaveError("no input power")
+    counts, _ = charge_figures(waves, SETTLE, end)
+    figures = {
+        "eff_pct": power_out / power_in * 100,
+        "fw_pct": high_share(time, waves["fw_on"], *span) * 100,
+        "pin_mw": power_in * 1e3,
+        "pout_mw": power_out * 1e3,
+    }
+    figures.update(counts)
+    figures["y_min_v"] = float(waves["y"].min())
+    figures.update(stress(waves))
+    return figures
+
+
+def dc_figures(waves):
+    time = waves["time"]
+    end = time[-1]
+    span = (end - 5e-6, end)
+    return {
+        "vo1_v": mean(time, waves["vo1"], *span),
+        "vo2_v": mean(time, waves["vo2"], *span),
+        "ictrl_ma": mean(time, waves["i_avin"], *span) * 1e3,
+    }
+
+
+BENCHES = {"step_core": lambda w: step_figures(w, "step_core"),
+           "step_io": lambda w: step_figures(w, "step_io"),
+           "full": full_figures, "dc": dc_figures}
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in BENCHES:
+        print(f"usage: waves.py {{{','.join(BENCHES)}}} [DATAFILE]", file=sys.stderr)
+        return 2
+    default = Path(os.environ.get("SIGNOFF_DIR", ".")) / "waves.txt"
+    path = Path(argv[2]) if len(argv) > 2 else default
+    try:
+        figures = BENCHES[argv[1]](read_waves(path))
+    except (WaveError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"error: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

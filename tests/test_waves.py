@@ -1,0 +1,149 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import waves  # noqa: E402
+
+END = 25e-6
+TIME = np.linspace(0, END, 25001)        # 1 ns grid
+
+
+def clock_and_charge(width=60e-9):
+    """4 MHz clock and a CHARGE pulse of the given width after each rising edge."""
+    phase = (TIME - 100e-9) % 250e-9
+    clk = np.where(phase < 125e-9, 1.2, 0.0)
+    hs_on = np.where(phase < width, 1.2, 0.0)
+    hs_on[TIME < 100e-9] = 0.0
+    clk[TIME < 100e-9] = 0.0
+    return clk, hs_on
+
+
+def base(vo1=1.2, vo2=1.8):
+    clk, hs_on = clock_and_charge()
+    flat = np.ones_like(TIME)
+    return {
+        "time": TIME, "vo1": vo1 * flat, "vo2": vo2 * flat, "vcomp1": 0.8 * flat, "vcomp2": 0.9 * flat,
+        "hs_on": hs_on, "fw_on": 0 * flat, "clk": clk, "y": 1.5 * flat, "lx": 1.6 * flat,
+        "pvin": 3.3 * flat, "vc1": 1.2 * flat, "vc2": 1.8 * flat, "gp": 3.3 * flat, "gn": 0 * flat,
+        "ga": 3.3 * flat, "gb": 0 * flat, "gf": 0 * flat,
+    }
+
+
+def write(path, data):
+    names = list(data)
+    rows = np.column_stack([data[n] for n in names])
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows)
+    path.write_text(text + "\n")
+
+
+def test_cross_regulation_of_a_known_dip():
+    data = base()
+    dip = (TIME > 12e-6) & (TIME < 14e-6)
+    data["vo2"] = np.where(dip, 1.790, 1.8)
+    figures = waves.step_figures(data, "step_core")
+    # 10 mV over a 50 mA step
+    assert figures["xreg_mv_per_ma"] == pytest.approx(0.2, rel=0.02)
+    data["vo2"] = np.where(dip, 1.810, 1.8)
+    assert waves.step_figures(data, "step_core")["xreg_mv_per_ma"] == pytest.approx(0.2, rel=0.02)
+
+
+def test_moving_average_hides_a_short_spike():
+    data = base()
+    spike = (TIME > 12e-6) & (TIME < 12.05e-6)
+    data["vo2"] = np.where(spike, 1.790, 1.8)
+    # 50 ns of 10 mV averages to 1 mV over 500 ns
+    assert waves.step_figures(data, "step_core")["xreg_mv_per_ma"] == pytest.approx(0.02, rel=0.05)
+
+
+def test_undershoot_and_rail_error():
+    data = base()
+    data["vo1"] = np.where((TIME > 10.5e-6) & (TIME < 11e-6), 1.170, 1.2)
+    figures = waves.step_figures(data, "step_core")
+    assert figures["undershoot_mv"] == pytest.approx(30, rel=0.01)
+    assert figures["reg_err_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_worst_rail_error_in_both_orders():
+    high_core = waves.step_figures(base(vo1=1.212, vo2=1.8 * 1.005), "step_io")
+    high_io = waves.step_figures(base(vo1=1.2 * 1.005, vo2=1.818), "step_io")
+    assert high_core["reg_err_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert high_io["reg_err_pct"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_clamped_amplifier_reads_100():
+    data = base()
+    data["vcomp2"] = np.where(TIME > 22e-6, 1.58, 0.9)
+    assert waves.step_figures(data, "step_io")["reg_err_pct"] == 100.0
+
+
+def test_shortest_charge_and_counts():
+    data = base()
+    clk, hs_on = clock_and_charge(width=15e-9)
+    data["clk"], data["hs_on"] = clk, hs_on
+    figures = waves.step_figures(data, "step_core")
+    assert figures["shortest_charge_ns"] == pytest.approx(15, abs=1.1)
+    assert figures["charge_pulses"] == pytest.approx(figures["clock_edges"], abs=1)
+    # 15 ns is under the shortest CHARGE that the loop may use
+    assert figures["reg_err_pct"] == 100.0
+
+
+def test_device_stress():
+    data = base()
+    data["lx"] = np.where(TIME > 5e-6, -0.5, 1.6)
+    figures = waves.stress(data)
+    assert figures["vds_mp_v"] == pytest.approx(3.8)
+    assert figures["vds_mn_v"] == pytest.approx(1.6)
+    assert figures["vgd_mn_v"] == pytest.approx(1.6)
+
+
+def test_efficiency_and_freewheel():
+    data = base()
+    flat = np.ones_like(TIME)
+    data.update({"avin": 3.3 * flat, "i_pvin": 70e-3 * flat, "i_avin": 1e-3 * flat,
+                 "i_load1": 60e-3 * flat, "i_load2": 60e-3 * flat})
+    phase = (TIME - 100e-9) % 250e-9
+    data["fw_on"] = np.where(phase > 225e-9, 1.2, 0.0)
+    figures = waves.full_figures(data)
+    assert figures["eff_pct"] == pytest.approx(100 * 180 / (3.3 * 71), rel=1e-3)
+    assert figures["fw_pct"] == pytest.approx(10.0, abs=0.5)
+
+
+def test_dc_figures():
+    data = base(vo1=1.21, vo2=1.79)
+    data["i_avin"] = 0.65e-3 * np.ones_like(TIME)
+    figures = waves.dc_figures(data)
+    assert figures["vo1_v"] == pytest.approx(1.21)
+    assert figures["vo2_v"] == pytest.approx(1.79)
+    assert figures["ictrl_ma"] == pytest.approx(0.65)
+
+
+def test_reads_its_own_format(tmp_path):
+    path = tmp_path / "waves.txt"
+    data = base()
+    write(path, data)
+    read = waves.read_waves(path)
+    assert set(read) == set(data)
+    assert waves.main(["waves.py", "step_core", str(path)]) == 0
+
+
+def test_bad_inputs(tmp_path, capsys):
+    assert waves.main(["waves.py", "step_core", str(tmp_path / "none.txt")]) == 1
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time vo1\n0 1.2\n1e-9 abc\n2e-9 1.2\n")
+    with pytest.raises(waves.WaveError):
+        waves.read_waves(garbled)
+    headless = tmp_path / "headless.txt"
+    headless.write_text("0 1.2\n1e-9 1.2\n2e-9 1.2\n")
+    with pytest.raises(waves.WaveError):
+        waves.read_waves(headless)
+    short_rows = tmp_path / "short.txt"
+    short_rows.write_text("time vo1 vo2\n0 1.2\n1e-9 1.2\n2e-9 1.2\n")
+    with pytest.raises(waves.WaveError):
+        waves.read_waves(short_rows)
+    missing = tmp_path / "missing.txt"
+    write(missing, {"time": TIME, "vo1": np.ones_like(TIME)})
+    assert waves.main(["waves.py", "step_core", str(missing)]) == 1
+    assert waves.main(["waves.py", "nobench"]) == 2
