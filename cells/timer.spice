@@ -1,0 +1,159 @@
+* Mode-control timer with switched-capacitor I_REF and volt-second return detector
+.subckt timer pvin avin gnd vref vc1 vc2 sel_a hs_a tmr_a isen_a isen_b ib tdone
+
+* VREF FILTER
+XRref vref vref_f gnd rhigh w=0.5u l=73.53u                      ; 200 kOhm
+XCref vref_f gnd cap_cmim w=36.51u l=36.51u                        ; 2 pF
+
+* BIAS
+XMbias ib ib avin avin sg13_hv_pmos w=27.5u l=2u ng=3              ; gm/ID 8 at 10 uA
+XMnb nbias ib avin avin sg13_hv_pmos w=5.5u l=2u             ; 2 uA into the NMOS bias
+XMnd nbias nbias gnd gnd sg13_hv_nmos w=1.64u l=2u
+
+* CONTROL INVERTERS
+XMsn selb sel_a gnd gnd sg13_hv_nmos w=0.28u l=0.45u
+XMsp selb sel_a avin avin sg13_hv_pmos w=0.95u l=0.4u
+XMhn hsb hs_a gnd gnd sg13_hv_nmos w=0.28u l=0.45u
+XMhp hsb hs_a avin avin sg13_hv_pmos w=0.95u l=0.4u
+XMtn tmrb tmr_a gnd gnd sg13_hv_nmos w=0.28u l=0.45u
+XMtp tmrb tmr_a avin avin sg13_hv_pmos w=0.95u l=0.4u
+
+* NON-OVERLAPPING PHASES
+XNa1 ph1 sel_a gnd gnd sg13_hv_nmos w=0.28u l=0.45u
+XNa2 ph1 ph2 gnd gnd sg13_hv_nmos w=0.28u l=0.45u
+XPa1 ua sel_a avin avin sg13_hv_pmos w=1.9u l=0.4u
+XPa2 ph1 ph2 ua avin sg13_hv_pmos w=1.9u l=0.4u
+XNb1 ph2 selb gnd gnd sg13_hv_nmos w=0.28u l=0.45u
+XNb2 ph2 ph1 gnd gnd sg13_hv_nmos w=0.28u l=0.45u
+XPb1 ub selb avin avin sg13_hv_pmos w=1.9u l=0.4u
+XPb2 ph2 ph1 ub avin sg13_hv_pmos w=1.9u l=0.4u
+
+* SWITCHED-CAPACITOR REFERENCE
+XCsc fa fb cap_cmim w=29.72u l=29.72u                              ; flying, plates swap at every sel_a edge
+XCn n gnd cap_cmim w=29.72u l=29.72u                               ; equal to the flying capacitor
+XS1 n ph1 fa gnd sg13_hv_nmos w=2.37u l=0.45u                    ; 1 kOhm at 1.8 V of drive
+XS2 fb ph1 gnd gnd sg13_hv_nmos w=2.37u l=0.45u
+XS3 fa ph2 gnd gnd sg13_hv_nmos w=2.37u l=0.45u
+XS4 n ph2 fb gnd sg13_hv_nmos w=2.37u l=0.45u
+
+* REFERENCE LOOP
+* The input pair is split by XRd so that the loop integrator has a low gm and a
+* linear range wider than the 1.2 V sawtooth on n.
+XMta ta ib avin avin sg13_hv_pmos w=1.37u l=2u                ; 0.5 uA each side
+XMtb tb ib avin avin sg13_hv_pmos w=1.37u l=2u
+XRd ta tb gnd rhigh w=0.5u l=367.65u                              ; 1 MOhm
+XMia o n ta avin sg13_hv_pmos w=16.11u l=4u                    ; gm/ID 15
+XMib db vref_f tb avin sg13_hv_pmos w=16.11u l=4u
+XMla o db ra gnd sg13_hv_nmos w=5.13u l=4u
+XMlb db db rb gnd sg13_hv_nmos w=5.13u l=4u
+XRla ra gnd gnd rhigh w=0.5u l=183.82u                            ; 500 kOhm
+XRlb rb gnd gnd rhigh w=0.5u l=183.82u
+XCi o gnd cap_cmim w=31.62u l=31.62u                               ; 1.5 pF, about 300 kHz loop
+XMx gy o rx gnd sg13_hv_nmos w=3.31u l=1u                     ; gm/ID 20 at I_REF / 20
+XRx rx gnd gnd rhigh w=0.5u l=110.29u                             ; 300 kOhm
+XMy gy gy avin avin sg13_hv_pmos w=1.18u l=4u                 ; gm/ID 5
+XM1 n gy avin avin sg13_hv_pmos w=23.6u l=4u ng=3                  ; 12 uA into the SC node
+XRf gy g2 gnd rhigh w=0.5u l=183.82u                              ; 500 kOhm
+XCf g2 avin cap_cmim w=18.26u l=18.26u                             ; 0.5 pF, smooths the copy
+XM2 d g2 avin avin sg13_hv_pmos w=23.6u l=4u ng=3                  ; I_REF copy
+
+* C_DC AND SENSE SELECTION
+* I_SEN is taken from d, above the gate-grounded cascode, so the lsense output stays
+* saturated while t starts from zero.
+XMcas t gnd d avin sg13_hv_pmos w=15.62u l=1u                  ; gm/ID 8
+XMdum dd ib avin avin sg13_hv_pmos w=22u l=2u ng=3               ; 8 uA for the unselected output
+XMdc gnd gnd dd avin sg13_hv_pmos w=10.41u l=1u
+XSa1 d selb isen_a gnd sg13_hv_nmos w=0.42u l=0.45u
+XSa2 dd sel_a isen_a gnd sg13_hv_nmos w=0.42u l=0.45u
+XSb1 d sel_a isen_b gnd sg13_hv_nmos w=0.42u l=0.45u
+XSb2 dd selb isen_b gnd sg13_hv_nmos w=0.42u l=0.45u
+XCdc t gnd cap_cmim w=32.66u l=32.66u                              ; 1.6 pF
+XMrst t tmrb gnd gnd sg13_hv_nmos w=7.41u l=0.45u                ; 200 Ohm, 2.4 mV left by I_REF
+
+* THRESHOLD COMPARATOR
+XMtc1 c1t ib avin avin sg13_hv_pmos w=8.25u l=2u              ; 3 uA
+XMc1a c1x t c1t avin sg13_hv_pmos w=11.1u l=1u                ; gm/ID 15
+XMc1b o1 vref_f c1t avin sg13_hv_pmos w=11.1u l=1u
+XMc1c c1x c1x gnd gnd sg13_hv_nmos w=0.98u l=1u
+XMc1d o1 c1x gnd gnd sg13_hv_nmos w=0.98u l=1u
+XMc1e c1o o1 gnd gnd sg13_hv_nmos w=1.31u l=1u                ; load current density
+XMlc1 c1o ib avin avin sg13_hv_pmos w=5.5u l=2u              ; 2 uA
+XMc1n thr c1o gnd gnd sg13_hv_nmos w=0.28u l=0.45u
+XMc1p thr c1o avin avin sg13_hv_pmos w=0.95u l=0.4u
+
+* RETURN DETECTOR INPUTS
+* Each input is divided by four and turned into a current by a follower on R_VI.
+* PVIN charges its integrator only during CHARGE, VCk discharges its own for the
+* whole slot.
+XRtp pvin qp gnd rhigh w=0.5u l=110.29u                           ; 300 kOhm
+XRbp qp gnd gnd rhigh w=0.5u l=36.76u                            ; 100 kOhm
+XMvtp vtp ib avin avin sg13_hv_pmos w=2.75u l=2u              ; 1 uA
+XMvpa vap qp vtp avin sg13_hv_pmos w=16.11u l=4u               ; gm/ID 15
+XMvpb vop sp vtp avin sg13_hv_pmos w=16.11u l=4u
+XMvpc vap vap gnd gnd sg13_hv_nmos w=5.13u l=4u
+XMvpd vop vap gnd gnd sg13_hv_nmos w=5.13u l=4u
+XCvp vop gnd cap_cmim w=8.16u l=8.16u                            ; 0.1 pF
+XMfp ip vop sp gnd sg13_hv_nmos w=7.39u l=1u                  ; gm/ID 15 at 3.6 uA
+XRsp sp gnd gnd rhigh w=0.5u l=91.91u                            ; 250 kOhm
+
+XRt1 vc1 q1 gnd rhigh w=0.5u l=110.29u
+XRb1 q1 gnd gnd rhigh w=0.5u l=36.76u
+XMvt1 vt1 ib avin avin sg13_hv_pmos w=2.75u l=2u
+XMv1a va1 q1 vt1 avin sg13_hv_pmos w=16.11u l=4u
+XMv1b vo1 s1 vt1 avin sg13_hv_pmos w=16.11u l=4u
+XMv1c va1 va1 gnd gnd sg13_hv_nmos w=5.13u l=4u
+XMv1d vo1 va1 gnd gnd sg13_hv_nmos w=5.13u l=4u
+XCv1 vo1 gnd cap_cmim w=8.16u l=8.16u
+XMf1 na vo1 s1 gnd sg13_hv_nmos w=7.39u l=1u
+XRs1 s1 gnd gnd rhigh w=0.5u l=91.91u
+
+XRt2 vc2 q2 gnd rhigh w=0.5u l=110.29u
+XRb2 q2 gnd gnd rhigh w=0.5u l=36.76u
+XMvt2 vt2 ib avin avin sg13_hv_pmos w=2.75u l=2u
+XMv2a va2 q2 vt2 avin sg13_hv_pmos w=16.11u l=4u
+XMv2b vo2 s2 vt2 avin sg13_hv_pmos w=16.11u l=4u
+XMv2c va2 va2 gnd gnd sg13_hv_nmos w=5.13u l=4u
+XMv2d vo2 va2 gnd gnd sg13_hv_nmos w=5.13u l=4u
+XCv2 vo2 gnd cap_cmim w=8.16u l=8.16u
+XMf2 nb vo2 s2 gnd sg13_hv_nmos w=7.39u l=1u
+XRs2 s2 gnd gnd rhigh w=0.5u l=91.91u
+
+* INTEGRATORS
+* One pair a slot, each held at AVIN through the other slot.
+XCpa pa avin cap_cmim w=16.33u l=16.33u                            ; 0.4 pF each
+XCna na avin cap_cmim w=16.33u l=16.33u
+XCpb pb avin cap_cmim w=16.33u l=16.33u
+XCnb nb avin cap_cmim w=16.33u l=16.33u
+XSqd ip hs_a avin avin sg13_hv_pmos w=0.94u l=0.4u
+XSqm ip hsb m avin sg13_hv_pmos w=0.94u l=0.4u
+XSma m sel_a pa avin sg13_hv_pmos w=0.94u l=0.4u
+XSmb m selb pb avin sg13_hv_pmos w=0.94u l=0.4u
+XQpa pa selb avin avin sg13_hv_pmos w=1.87u l=0.4u
+XQna na selb avin avin sg13_hv_pmos w=1.87u l=0.4u
+XQpb pb sel_a avin avin sg13_hv_pmos w=1.87u l=0.4u
+XQnb nb sel_a avin avin sg13_hv_pmos w=1.87u l=0.4u
+XXna cn sel_a na avin sg13_hv_pmos w=0.94u l=0.4u
+XXnb cn selb nb avin sg13_hv_pmos w=0.94u l=0.4u
+XXpa cp sel_a pa avin sg13_hv_pmos w=0.94u l=0.4u
+XXpb cp selb pb avin sg13_hv_pmos w=0.94u l=0.4u
+
+* RETURN COMPARATOR
+XMtc2 c2t nbias gnd gnd sg13_hv_nmos w=2.46u l=2u             ; 3 uA
+XMc2a c2x cn c2t gnd sg13_hv_nmos w=3.08u l=1u                ; gm/ID 15
+XMc2b o2 cp c2t gnd sg13_hv_nmos w=3.08u l=1u
+XMc2c c2x c2x avin avin sg13_hv_pmos w=3.4u l=1u
+XMc2d o2 c2x avin avin sg13_hv_pmos w=3.4u l=1u
+XMc2e ret o2 avin avin sg13_hv_pmos w=4.53u l=1u              ; load current density
+XMlc2 ret nbias gnd gnd sg13_hv_nmos w=1.64u l=2u             ; 2 uA
+
+* OUTPUT
+* tmr_a sits at the bottom of the stack so that k is already low when thr or ret rises.
+XAn1 k tmr_a gnd gnd sg13_hv_nmos w=0.56u l=0.45u
+XAn2 tdb thr k gnd sg13_hv_nmos w=0.28u l=0.45u
+XAn3 tdb ret k gnd sg13_hv_nmos w=0.28u l=0.45u
+XAp1 tdb tmr_a avin avin sg13_hv_pmos w=0.95u l=0.4u
+XAp2 tdb thr j avin sg13_hv_pmos w=1.9u l=0.4u
+XAp3 j ret avin avin sg13_hv_pmos w=1.9u l=0.4u
+XMon tdone tdb gnd gnd sg13_hv_nmos w=0.28u l=0.45u
+XMop tdone tdb avin avin sg13_hv_pmos w=0.95u l=0.4u
+.ends timer

@@ -1,0 +1,172 @@
+"""Mode-control timer: switched-capacitor I_REF, C_DC, threshold and return detection."""
+from sizing.gmid import Device, inverter, with_fingers
+from sizing.loop import cmim, rhigh
+
+VREF = 0.6
+F_CLK = 4e6
+C_SC = 5e-12            # F, the reference capacitor of the timer law
+C_DC = 1.6e-12          # F, t_D(0) = C_DC / C_SC x T
+I_BIAS = 10e-6
+I_REF = F_CLK * C_SC * VREF
+
+# SC reference
+# One flying capacitor swaps its plates at every sel_a edge and moves 2 x C_FLY x V_END a clock
+# period. With the hold capacitor equal to it, the node falls to zero at each swap and
+# averages V_END / 2, so C_FLY = C_SC / 4 gives the same current as C_SC at VREF.
+# The loop's input gate and the switch junctions add about 0.15 pF to the hold node,
+# which leaves it near 0.1 V after a swap, so both are drawn 6% larger.
+C_FLY = 1.06 * C_SC / 4
+C_HOLD = C_FLY
+C_OTA = 1.5e-12         # integrating capacitor of the reference loop
+R_SPLIT = 1e6           # between the input sources, sets the loop gm and its linear range
+R_LOAD = 500e3          # under each load device, keeps their mismatch small against R_SPLIT
+R_DRIVE = 300e3         # under the drive device, linear drive current
+R_FILTER = 500e3        # gate filter of the C_DC copy
+C_FILTER = 0.5e-12
+I_SIDE = 0.5e-6
+I_DRIVE = 0.6e-6        # I_REF / 20
+I_DUMMY = 8e-6          # holds the unselected sense output, above I_SEN at full load
+
+# threshold and return comparators
+I_CMP_TAIL = 3e-6
+I_CMP_OUT = 2e-6
+I_NBIAS = 2e-6
+
+# return detector
+R_UNIT = 100e3          # divider unit, each input is divided by four
+R_VI = 250e3            # V-to-I resistor, 3.3 uA from 3.3 V of PVIN
+I_VI_TAIL = 1e-6
+I_VI_MAX = 3.6e-6
+C_INT = 0.4e-12         # each integrator capacitor, 1.35 V at 150 ns of CHARGE from 3.6 V
+C_VI = 0.1e-12
+
+L_MIRROR = 2.0
+L_NMIN = 0.45
+L_PMIN = 0.4
+
+
+def timing():
+    """t_D at zero and at 6 uA of I_SEN."""
+    return C_DC * VREF / I_REF, C_DC * VREF / (I_REF - 6e-6)
+
+
+def sizes():
+    nmos = Device("sg13_hv_nmos")
+    pmos = Device("sg13_hv_pmos")
+    diode = pmos.width(8.0, L_MIRROR, I_BIAS)
+
+    def copy(current):
+        return {"w": round(diode * current / I_BIAS, 2), "l": L_MIRROR}
+
+    def pswitch(resistance):
+        return {"w": pmos.switch_width(resistance, 1.6, L_PMIN), "l": L_PMIN}
+
+    def nswitch(resistance, vgs):
+        return {"w": nmos.switch_width(resistance, vgs, L_NMIN), "l": L_NMIN}
+
+    logic_n, logic_p = inverter(5e3)
+    gate_n = {"w": logic_n, "l": L_NMIN}
+    gate_p = {"w": logic_p, "l": L_PMIN}
+    series_p = {"w": round(2 * logic_p, 2), "l": L_PMIN}
+    series_n = {"w": round(2 * logic_n, 2), "l": L_NMIN}
+
+    table = {"XMbias": {"w": diode, "l": L_MIRROR}}
+
+    # logic
+    for name in ("XMsn", "XMhn", "XMtn", "XMc1n", "XMon", "XNa1", "XNa2", "XNb1", "XNb2",
+                 "XAn2", "XAn3"):
+        table[name] = dict(gate_n)
+    for name in ("XMsp", "XMhp", "XMtp", "XMc1p", "XMop", "XAp1"):
+        table[name] = dict(gate_p)
+    for name in ("XPa1", "XPa2", "XPb1", "XPb2", "XAp2", "XAp3"):
+        table[name] = dict(series_p)
+    table["XAn1"] = dict(series_n)
+
+    # SC reference
+    side_p = pmos.width(15.0, 4.0, I_SIDE)
+    side_n = nmos.width(15.0, 4.0, I_SIDE)
+    drive_p = pmos.width(5.0, 4.0, I_DRIVE)
+    table.update({
+        "XMta": copy(I_SIDE), "XMtb": copy(I_SIDE),
+        "XMia": {"w": side_p, "l": 4.0}, "XMib": {"w": side_p, "l": 4.0},
+        "XMla": {"w": side_n, "l": 4.0}, "XMlb": {"w": side_n, "l": 4.0},
+        "XMx": {"w": nmos.width(20.0, 1.0, I_DRIVE), "l": 1.0},
+        "XMy": {"w": drive_p, "l": 4.0},
+        "XM1": {"w": round(drive_p * I_REF / I_DRIVE, 2), "l": 4.0},
+        "XM2": {"w": round(drive_p * I_REF / I_DRIVE, 2), "l": 4.0},
+        "XS1": nswitch(1e3, 1.8), "XS2": nswitch(1e3, 1.8),
+        "XS3": nswitch(1e3, 1.8), "XS4": nswitch(1e3, 1.8),
+    })
+
+    # C_DC, selection and dummy
+    cascode = pmos.width(8.0, 1.0, I_REF)
+    table.update({
+        "XMcas": {"w": cascode, "l": 1.0},
+        "XMdum": copy(I_DUMMY),
+        "XMdc": {"w": round(cascode * I_DUMMY / I_REF, 2), "l": 1.0},
+        "XSa1": nswitch(5e3, 2.0), "XSa2": nswitch(5e3, 2.0),
+        "XSb1": nswitch(5e3, 2.0), "XSb2": nswitch(5e3, 2.0),
+        "XMrst": nswitch(200.0, 3.0),
+    })
+
+    # threshold comparator, PMOS inputs, short devices for speed
+    load1 = nmos.width(10.0, 1.0, I_CMP_TAIL / 2)
+    table.update({
+        "XMtc1": copy(I_CMP_TAIL),
+        "XMc1a": {"w": pmos.width(15.0, 1.0, I_CMP_TAIL / 2), "l": 1.0},
+        "XMc1b": {"w": pmos.width(15.0, 1.0, I_CMP_TAIL / 2), "l": 1.0},
+        "XMc1c": {"w": load1, "l": 1.0}, "XMc1d": {"w": load1, "l": 1.0},
+        "XMc1e": {"w": round(load1 * I_CMP_OUT / (I_CMP_TAIL / 2), 2), "l": 1.0},
+        "XMlc1": copy(I_CMP_OUT),
+    })
+
+    # return comparator, NMOS inputs near AVIN
+    ndiode = nmos.width(8.0, L_MIRROR, I_NBIAS)
+    load2 = pmos.width(10.0, 1.0, I_CMP_TAIL / 2)
+    table.update({
+        "XMnb": copy(I_NBIAS),
+        "XMnd": {"w": ndiode, "l": L_MIRROR},
+        "XMtc2": {"w": round(ndiode * I_CMP_TAIL / I_NBIAS, 2), "l": L_MIRROR},
+        "XMlc2": {"w": ndiode, "l": L_MIRROR},
+        "XMc2a": {"w": nmos.width(15.0, 1.0, I_CMP_TAIL / 2), "l": 1.0},
+        "XMc2b": {"w": nmos.width(15.0, 1.0, I_CMP_TAIL / 2), "l": 1.0},
+        "XMc2c": {"w": load2, "l": 1.0}, "XMc2d": {"w": load2, "l": 1.0},
+        "XMc2e": {"w": round(load2 * I_CMP_OUT / (I_CMP_TAIL / 2), 2), "l": 1.0},
+    })
+
+    # V-to-I converters of the return detector
+    for tag in ("p", "1", "2"):
+        table.update({
+            f"XMvt{tag}": copy(I_VI_TAIL),
+            f"XMv{tag}a": {"w": pmos.width(15.0, 4.0, I_VI_TAIL / 2), "l": 4.0},
+            f"XMv{tag}b": {"w": pmos.width(15.0, 4.0, I_VI_TAIL / 2), "l": 4.0},
+            f"XMv{tag}c": {"w": nmos.width(15.0, 4.0, I_VI_TAIL / 2), "l": 4.0},
+            f"XMv{tag}d": {"w": nmos.width(15.0, 4.0, I_VI_TAIL / 2), "l": 4.0},
+            f"XMf{tag}": {"w": nmos.width(15.0, 1.0, I_VI_MAX), "l": 1.0},
+            f"XRt{tag}": rhigh(3 * R_UNIT), f"XRb{tag}": rhigh(R_UNIT),
+            f"XRs{tag}": rhigh(R_VI), f"XCv{tag}": cmim(C_VI),
+        })
+
+    # integrator steering, reset and comparator input selection
+    for name in ("XSqd", "XSqm", "XSma", "XSmb", "XXna", "XXnb", "XXpa", "XXpb"):
+        table[name] = pswitch(10e3)
+    for name in ("XQpa", "XQna", "XQpb", "XQnb"):
+        table[name] = pswitch(5e3)
+
+    with_fingers(table)
+    table.update({
+        "XRref": rhigh(200e3), "XCref": cmim(2e-12),
+        "XCsc": cmim(C_FLY), "XCn": cmim(C_HOLD), "XCi": cmim(C_OTA),
+        "XRd": rhigh(R_SPLIT), "XRla": rhigh(R_LOAD), "XRlb": rhigh(R_LOAD),
+        "XRx": rhigh(R_DRIVE), "XRf": rhigh(R_FILTER), "XCf": cmim(C_FILTER),
+        "XCdc": cmim(C_DC),
+        "XCpa": cmim(C_INT), "XCna": cmim(C_INT), "XCpb": cmim(C_INT), "XCnb": cmim(C_INT),
+    })
+    return table
+
+
+if __name__ == "__main__":
+    t_zero, t_full = timing()
+    print(f"I_REF {I_REF * 1e6:.1f} uA, t_D {t_zero * 1e9:.0f} ns at 0 and {t_full * 1e9:.0f} ns at 6 uA")
+    for name, values in sizes().items():
+        print(name, values)
