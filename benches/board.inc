@@ -1,20 +1,25 @@
 * Board around the macro: supplies, inductor, output capacitors, clock, reference and trim
 
 * SUPPLY
-* 3.3 V source through 20 mOhm and 1 nH to 10 uF at each supply pin
+* 3.3 V source through 20 mOhm and 1 nH to 10 uF (5 mOhm, 0.5 nH) at each supply pin
 vsup sup 0 {vdd}
 rsup_p sup sp1 20m
 lsup_p sp1 sp2 1n
-cpvin sp2 0 10u
+cpvin sp2 cp1 10u ic={vdd}
+rcp cp1 cp2 5m
+lcp cp2 0 0.5n
 vmpvin sp2 pvin 0
 rsup_a sup sa1 20m
 lsup_a sa1 sa2 1n
-cavin sa2 0 10u
+cavin sa2 ca1 10u ic={vdd}
+rca ca1 ca2 5m
+lca ca2 0 0.5n
 vmavin sa2 avin 0
 
 * INDUCTOR AND OUTPUT CAPACITORS
+* dcr = 80m on the board, open for the production tester
 lind lx lmid 2.2u ic={i_preset}
-rdcr lmid y 80m
+rdcr lmid y {dcr}
 cvc1 vc1 c1a 4.7u ic=1.2
 rc1 c1a c1b 5m
 lc1 c1b 0 0.5n
@@ -25,15 +30,17 @@ cvo1 vo1 0 100n
 cvo2 vo2 0 100n
 
 * CLOCK, ENABLE, TEST
-* CLK at VDDL levels through 50 ohm with 2 ns edges, EN released after a reset pulse
-vclk clk0 0 pulse(0 1.2 100n 2n 2n 123n 250n)
+* CLK at VDDL levels through 50 ohm with 2 ns edges, EN released after a reset pulse.
+* clk_high = 0 stops the clock for test mode.
+vclk clk0 0 pulse(0 {clk_high} 100n 2n 2n 123n 250n)
 rclk clk0 clk 50
-ven en0 0 pwl(0 0 20n 0 22n 1.2)
+ven en0 0 pwl(0 0 50n 0 52n 1.2)
 ren en0 en 50
-vtest test0 0 0
+vtest test0 0 {test_level}
 rtest test0 test 50
 
 * REFERENCE AND TRIM
+* Code 16, and 17 from trim0_at on
 vref vref0 0 0.6
 rvref vref0 vref 200
 rtrim4 avin trim4 1k
@@ -41,6 +48,8 @@ rtrim3 trim3 0 1k
 rtrim2 trim2 0 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
+vtrim0 trim0_src 0 pwl(0 0 {trim0_at} 0 {trim0_at + 10n} {vdd})
+rtrim0_src trim0_src trim0 100
 
 * MACRO
 * VDDL is tied to VO1 on the board

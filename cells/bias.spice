@@ -14,6 +14,11 @@ XS2 ns gnd avin avin sg13_hv_pmos w=0.5u l=20u
 XS3 ns n1 gnd gnd sg13_hv_nmos w=2u l=0.45u
 XS1 n2 ns gnd gnd sg13_hv_nmos w=2u l=0.45u
 
+* AVIN DECOUPLING
+* The bond wire of AVIN rings with the comparator and shifter currents without it.
+XCdec avin dec cap_cmim w=258.2u l=258.2u         ; 100 pF
+XRdec dec gnd gnd rppd w=130u l=1u                    ; 2 ohm damps the bond wire resonance
+
 * OUTPUTS
 XO_isense ib_isense n1 gnd gnd sg13_hv_nmos w=14.74u l=2u
 XO_ramp ib_ramp n1 gnd gnd sg13_hv_nmos w=14.74u l=2u

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and by arithmetic, with two
+small lossless period-by-period models. Nothing was simulated in that review. A
+second reading of the plan and the specification added cases S1 and S2. The table
+keeps each finding, its severity, the fix, and the test or run that covers it. A
+"covered by" entry that names a bench at a corner which has not run yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A timer law that runs long at the slow RC corner lets the heavy rail hand
+       about 160 mA to the light one (60/30 mA at ss_cold gives 0.59 to 0.98 mV/mA).
+     - High
+     - I_REF is switched-capacitor, so t_D is a capacitor ratio times T. The model
+       settles C_DC, C_SC and the load-sense scale.
+     - ``make model`` margin table, every pair and spread; step benches print the
+       rail slope and the shortest CHARGE.
+   * - R2
+     - The freewheel bound was derived at 3.3 V; at 3.6 V a 126 ns t_D(60 mA)
+       gives 13.6% freewheel.
+     - Medium
+     - t_D(60 mA) of at least 134 ns at every corner; superseded by S2.
+     - ``make model`` (worst t_D(60 mA) over spread) and ``full.fw_pct`` at ff_hot.
+   * - R3
+     - The timer's numbers contradicted each other (40 to 120 ns, not 200 ns).
+     - Medium
+     - One set: C_SC = 5 pF, C_DC = 1.6 pF, t_D(0) = 80 ns.
+     - ``benches/blk_timer.sp`` (td0_ns, td60_ns).
+   * - R4
+     - A trip still high at the clock edge blocked the next CHARGE.
+     - High
+     - Ramp only during CHARGE, clock edge first in the sequencer, armed gates
+       trip, tdone gated by tmr_run.
+     - ``logic/tb_cendual_seq.sv`` cases; step benches print CHARGE pulses
+       against clock edges.
+   * - R5
+     - In test mode the running ramp made both tester readings equal.
+     - High
+     - Ramp held in reset while sns_en is high; the tester stops CLK.
+     - Not built: the production tester and its sense bench.
+   * - R6
+     - A 1% trim step cannot be drawn at K near 1000.
+     - Medium
+     - K = 400 with 0.34 um trim fingers; R_SENSE is rppd with an rhigh segment.
+     - ``benches/blk_isense.sp`` (gain at code 16); the step between codes 16 and 17
+       is not yet printed.
+   * - R7
+     - 15 converter runs did not fit the CI budget on two cores.
+     - Medium
+     - TRIM at AVIN levels, a device budget and a timed run.
+     - README records each converter run's CPU time; the budget is not met yet
+       (see ``signoff/pending``).
+   * - R8
+     - Dead times stress MP to about 4.1 V at ff_hot.
+     - Medium
+     - No fix in the specification; dead times of 2 ns or less, stress printed.
+     - ``step_core``, ``step_io`` and ``full`` print vds and vgd of each switch.
+   * - R9
+     - The undershoot budget was understated at 60 kHz crossover.
+     - Medium
+     - Crossover of at least 100 kHz, margin of at least 50 degrees.
+     - ``step_core.undershoot_mv``.
+   * - R10
+     - Half of rail B's slope needed 51 uA average against 30 uA for the ramp.
+     - Low
+     - Ramp during CHARGE only, 50 uA budget.
+     - ``dc.ictrl_ma``; ``benches/blk_isense.sp`` ramp figures.
+   * - R11
+     - Light-load slots end with reverse current and pull Y to -0.7 V.
+     - High
+     - Return rule floored at zero; sense clamps at zero for reverse current.
+     - Step benches print y_min_v. The zero floor is not built yet
+       (``signoff/pending``).
+   * - R12
+     - At 30/60 mA the light rail needs a CHARGE shorter than the trip path.
+     - High
+     - DISCHARGE also ends when the inductor current is back at its start value,
+       found by a volt-second integrator in the timer.
+     - ``make model`` (every pair settles, CHARGE at least 1.3 times the shortest);
+       ``benches/blk_timer.sp`` (tret_ns).
+   * - R13
+     - A rail whose loop has lost control can still pass reg_err_pct.
+     - High
+     - reg_err_pct reads 100 when a V_C is within 50 mV of 0.2 or 1.6 V, or a
+       CHARGE is 20 ns or shorter, in the last 4 us.
+     - ``benches/waves.py`` and its tests.
+   * - S1
+     - A CHARGE that runs past the clock edge leaves hs_on high, so a blanking
+       started by the rise of hs_on never restarts and trip is ignored from then on.
+     - High
+     - Blanking in ``pwm_cmp`` restarts at every edge of sel_a, which toggles at
+       every clock edge whatever hs_on does.
+     - ``logic/tb_cendual_seq.sv`` (CHARGE across the edge, trip in the next
+       period); ``benches/blk_pwm.sp`` (blank_ns on both sel_a edges). No
+       transistor-level converter case drives V_C to its clamp yet.
+   * - S2
+     - Under the return rule each slot balances alone, and t_D(60 mA) = 134 ns at
+       3.6 V gives about 20% freewheel.
+     - High
+     - The model sets I_SEN at 60 mA to 7.5 uA, so t_D(60 mA) is 213 ns nominal and
+       at least 149 ns with C_SC and the load-sense gain each 10% off.
+     - ``make model`` (freewheel at 60/60 mA is at most 1.6% over supply and
+       spread); ``full.fw_pct``.

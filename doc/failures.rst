@@ -1,0 +1,88 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. They are in the order met.
+
+Power path
+----------
+
+- **MN never turned on.** The second PMOS of the NOR in ``drv_hsls`` had its gate
+  and source swapped, so gn stayed low. Found by ``benches/blk_drv.sp``. The pin
+  order was corrected.
+- **Dead time of about 10 ns at Y.** The gate-sensing inverters used a 0.5/2 um
+  weak device, so the "switch is off" signal rose slowly and held back the next
+  switch. The weak side is now 3/0.4 um (NMOS sensing) or 1/0.45 um (PMOS sensing),
+  which keeps the thresholds near 1.1 V and 2.1 V and gives 2.0 to 2.5 ns delays.
+- **Timestep too small in MB during dead times.** With every output switch open,
+  the inductor drove Y far above PVIN before any junction took the current. The
+  kit's pad ESD diodes (diodevdd_4kv, diodevss_4kv) are now on LX and Y, as the
+  pins need them anyway, and they clamp both nodes.
+- **Timestep too small on the AVIN bond wire.** The 1 nH supply path rang with the
+  switching currents of the comparators and level shifters. 100 pF of MIM
+  decoupling on AVIN (in ``bias``) and 200 pF on PVIN (in ``pwr_stage``) fixed it.
+
+Sequencer
+---------
+
+- **Zero-time glitches on hs_on in Icarus.** Output defaults assigned in an
+  ``always_comb`` glitched, and the bench counted extra pulses. The outputs are
+  continuous assignments now.
+- **Stale event flags.** Flags that captured sel_b on the event edge read as set
+  again two periods later whenever a period had no trip or no tdone. Each channel
+  now has its own flags, held clear through the other channel's period.
+- **``$ROOT`` in a cell file.** signoff replaces ``$ROOT`` in the deck only, so the
+  d_cosim library path failed to load from ``cells/seq.spice``. The ``seq_core``
+  model line is in each deck.
+- **``>`` in a ``.control`` let.** ngspice took it as output redirection. ``gt`` is
+  used instead.
+- **``before`` as a signal name.** It is a SystemVerilog keyword, and Icarus
+  refused it. The signal was renamed.
+
+Current sense and PWM
+---------------------
+
+- **Amplifier input pulled low at turn-on.** The switch that hands the isense
+  amplifier from pvin_k to lx_k was driven straight from gp and closed while LX was
+  still low. It is now driven by gp through two inverters.
+- **Amplifier resting at its rail.** While MP was off the sense drain floated and
+  every CHARGE began with about 1 V of slew. A 5 kOhm PMOS from the sense drain to
+  pvin_k, on only while MP is off, now holds the cascode near its threshold.
+- **Ringing at high gm.** A larger input pair made the regulating loop ring at
+  170 mA because of the folding-node pole. The amplifier runs a 60 uA tail with
+  30 uA folding branches and no output capacitor.
+- **R_SENSE 4% high with -58 ppm/K.** The sizing left out the kit resistor's head
+  resistance and its own temperature coefficient. ``sizing/isense.py`` includes
+  both now, giving 1196.7 Ohm within 0.15% from -40 to 105 C.
+- **Sense gain read 5.7% high in the block bench.** The bench took lx_k after the
+  LX route. It now connects at MP's drain, as in ``pwr_stage``.
+
+Timer and load sense
+--------------------
+
+- **lsense 35% low on the 1.2 V rail.** The amplifier output could not swing low
+  enough to drive the sense PMOS at ss_cold. The load degeneration went from 150 to
+  25 kOhm, the tail doubled to 8 uA, and the sense PMOS became a low-VSG device in
+  its own well.
+- **lsense offset of 1.3 mV sigma.** The 0.5 um wide degeneration resistors
+  mismatched. At 2 um width the offset is about 0.5 mV sigma.
+- **I_REF loop could not reach its gate.** A PMOS-input amplifier cannot output the
+  2.3 V gate of the reference PMOS. An NMOS drive device with a resistor and a PMOS
+  diode now sets it, with the amplifier inputs swapped to keep the sign.
+- **I_REF 5.6% low.** Gate and junction capacitance on the hold node kept it near
+  0.1 V after each swap. Both switched capacitors were drawn 6% larger.
+- **tdone glitch at every tmr_a rise.** Charge sharing in the output gate's NMOS
+  stack. The tmr_a device moved to the bottom of the stack.
+- **Comparators 30 to 40 ns slow.** The threshold and return comparators used
+  long devices at 1.5 to 2 uA. L = 1 um devices now respond in 7 to 10 ns.
+
+Whole converter
+---------------
+
+- **Error amplifiers stuck at their lower limit.** With ``uic`` the MIM capacitor of
+  each VREF filter started empty, because ``cap_cmim`` keeps its charge on an inner
+  node behind 55 mOhm that a node ``.ic`` does not reach. Both amplifiers saw a
+  reference near 0 V for the first microseconds. ``benches/preset.inc`` presets the
+  inner node of each such capacitor.
+- **25 us run far over its CPU budget.** ``.tran 0.2n 25u`` limited every step to
+  0.2 ns. The decks now give a 4 ns maximum step and leave the edges to the
+  truncation-error control.

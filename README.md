@@ -1,0 +1,86 @@
+# cendual
+
+cendual is a single-inductor dual-output buck converter macro on IHP SG13G2. One
+2.2 uH inductor feeds a 1.2 V core rail (VO1) and a 1.8 V SRAM and I/O rail (VO2),
+each up to 60 mA, from a 3.0 to 3.6 V input. The two rails share the inductor in
+time: channel A (core) owns the even periods of the 4 MHz clock and channel B (I/O)
+the odd ones. Each period charges the inductor to a peak current set by that
+channel's error amplifier, discharges it into the rail, and then freewheels it.
+
+The freewheel time adapts to the load (adaptive pseudo-continuous conduction). A
+mode-control timer charges a MIM capacitor with a switched-capacitor reference
+current less the sensed load current of the active rail, so the discharge is
+allowed to run longer as the load grows. A volt-second return detector also ends
+the discharge once the inductor current is back at its value at the start of the
+period, so a heavy rail never hands a large current to a light one. We follow
+"4.15 W SIDO Buck Converter with Low Cross Regulation Using Adaptive PCCM Control"
+(Lee, Wang, Wang), Sections II-A to II-C, for the timer and the two current sensors.
+
+Every analog block is transistors on the kit's high-voltage devices. The channel
+sequencer is SystemVerilog, run in ngspice through d_cosim with Verilator.
+
+## Block diagram
+
+```
+ PVIN ──┬──────────────────────────────┐
+        │  drv_hsls ──gp──► MP ─┐      │                 ┌─► MA ──► VC1 ─R_SEN─► VO1
+        │           ──gn──► MN ─┴─ LX ─┤ L (off chip) ─ Y ┼─► MB ──► VC2 ─R_SEN─► VO2
+        │                              │                 └─► MF ──► GND
+        │  isense (sense FET on gp) ──► vsense ◄── ramp        ▲ drv_out
+        │                                  │                   │
+        │  ea + fb_core ─► V_C1 ─┐         ▼                   │
+        │  ea + fb_io   ─► V_C2 ─┴─► pwm_cmp ─► trip, armed ─┐ │
+        │                                                     ▼ │
+        │  lsense ×2 ─► I_SEN ─► timer ─► tdone ──► lvl_dn ─► seq (SystemVerilog, VDDL)
+        │                                                     │
+        └── lvl_up ×9 ◄── hs_on ls_on sw_a sw_b fw_on tmr_run sel_b sns_en
+ bias: one 10 uA branch per consumer
+```
+
+## Blocks
+
+Each block is one flat subcircuit in `cells/`, and `cells/cendual.spice` only wires
+them. Sizes come from the gm/ID tables in `sizing/` (`make tables` regenerates
+them from ngspice sweeps), and `tests/test_sizing.py` holds every netlist width
+equal to its sizing script. Ports are listed in `doc/blocks.rst`.
+
+| Cell | Contents | MOS |
+|---|---|---|
+| pwr_stage | MP, MN, MA, MB, MF with ng fingers, Kelvin taps, route resistance, pad ESD diodes and 200 pF of PVIN decoupling | 5 |
+| drv_hsls | MP and MN drivers with gate-sensed dead time | 22 |
+| drv_out | MA, MB and MF drivers, break-before-make at Y | 38 |
+| seq | the sequencer in d_cosim behind kit sg13g2 inverters on VDDL | 28 |
+| lvl_up | VDDL to PVIN or AVIN, nine instances | 8 |
+| lvl_dn | AVIN to VDDL, three instances | 5 |
+| isense | sense FET with a 5-bit finger trim, folded-cascode regulating amplifier, R_SENSE, SNS switch | 50 |
+| ramp | slope compensation current during CHARGE, reset in TEST | 18 |
+| pwm_cmp | V_C mux, comparator, blanking restarted at every clock edge | 26 |
+| ea | two-stage Miller amplifier, two instances | 8 |
+| fb_core, fb_io | divider and type-II network | 0 |
+| lsense | R_SEN, R_C and the matching amplifier, two instances | 9 |
+| timer | switched-capacitor I_REF, C_DC, threshold comparator and the volt-second return detector | 93 |
+| bias | self-biased rppd reference with start-up, 100 pF of AVIN decoupling | 18 |
+
+Against the plan, `seq` is a leaf of its own (the plan puts the sequencer beside the
+leaves), because the d_cosim device and its bridges need a subcircuit. The pad ESD
+diodes and the on-chip decoupling are not in the plan. Without them the dead-time
+excursions of LX and Y and the bond-wire ringing of AVIN stopped the simulator.
+
+## Results
+
+See the table in the section "Typical corner" below; every figure names its run.
+
+## Use
+
+On a fresh machine:
+
+    make sim     # the typical-corner step_core run, its figures and doc/step_core_tt.png
+    make test    # what CI runs
+
+`make test` builds the sequencer's shared object from source, runs the Icarus bench
+of the sequencer, the unit tests, and then `signoff run signoff/cendual.toml`.
+
+`signoff` is a tool that this project needs and does not contain. Its last line
+decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
+listed in `signoff/pending` with its reason. `make model` prints the cycle-by-cycle
+model's margin table.
