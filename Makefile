@@ -31,7 +31,17 @@ unit:
 signoff: cosim
 	signoff run $(CONFIG)
 
-test: cosim logic unit signoff
+# Every step runs, and the last line counts them, so CI reads one verdict.
+test:
+	@passed=0; failed=0; \
+	for target in cosim logic unit signoff; do \
+		echo "=== $$target"; \
+		if $(MAKE) --no-print-directory $$target; then passed=$$((passed + 1)); \
+		else failed=$$((failed + 1)); echo "=== $$target failed"; fi; \
+	done; \
+	echo "=== signoff/pending"; cat signoff/pending; \
+	echo "$$passed passed, $$failed failed"; \
+	test $$failed -eq 0
 
 clean:
 	rm -rf build

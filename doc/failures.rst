@@ -17,6 +17,11 @@ Power path
   the inductor drove Y far above PVIN before any junction took the current. The
   kit's pad ESD diodes (diodevdd_4kv, diodevss_4kv) are now on LX and Y, as the
   pins need them anyway, and they clamp both nodes.
+- **Timestep too small in MB at a channel change.** When a DISCHARGE of channel A
+  was cut by the clock edge with 100 mA flowing, Y rose above VC2 before MB turned
+  on and the simulator lost MB's inner source node while its drain junction took
+  the current. A p+ diode in MB's n-well (``XDY``, dpantenna) now clamps Y to VC2,
+  as the plan intends for MB's drain diode.
 - **Timestep too small on the AVIN bond wire.** The 1 nH supply path rang with the
   switching currents of the comparators and level shifters. 100 pF of MIM
   decoupling on AVIN (in ``bias``) and 200 pF on PVIN (in ``pwr_stage``) fixed it.
@@ -85,4 +90,9 @@ Whole converter
   inner node of each such capacitor.
 - **25 us run far over its CPU budget.** ``.tran 0.2n 25u`` limited every step to
   0.2 ns. The decks now give a 4 ns maximum step and leave the edges to the
-  truncation-error control.
+  truncation-error control. ngspice also drops trtol to 1 when XSPICE devices are
+  present. ``xtrtol=7`` restores the usual value and halves the time points, with
+  the same CHARGE widths, currents and rails to 0.5 ns, 0.5 mA and 0.1 mV over
+  2 us of step_core at tt. d_cosim then reports "XSPICE time is behind vtime"
+  when a step is rejected, because Verilator cannot step back; the sequencer's
+  edges move by less than one rejected step.

@@ -70,3 +70,29 @@ def test_netlist_widths_are_the_scripts(cell):
         for key, value in wanted.items():
             assert key in got, f"{cell}.{name}: {key} missing in the netlist"
             assert got[key] == pytest.approx(value, abs=1e-3), f"{cell}.{name}.{key}: netlist {got[key]}, script {value}"
+
+
+def test_gm_id_lookups_have_the_right_sense():
+    from sizing.gmid import Device
+    nmos = Device("sg13_hv_nmos")
+    # more current for the same gm/ID needs proportionally more width
+    assert nmos.width(10, 1.0, 20e-6) == pytest.approx(2 * nmos.width(10, 1.0, 10e-6), rel=0.01)
+    # a higher gm/ID sits closer to threshold and needs a wider device
+    assert nmos.vgs(15, 1.0) < nmos.vgs(8, 1.0)
+    assert nmos.width(15, 1.0, 10e-6) > nmos.width(8, 1.0, 10e-6)
+    # the switch width halves when the resistance doubles
+    assert nmos.switch_width(0.5, 3.3, 0.45) == pytest.approx(nmos.switch_width(1.0, 3.3, 0.45) * 2, rel=0.01)
+
+
+def test_gm_id_tables_missing_or_garbled(tmp_path):
+    from sizing.gmid import Device, TableError
+    with pytest.raises(TableError):
+        Device("sg13_hv_nmos", tables=tmp_path)
+    (tmp_path / "sg13_hv_nmos.csv").write_text("# header\nl_um,vds,vgs\n0.45,1,abc\n")
+    with pytest.raises(TableError):
+        Device("sg13_hv_nmos", tables=tmp_path)
+    (tmp_path / "sg13_hv_nmos.csv").write_text("# header\nl_um,vds,vgs,id_w,gm_id\n")
+    with pytest.raises(TableError):
+        Device("sg13_hv_nmos", tables=tmp_path)
+    with pytest.raises(TableError):
+        Device("sg13_hv_nmos").width(10, 0.7, 1e-6)
