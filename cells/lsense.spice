@@ -3,7 +3,7 @@
 
 * SENSE RESISTORS
 XRsen vc vo gnd rsil w=316u l=10u                          ; 0.25 Ohm, 15 mV at 60 mA
-XRc vc x gnd rsil w=1u l=359.41u                           ; 2.5 kOhm for 6 uA at 60 mA
+XRc vc x gnd rsil w=1u l=287.26u                           ; 2 kOhm for 7.5 uA at 60 mA
 
 * BIAS
 XMbias ib ib avin avin sg13_hv_pmos w=27.5u l=2u ng=3      ; gm/ID 8 at 10 uA
@@ -20,7 +20,7 @@ XCc gate gnd cap_cmim w=11.55u l=11.55u                    ; 0.2 pF
 
 * SENSE DEVICE AND OUTPUT MIRROR
 * The sense PMOS sits in its own n-well tied to x, so its threshold does not rise with the rail.
-XMsen mir gate x x sg13_hv_pmos w=54.18u l=0.4u ng=6         ; gm/ID 20, low VSG for the 1.2 V rail
-XMdio mir mir gnd gnd sg13_hv_nmos w=18.83u l=4u           ; gm/ID 10 at 6 uA
-XMout isen mir gnd gnd sg13_hv_nmos w=18.83u l=4u
+XMsen mir gate x x sg13_hv_pmos w=67.73u l=0.4u ng=7         ; gm/ID 20, low VSG for the 1.2 V rail
+XMdio mir mir gnd gnd sg13_hv_nmos w=23.54u l=4u ng=3      ; gm/ID 10 at 7.5 uA
+XMout isen mir gnd gnd sg13_hv_nmos w=23.54u l=4u ng=3
 .ends lsense

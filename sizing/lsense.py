@@ -2,11 +2,11 @@
 from sizing.gmid import Device, with_fingers
 from sizing.gmid import snap
 
-ISEN_60MA = 6e-6        # A at the timer for 60 mA of load
+ISEN_60MA = 7.5e-6      # A at the timer for 60 mA of load, from the cycle-by-cycle model
 I_LOAD_FULL = 60e-3
 I_BIAS = 10e-6
 I_TAIL = 8e-6
-I_SEN_MAX = 6e-6
+I_SEN_MAX = ISEN_60MA
 GM_ID_INPUT = 18.0      # weak inversion, large area for a 0.5 mV offset
 GM_ID_LOAD = 10.0
 GM_ID_SENSE = 20.0      # low VSG keeps the amplifier output off its floor on the 1.2 V rail

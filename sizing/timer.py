@@ -5,7 +5,9 @@ from sizing.loop import cmim, rhigh
 VREF = 0.6
 F_CLK = 4e6
 C_SC = 5e-12            # F, the reference capacitor of the timer law
-C_DC = 1.6e-12          # F, t_D(0) = C_DC / C_SC x T
+# 1.4 pF rather than the 1.6 pF of the plain law: the comparator delay and the node's own
+# capacitance add about 12 ns, so t_D(0) lands near 80 ns (benches/blk_timer.sp at tt)
+C_DC = 1.4e-12          # F, t_D(0) = C_DC / C_SC x T
 I_BIAS = 10e-6
 I_REF = F_CLK * C_SC * VREF
 
@@ -46,8 +48,9 @@ L_PMIN = 0.4
 
 
 def timing():
-    """t_D at zero and at 6 uA of I_SEN."""
-    return C_DC * VREF / I_REF, C_DC * VREF / (I_REF - 6e-6)
+    """t_D at zero and at the full-load I_SEN, without the comparator delay."""
+    from sizing.lsense import ISEN_60MA
+    return C_DC * VREF / I_REF, C_DC * VREF / (I_REF - ISEN_60MA)
 
 
 def sizes():
@@ -167,6 +170,6 @@ def sizes():
 
 if __name__ == "__main__":
     t_zero, t_full = timing()
-    print(f"I_REF {I_REF * 1e6:.1f} uA, t_D {t_zero * 1e9:.0f} ns at 0 and {t_full * 1e9:.0f} ns at 6 uA")
+    print(f"I_REF {I_REF * 1e6:.1f} uA, t_D {t_zero * 1e9:.0f} ns at 0 and {t_full * 1e9:.0f} ns at full load")
     for name, values in sizes().items():
         print(name, values)
