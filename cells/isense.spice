@@ -3,12 +3,12 @@
 * SENSE FINGERS
 * Trim fingers take gp through an NMOS pass only. While MP is off they are left weakly on, which is
 * harmless because the regulating loop then holds their drain at pvin_k.
-XMS0 sd gp pvin_k pvin sg13_hv_pmos w=28.56u l=0.4u       ; code 16 width of 34 um (K = 400) less 16 LSB
-XMS1 sd tg0 pvin_k pvin sg13_hv_pmos w=0.34u l=0.4u       ; LSB, 1% of the code 16 width
-XMS2 sd tg1 pvin_k pvin sg13_hv_pmos w=0.68u l=0.4u
-XMS3 sd tg2 pvin_k pvin sg13_hv_pmos w=1.36u l=0.4u
-XMS4 sd tg3 pvin_k pvin sg13_hv_pmos w=2.72u l=0.4u
-XMS5 sd tg4 pvin_k pvin sg13_hv_pmos w=5.44u l=0.4u
+XMS0 sd gp pvin_k pvin sg13_hv_pmos w=30.22u l=0.4u       ; code 16 width of 36 um (K = 400 on MP) less 16 LSB
+XMS1 sd tg0 pvin_k pvin sg13_hv_pmos w=0.36u l=0.4u       ; LSB, 1% of the code 16 width
+XMS2 sd tg1 pvin_k pvin sg13_hv_pmos w=0.72u l=0.4u
+XMS3 sd tg2 pvin_k pvin sg13_hv_pmos w=1.44u l=0.4u
+XMS4 sd tg3 pvin_k pvin sg13_hv_pmos w=2.88u l=0.4u
+XMS5 sd tg4 pvin_k pvin sg13_hv_pmos w=5.76u l=0.4u
 
 * TRIM GATE SWITCHES
 XMTP0 tg0 trim0 gp gnd sg13_hv_nmos w=0.49u l=0.45u      ; 3 kOhm pass, switch sizing

@@ -58,6 +58,10 @@ Current sense and PWM
 - **R_SENSE 4% high with -58 ppm/K.** The sizing left out the kit resistor's head
   resistance and its own temperature coefficient. ``sizing/isense.py`` includes
   both now, giving 1196.7 Ohm within 0.15% from -40 to 105 C.
+- **Sense gain 7% low in the macro.** ``sizing/isense.py`` sized the sense fingers
+  for a 13.6 mm MP while ``pwr_stage`` draws 14.39 mm, so K was 423 and the sense
+  bench read 2.79 V/A. The sense widths now follow MP's width from
+  ``sizing/pwr_stage.py``.
 - **Sense gain read 5.7% high in the block bench.** The bench took lx_k after the
   LX route. It now connects at MP's drain, as in ``pwr_stage``.
 

@@ -1,11 +1,12 @@
 from sizing.gmid import Device, fingers, snap
+from sizing.pwr_stage import sizes as power_sizes
 
 NMOS = Device("sg13_hv_nmos")
 PMOS = Device("sg13_hv_pmos")
 
 # POWER SWITCH AND RATIO
-MP_WIDTH = 13600.0
-MP_LENGTH = 0.4
+MP_WIDTH = power_sizes()["XMP"]["w"]
+MP_LENGTH = power_sizes()["XMP"]["l"]
 RATIO = 400.0                    # K at code 16
 TRIM_STEP = 0.01                 # one LSB as a share of the code 16 width
 GAIN = 3.0                       # V/A at code 16
