@@ -7,7 +7,7 @@ Rroute pvin src 0.02
 Ib ib 0 10u
 
 * POWER STAGE
-xmp lxd gp src pvin sg13_hv_pmos w=14390u l=0.4u ng=1439
+xmp lxd gp src pvin sg13_hv_pmos w=14400u l=0.4u ng=288
 xmn lxd gn 0 0 sg13_hv_nmos w=4200u l=0.45u ng=105
 Rlx lxd lx 0.02
 Iload lx 0 pwl(0 0 20n 0.17 260n 0.17 280n 0.05 1.6u 0.05 1.62u 0.25)

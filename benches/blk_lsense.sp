@@ -28,15 +28,15 @@ meas tran i1_60 avg i(Vi1) from=18u to=20u
 meas tran i2_10 avg i(Vi2) from=8u to=10u
 meas tran i2_60 avg i(Vi2) from=18u to=20u
 meas tran iav avg i(Vavin) from=18u to=20u
-meas tran t1 when i(Vi1)=-5.4u fall=1
+meas tran t1 when i(Vi1)=-6.75u fall=1
 let isen_ua_10ma = -i1_10 * 1e6
 let isen_ua_60ma = -i1_60 * 1e6
 let isen_io_ua_10ma = -i2_10 * 1e6
 let isen_io_ua_60ma = -i2_60 * 1e6
-let gain_err_pct = 100 * (-i1_60 / 6u - 1)
-let gain_err_io_pct = 100 * (-i2_60 / 6u - 1)
-let slope_err_pct = 100 * ((i1_10 - i1_60) / 5u - 1)
-let slope_err_io_pct = 100 * ((i2_10 - i2_60) / 5u - 1)
+let gain_err_pct = 100 * (-i1_60 / 7.5u - 1)
+let gain_err_io_pct = 100 * (-i2_60 / 7.5u - 1)
+let slope_err_pct = 100 * ((i1_10 - i1_60) / 6.25u - 1)
+let slope_err_io_pct = 100 * ((i2_10 - i2_60) / 6.25u - 1)
 let iavin_ua = -iav * 1e6 / 2
 let tsettle_ns = (t1 - 10u) * 1e9
 echo "isen_ua_10ma = $&isen_ua_10ma"

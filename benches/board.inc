@@ -1,19 +1,16 @@
 * Board around the macro: supplies, inductor, output capacitors, clock, reference and trim
 
 * SUPPLY
-* 3.3 V source through 20 mOhm and 1 nH to 10 uF (5 mOhm, 0.5 nH) at each supply pin
+* 3.3 V with 10 uF (5 mOhm) on the board, then 20 mOhm and 1 nH to each supply pin
 vsup sup 0 {vdd}
-rsup_p sup sp1 20m
+rsrc sup board 10m
+cboard board cb1 10u ic={vdd}
+rcb cb1 0 5m
+rsup_p board sp1 20m
 lsup_p sp1 sp2 1n
-cpvin sp2 cp1 10u ic={vdd}
-rcp cp1 cp2 5m
-lcp cp2 0 0.5n
 vmpvin sp2 pvin 0
-rsup_a sup sa1 20m
+rsup_a board sa1 20m
 lsup_a sa1 sa2 1n
-cavin sa2 ca1 10u ic={vdd}
-rca ca1 ca2 5m
-lca ca2 0 0.5n
 vmavin sa2 avin 0
 
 * INDUCTOR AND OUTPUT CAPACITORS

@@ -152,6 +152,14 @@ def charge_figures(waves, start, stop):
     }, charges
 
 
+def switching_figures(waves, charges_counts):
+    """CHARGE counts, the least V(Y) and the switch stress, printed by every converter bench."""
+    figures = dict(charges_counts)
+    figures["y_min_v"] = float(waves["y"].min())
+    figures.update(stress(waves))
+    return figures
+
+
 def lost_control(waves, charges, start, stop):
     """True when a V_C is near a clamp or a CHARGE is at its shortest in [start, stop]."""
     time = waves["time"]
@@ -184,9 +192,7 @@ def step_figures(waves, bench):
     figures["rail_err_vo2_pct"] = errors[1]
     figures["slope_vo1_mv_per_us"] = slope(time, waves["vo1"], *last) * 1e-3
     figures["slope_vo2_mv_per_us"] = slope(time, waves["vo2"], *last) * 1e-3
-    figures.update(counts)
-    figures["y_min_v"] = float(waves["y"].min())
-    figures.update(stress(waves))
+    figures.update(switching_figures(waves, counts))
     return figures
 
 
@@ -205,9 +211,7 @@ def full_figures(waves):
         "pin_mw": power_in * 1e3,
         "pout_mw": power_out * 1e3,
     }
-    figures.update(counts)
-    figures["y_min_v"] = float(waves["y"].min())
-    figures.update(stress(waves))
+    figures.update(switching_figures(waves, counts))
     return figures
 
 

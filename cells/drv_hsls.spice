@@ -2,11 +2,20 @@
 .subckt drv_hsls pvin gnd hs_p ls_p gp gn
 
 * GATE SENSING
-* Skewed inverters: mn_off rises once gn is below about 1.1 V, mp_off_n falls once gp is above about 2.1 V.
-XSNn mn_off gn gnd gnd sg13_hv_nmos w=4u l=0.45u
-XSNp mn_off gn pvin pvin sg13_hv_pmos w=3u l=0.4u
-XSPn mp_off_n gp gnd gnd sg13_hv_nmos w=1u l=0.45u
-XSPp mp_off_n gp pvin pvin sg13_hv_pmos w=8u l=0.4u
+* Skewed inverters: MN counts as off below about 0.7 V on gn and MP above about PVIN - 0.75 V
+* on gp, where each carries well under 1 mA. Two small inverters square up the slow edge.
+XSNn mn_raw gn gnd gnd sg13_hv_nmos w=8u l=0.45u
+XSNp mn_raw gn pvin pvin sg13_hv_pmos w=0.5u l=1.5u
+XSN1n mn_on mn_raw gnd gnd sg13_hv_nmos w=2.34u l=0.45u
+XSN1p mn_on mn_raw pvin pvin sg13_hv_pmos w=7.91u l=0.4u
+XSN2n mn_off mn_on gnd gnd sg13_hv_nmos w=2.34u l=0.45u
+XSN2p mn_off mn_on pvin pvin sg13_hv_pmos w=7.91u l=0.4u
+XSPn mp_raw gp gnd gnd sg13_hv_nmos w=0.5u l=8u
+XSPp mp_raw gp pvin pvin sg13_hv_pmos w=10u l=0.4u
+XSP1n mp_off mp_raw gnd gnd sg13_hv_nmos w=2.34u l=0.45u
+XSP1p mp_off mp_raw pvin pvin sg13_hv_pmos w=7.91u l=0.4u
+XSP2n mp_off_n mp_off gnd gnd sg13_hv_nmos w=2.34u l=0.45u
+XSP2p mp_off_n mp_off pvin pvin sg13_hv_pmos w=7.91u l=0.4u
 
 * MP PATH
 * gp falls on hs_p only once MN is seen off

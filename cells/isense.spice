@@ -3,7 +3,7 @@
 * SENSE FINGERS
 * Trim fingers take gp through an NMOS pass only. While MP is off they are left weakly on, which is
 * harmless because the regulating loop then holds their drain at pvin_k.
-XMS0 sd gp pvin_k pvin sg13_hv_pmos w=30.22u l=0.4u       ; code 16 width of 36 um (K = 400 on MP) less 16 LSB
+XMS0 sd gp pvin_k pvin sg13_hv_pmos w=30.24u l=0.4u       ; code 16 width of 36 um (K = 400 on MP) less 16 LSB
 XMS1 sd tg0 pvin_k pvin sg13_hv_pmos w=0.36u l=0.4u       ; LSB, 1% of the code 16 width
 XMS2 sd tg1 pvin_k pvin sg13_hv_pmos w=0.72u l=0.4u
 XMS3 sd tg2 pvin_k pvin sg13_hv_pmos w=1.44u l=0.4u

@@ -17,14 +17,29 @@ Power path
   the inductor drove Y far above PVIN before any junction took the current. The
   kit's pad ESD diodes (diodevdd_4kv, diodevss_4kv) are now on LX and Y, as the
   pins need them anyway, and they clamp both nodes.
+- **Shoot-through at every switch change.** The gate-sensing inverters flipped near
+  1.1 V, where a 3 to 6 mm NMOS switch still carries tens of mA, so the next switch
+  turned on against it (VC2 through MB and MF to ground, PVIN through MP and MN).
+  The simulator stopped on these spikes. The sensing inverters are now skewed to
+  flip below about 0.7 V for an NMOS gate and above PVIN - 0.75 V for a PMOS gate,
+  and two small inverters square up their slow edge. Each driver delay grew from
+  about 2.3 to 4.5 ns.
+- **PSP inner nodes of MB ran away.** With 1878 fingers of 10 um, MB's inner source
+  node swung by volts in one step at each turn-on. The power switches now use
+  50 um fingers.
 - **Timestep too small in MB at a channel change.** When a DISCHARGE of channel A
   was cut by the clock edge with 100 mA flowing, Y rose above VC2 before MB turned
   on and the simulator lost MB's inner source node while its drain junction took
-  the current. A p+ diode in MB's n-well (``XDY``, dpantenna) now clamps Y to VC2,
-  as the plan intends for MB's drain diode.
-- **Timestep too small on the AVIN bond wire.** The 1 nH supply path rang with the
-  switching currents of the comparators and level shifters. 100 pF of MIM
-  decoupling on AVIN (in ``bias``) and 200 pF on PVIN (in ``pwr_stage``) fixed it.
+  the current. A p+ diode in MB's n-well first took the clamp (dpantenna), but the
+  kit models that diode in reverse only, so Y still reached 3.1 V and MB's inner
+  nodes ran away when it turned on. ``XDY`` is now the kit's ESD diode
+  (diodevdd_4kv) from Y to VC2, which is modelled for forward current.
+- **Timestep too small on the supply pins.** The bench first put the 10 uF right at
+  the pins, so the board capacitor and the on-chip junction capacitance formed a
+  loop with almost no resistance, and the simulator stalled on each current step.
+  The board capacitor now sits behind the 20 mOhm and 1 nH of the supply path, as
+  on a board, and the macro carries its own decoupling: 100 pF with 2 Ohm of
+  damping on AVIN (in ``bias``) and 1 nF with 0.5 Ohm on PVIN (in ``pwr_stage``).
 
 Sequencer
 ---------
@@ -59,7 +74,7 @@ Current sense and PWM
   resistance and its own temperature coefficient. ``sizing/isense.py`` includes
   both now, giving 1196.7 Ohm within 0.15% from -40 to 105 C.
 - **Sense gain 7% low in the macro.** ``sizing/isense.py`` sized the sense fingers
-  for a 13.6 mm MP while ``pwr_stage`` draws 14.39 mm, so K was 423 and the sense
+  for a 13.6 mm MP while ``pwr_stage`` draws 14.4 mm, so K was 423 and the sense
   bench read 2.79 V/A. The sense widths now follow MP's width from
   ``sizing/pwr_stage.py``.
 - **Sense gain read 5.7% high in the block bench.** The bench took lx_k after the

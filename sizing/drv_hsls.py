@@ -1,5 +1,5 @@
 """MP and MN gate drivers: tapered inverters and the gate-sensing gates."""
-from sizing.gmid import inverter, with_fingers
+from sizing.gmid import SENSE_HIGH, SENSE_LOW, inverter, with_fingers
 
 # MP gate is about 20 pF and MN gate about 9 pF; 15 and 30 ohm give edges near 2 ns
 STAGES = {
@@ -27,9 +27,11 @@ def sizes():
     table.update({"XNOp1": {"w": wp, "l": 0.4}, "XNOp2": {"w": wp, "l": 0.4}})
     table.update({"XNOn1": {"w": wn1, "l": 0.45}, "XNOn2": {"w": wn1, "l": 0.45}})
     table.update(_pair("XLS", GATE_OHM))
-    # gate sensing: MN counts as off below about 1.1 V and MP above about 2.1 V
-    table.update({"XSNn": {"w": 4.0, "l": 0.45}, "XSNp": {"w": 3.0, "l": 0.4},
-                  "XSPn": {"w": 1.0, "l": 0.45}, "XSPp": {"w": 8.0, "l": 0.4}})
+    # gate sensing, each skewed inverter followed by two small ones
+    table.update({"XSNn": dict(SENSE_LOW["n"]), "XSNp": dict(SENSE_LOW["p"]),
+                  "XSPn": dict(SENSE_HIGH["n"]), "XSPp": dict(SENSE_HIGH["p"])})
+    for name in ("XSN1", "XSN2", "XSP1", "XSP2"):
+        table.update(_pair(name, GATE_OHM))
     return with_fingers(table)
 
 

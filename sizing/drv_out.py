@@ -1,5 +1,5 @@
 """MA, MB and MF gate drivers: tapered inverters behind three-input gates."""
-from sizing.gmid import inverter, with_fingers
+from sizing.gmid import SENSE_HIGH, SENSE_LOW, inverter, with_fingers
 
 # MA gate about 12 pF, MB about 28 pF, MF about 5 pF
 STAGES = [
@@ -7,6 +7,7 @@ STAGES = [
     ("XB1", 80.0), ("XB2", 12.0),
     ("XF1", 60.0),
     ("XSBb", 600.0),
+    ("XSA1", 600.0), ("XSA2", 600.0), ("XSF1", 600.0), ("XSF2", 600.0),
 ]
 GATE_OHM = 300.0
 
@@ -24,12 +25,12 @@ def sizes():
         for k in (1, 2, 3):
             table[f"XG{gate}n{k}"] = {"w": wn, "l": 0.45}
             table[f"XG{gate}p{k}"] = {"w": wp1, "l": 0.4}
-    # gate sensing: an NMOS switch counts as off below about 1.1 V, MB above about 2.1 V
+    # gate sensing: NMOS switches through a skewed inverter and two small ones, MB through one
     for name in ("XSA", "XSF"):
-        table[f"{name}n"] = {"w": 4.0, "l": 0.45}
-        table[f"{name}p"] = {"w": 3.0, "l": 0.4}
-    table["XSBn"] = {"w": 1.0, "l": 0.45}
-    table["XSBp"] = {"w": 8.0, "l": 0.4}
+        table[f"{name}n"] = dict(SENSE_LOW["n"])
+        table[f"{name}p"] = dict(SENSE_LOW["p"])
+    table["XSBn"] = dict(SENSE_HIGH["n"])
+    table["XSBp"] = dict(SENSE_HIGH["p"])
     return with_fingers(table)
 
 

@@ -109,3 +109,10 @@ def inverter(resistance, supply=3.3, length_n=0.45, length_p=0.4):
     nmos = Device("sg13_hv_nmos")
     pmos = Device("sg13_hv_pmos")
     return nmos.switch_width(resistance, supply, length_n), pmos.switch_width(resistance, supply, length_p)
+
+
+# Skewed inverters that tell a power switch is off: the NMOS kind flips below about 0.7 V
+# on its gate and the PMOS kind above about PVIN - 0.75 V, both checked by a dc sweep at
+# tt, ss and ff. A switch with its gate at a 1.1 V threshold still carries tens of mA.
+SENSE_LOW = {"n": {"w": 8.0, "l": 0.45}, "p": {"w": 0.5, "l": 1.5}}
+SENSE_HIGH = {"n": {"w": 0.5, "l": 8.0}, "p": {"w": 10.0, "l": 0.4}}

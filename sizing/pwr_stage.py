@@ -1,7 +1,7 @@
 """Power switch widths from the on-resistance budget at 3.3 V."""
 from sizing.gmid import Device, fingers, snap
 
-FINGER_UM = 10.0
+FINGER_UM = 50.0
 VIN = 3.3
 # on-resistance budget less the 20 mOhm route estimate in series
 R_MP = 0.33
