@@ -11,9 +11,9 @@ Ib2 ib2 0 10u
 * sel_a low is channel A, one 250 ns slot each level
 Vsel sels 0 pulse(0 {vdd} 250n 2n 2n 248n 500n)
 Rsel sels sel_a 100
-Vhs1 hss1 0 pulse(0 {vdd} 1n 2n 2n 18n 250n)
+Vhs1 hss1 0 pulse(0 {vdd} 1n 2n 2n 38n 250n)
 Rhs1 hss1 hs1 100
-Vtm1 tms1 0 pulse(0 {vdd} 23n 2n 2n 220n 250n)
+Vtm1 tms1 0 pulse(0 {vdd} 43n 2n 2n 203n 250n)
 Rtm1 tms1 tm1 100
 Vhs2 hss2 0 pulse(0 {vdd} 1n 2n 2n 78n 250n)
 Rhs2 hss2 hs2 100
@@ -21,8 +21,8 @@ Vtm2 tms2 0 pulse(0 {vdd} 83n 2n 2n 155n 250n)
 Rtm2 tms2 tm2 100
 
 * TIMING INSTANCE
-* VC1 at 0.6 V puts its return well after t_D, so tdone marks the threshold.
-Vc1a vc1a 0 0.6
+* VC1 at 0.3 V puts its return well after t_D, so tdone marks the threshold.
+Vc1a vc1a 0 0.3
 Vc2a vc2a 0 1.8
 Isa1 isa1 0 pwl(0 0 10.3u 0 10.31u 7.5u)
 Isb1 isb1 0 3u

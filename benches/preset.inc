@@ -8,3 +8,5 @@
 .ic v(xdut.vcomp1)={vc_preset1} v(xdut.xfb1.nz)={vc_preset1} v(xdut.xfb1.xcz.1)={vc_preset1} v(xdut.xfb1.xcp.1)={vc_preset1}
 .ic v(xdut.vcomp2)={vc_preset2} v(xdut.xfb2.nz)={vc_preset2} v(xdut.xfb2.xcz.1)={vc_preset2} v(xdut.xfb2.xcp.1)={vc_preset2}
 .ic v(xdut.xea1.d2)=0.81 v(xdut.xea1.xcc.1)=0.81 v(xdut.xea2.d2)=0.81 v(xdut.xea2.xcc.1)=0.81
+.ic v(xdut.xtimer.o)=0.91 v(xdut.xtimer.xci.1)=0.91
+.ic v(xdut.xtimer.gy)=2.26 v(xdut.xtimer.g2)=2.26 v(xdut.xtimer.xcf.1)=2.26

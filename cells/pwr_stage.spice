@@ -7,7 +7,7 @@ XMN lx_k gn gnd_k gnd sg13_hv_nmos w=6150u l=0.45u ng=123        ; 0.23 ohm at 3
 
 * OUTPUT SIDE
 XMA y_k ga vc1_k gnd sg13_hv_nmos w=7850u l=0.45u ng=157         ; 0.33 ohm at Vgs 2.1 V with body effect
-XMB y_k gb vc2_k vc2_k sg13_hv_pmos w=18800u l=0.4u ng=376      ; 0.43 ohm at Vsg 1.8 V, n-well on VC2
+XMB y_k gb vc2_k mb_well sg13_hv_pmos w=18800u l=0.4u ng=376      ; 0.43 ohm at Vsg 1.8 V, n-well on VC2
 * A clamp diode in MB's n-well takes the inductor current from Y in the dead time before MB
 * turns on. The kit's ESD diode is used because the antenna diodes are modelled in reverse only.
 XDY vc2_k y_k gnd diodevdd_4kv
@@ -25,6 +25,9 @@ Xesd_y_p pvin y gnd diodevdd_4kv
 Xesd_y_n pvin y gnd diodevss_4kv
 
 * ROUTE ESTIMATES
+* Rwell stands for the spread resistance of MB's n-well ties. Without it the simulator lost
+* MB's inner nodes whenever the drain junction took the dead-time current.
+Rwell mb_well vc2_k 2
 * Kelvin taps pvin_k and lx_k sit on MP's own source and drain, outside these drops.
 Rpvin pvin pvin_k 20m
 Rlx lx_k lx 10m
