@@ -4,6 +4,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vo1) v(vo2) v(xdut.vcomp1) v(xdut.vcomp2) v(xdut.hs_on) v(xdut.fw_on) v(clk) v(y) v(lx) v(pvin) v(avin) v(vc1) v(vc2) v(xdut.gp) v(xdut.gn) v(xdut.ga) v(xdut.gb) v(xdut.gf) i(vmpvin) i(vmavin) @iload1[current] @iload2[current]
 run
+rusage accept rejected tranpoints traniter trantime
 let vcomp1 = v(xdut.vcomp1)
 let vcomp2 = v(xdut.vcomp2)
 let hs_on = v(xdut.hs_on)

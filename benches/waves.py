@@ -210,6 +210,8 @@ def full_figures(waves):
         "fw_pct": high_share(time, waves["fw_on"], *span) * 100,
         "pin_mw": power_in * 1e3,
         "pout_mw": power_out * 1e3,
+        "slope_vo1_mv_per_us": slope(time, waves["vo1"], end - 4e-6, end) * 1e-3,
+        "slope_vo2_mv_per_us": slope(time, waves["vo2"], end - 4e-6, end) * 1e-3,
     }
     figures.update(switching_figures(waves, counts))
     return figures

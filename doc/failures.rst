@@ -33,7 +33,9 @@ Power path
   the current. A p+ diode in MB's n-well first took the clamp (dpantenna), but the
   kit models that diode in reverse only, so Y still reached 3.1 V and MB's inner
   nodes ran away when it turned on. ``XDY`` is now the kit's ESD diode
-  (diodevdd_4kv) from Y to VC2, which is modelled for forward current.
+  (diodevdd_4kv) from Y to VC2, which is modelled for forward current. One unit has
+  4 Ohm of series resistance and still stopped the simulator at ff_hot, so four
+  units are used.
 - **Timestep too small on the supply pins.** The bench first put the 10 uF right at
   the pins, so the board capacitor and the on-chip junction capacitance formed a
   loop with almost no resistance, and the simulator stalled on each current step.

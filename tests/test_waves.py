@@ -147,3 +147,11 @@ def test_bad_inputs(tmp_path, capsys):
     write(missing, {"time": TIME, "vo1": np.ones_like(TIME)})
     assert waves.main(["waves.py", "step_core", str(missing)]) == 1
     assert waves.main(["waves.py", "nobench"]) == 2
+
+
+def test_rail_slope_sign_and_size():
+    data = base()
+    data["vo2"] = 1.8 - 2e-3 * (TIME / 1e-6 - 23.0)
+    figures = waves.step_figures(data, "step_core")
+    assert figures["slope_vo2_mv_per_us"] == pytest.approx(-2.0, rel=1e-3)
+    assert figures["slope_vo1_mv_per_us"] == pytest.approx(0.0, abs=1e-9)
