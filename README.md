@@ -46,9 +46,9 @@ equal to its sizing script. Ports are listed in `doc/blocks.rst`.
 
 | Cell | Contents | MOS |
 |---|---|---|
-| pwr_stage | MP, MN, MA, MB, MF with ng fingers, Kelvin taps, route resistance, pad ESD diodes and 200 pF of PVIN decoupling | 5 |
-| drv_hsls | MP and MN drivers with gate-sensed dead time | 22 |
-| drv_out | MA, MB and MF drivers, break-before-make at Y | 38 |
+| pwr_stage | MP, MN, MA, MB, MF in 50 um fingers, Kelvin taps, route and well resistance, pad ESD diodes, the Y to VC2 clamp and 1 nF of PVIN decoupling | 5 |
+| drv_hsls | MP and MN drivers with gate-sensed dead time | 30 |
+| drv_out | MA, MB and MF drivers, break-before-make at Y | 46 |
 | seq | the sequencer in d_cosim behind kit sg13g2 inverters on VDDL | 28 |
 | lvl_up | VDDL to PVIN or AVIN, nine instances | 8 |
 | lvl_dn | AVIN to VDDL, three instances | 5 |
@@ -61,14 +61,53 @@ equal to its sizing script. Ports are listed in `doc/blocks.rst`.
 | timer | switched-capacitor I_REF, C_DC, threshold comparator and the volt-second return detector | 93 |
 | bias | self-biased rppd reference with start-up, 100 pF of AVIN decoupling | 18 |
 
-Against the plan, `seq` is a leaf of its own (the plan puts the sequencer beside the
-leaves), because the d_cosim device and its bridges need a subcircuit. The pad ESD
-diodes and the on-chip decoupling are not in the plan. Without them the dead-time
-excursions of LX and Y and the bond-wire ringing of AVIN stopped the simulator.
+The converter holds 435 MOS devices, 52 of them in 26 kit sg13g2 inverters.
+
+Against the plan, `seq` is a leaf of its own, because the d_cosim device and its
+bridges need a subcircuit. `pwr_stage` and `bias` carry things the plan does not
+name: pad ESD diodes on LX and Y, a clamp from Y to VC2 built from the kit's ESD
+diode, the spread resistance of MB's n-well, and on-chip decoupling on PVIN and AVIN.
+Each was added when the simulator stopped on a dead-time or bond-wire event
+(`doc/failures.rst`).
 
 ## Results
 
-See the table in the section "Typical corner" below; every figure names its run.
+RESULTS_TABLE
+
+## Timer law
+
+`model/cendual_model.py` is a lossless cycle-by-cycle model of both channels with the
+timer law t_D = (C_DC/C_SC)·T/(1 − I_SEN/I_REF), the peak-current trip with its ramp,
+the return rule and a shortest CHARGE of 18 ns. Only the freewheel keeps a loss
+(L/R = 4 us), so that the start current can fall again. `make model` prints, for the
+load pairs 10/30, 30/10, 30/30, 60/30, 30/60 and 60/60 mA at 3.0, 3.3 and 3.6 V with
+C_SC and the load-sense gain each moved by 10%, the light rail's charge at the
+shortest CHARGE against its load, the least inductor current and the freewheel
+share. From it we chose C_SC = 5 pF, C_DC = 1.6 pF (t_D(0) = 80 ns) and 7.5 uA of
+I_SEN at 60 mA, which gives t_D(60 mA) = 213 ns nominal and at least 149 ns across
+the spread. Every pair settles with margin (the light rail's charge at the shortest
+CHARGE is at most 0.43 of its load), and the freewheel at 60/60 mA is at most 1.6%.
+The pairs 60/10 and 10/60 (`--listed`) also settle in the model but stay a listed
+limit until pulse skipping exists. The model takes a 0.3 V pedestal under V_SENSE;
+the circuit has none yet and runs V_C lower.
+
+The drawn C_DC is 1.4 pF, because the threshold comparator's delay and the node's own
+capacitance add to the plain law (`sizing/timer.py`).
+
+## Budgets
+
+BUDGETS
+
+## Known limits
+
+- VDDL is tied to VO1, so a cold start needs VDDL from an always-on 1.2 V source.
+  Every transient here starts with the rails preset.
+- The return detector has no floor at zero current yet, and it fires 7 to 12 ns
+  late in `benches/blk_timer.sp`.
+- The dead-time excursions of LX and Y stress MP beyond the 3.6 V rating for a few
+  ns (the step and full benches print vds and vgd of each switch).
+- The sense-gain trim step is 1.25% at code 16 to 17 in the sense bench, against a
+  target of 1%.
 
 ## Use
 
