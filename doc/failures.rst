@@ -117,3 +117,9 @@ Whole converter
   2 us of step_core at tt. d_cosim then reports "XSPICE time is behind vtime"
   when a step is rejected, because Verilator cannot step back; the sequencer's
   edges move by less than one rejected step.
+- **Random stops at dead-time events.** With the trapezoidal method and ``xtrtol=7``
+  a converter run still stopped now and then with "timestep too small" where a clamp
+  diode took or gave up the inductor current (step_io at 111 ns at tt, for one).
+  ``gmin=1e-10`` (0.1 nA at 1 V across each junction) let every such case that was
+  tried run through. The options were tried on three stopped runs only, so other
+  stops may remain and are listed in ``signoff/pending`` where they happen.
