@@ -8,22 +8,11 @@ XMN lx_k gn gnd_k gnd sg13_hv_nmos w=6150u l=0.45u ng=123        ; 0.23 ohm at 3
 * OUTPUT SIDE
 XMA y_k ga vc1_k gnd sg13_hv_nmos w=7850u l=0.45u ng=157         ; 0.33 ohm at Vgs 2.1 V with body effect
 XMB y_k gb vc2_k mb_well sg13_hv_pmos w=18800u l=0.4u ng=376      ; 0.43 ohm at Vsg 1.8 V, n-well on VC2
-* A clamp diode in MB's n-well takes the inductor current from Y in the dead time before MB
-* turns on. Four units of the kit's ESD diode are used because the antenna diodes are modelled
-* in reverse only and one unit has 4 ohm of series resistance.
-XDY vc2_k y_k gnd diodevdd_4kv m=4
 XMF y_k gf gnd_k gnd sg13_hv_nmos w=3150u l=0.45u ng=63         ; freewheel only, 0.45 ohm
 
 * PVIN DECOUPLING
 XCdec pvin_k dec cap_cmim w=816.50u l=816.50u        ; 1 nF next to MP and MN
 XRdec dec gnd_k gnd rppd w=520u l=1u                  ; 0.5 ohm damps the bond wire resonance
-
-* PAD PROTECTION
-* The kit's ESD diodes also clamp LX and Y during dead times.
-Xesd_lx_p pvin lx gnd diodevdd_4kv
-Xesd_lx_n pvin lx gnd diodevss_4kv
-Xesd_y_p pvin y gnd diodevdd_4kv
-Xesd_y_n pvin y gnd diodevss_4kv
 
 * ROUTE ESTIMATES
 * Rwell stands for the spread resistance of MB's n-well ties. Without it the simulator lost
