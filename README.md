@@ -110,7 +110,7 @@ BUDGETS
 
 ## Use
 
-On a fresh machine:
+On a fresh machine (after `.ci/run` or `pip install pytest numpy matplotlib`):
 
     make sim     # the typical-corner step_core run, its figures and doc/step_core_tt.png
     make test    # what CI runs
