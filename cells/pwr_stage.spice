@@ -14,6 +14,13 @@ XMF y_k gf gnd_k gnd sg13_hv_nmos w=3150u l=0.45u ng=63         ; freewheel only
 XCdec pvin_k dec cap_cmim w=816.50u l=816.50u        ; 1 nF next to MP and MN
 XRdec dec gnd_k gnd rppd w=520u l=1u                  ; 0.5 ohm damps the bond wire resonance
 
+* PAD PROTECTION
+* The kit's ESD diodes also clamp LX and Y during dead times.
+Xesd_lx_p pvin lx gnd diodevdd_4kv
+Xesd_lx_n pvin lx gnd diodevss_4kv
+Xesd_y_p pvin y gnd diodevdd_4kv
+Xesd_y_n pvin y gnd diodevss_4kv
+
 * ROUTE ESTIMATES
 * Rwell stands for the spread resistance of MB's n-well ties. Without it the simulator lost
 * MB's inner nodes whenever the drain junction took the dead-time current.

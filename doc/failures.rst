@@ -123,11 +123,11 @@ Whole converter
   ``gmin=1e-10`` (0.1 nA at 1 V across each junction) let every such case that was
   tried run through. The options were tried on three stopped runs only, so other
   stops may remain and are listed in ``signoff/pending`` where they happen.
-- **The kit's ESD diodes stopped the simulator.** Most of the remaining stops named
-  the ESD diode that clamped Y to VC2 or LX to PVIN. Its model has a high-injection
-  knee and a recombination term, and Newton failed in it when MF or MN pulled the
-  node back at the end of a dead time. With the well resistance of MB and the
-  quieter gate sensing in place, the drain junctions of the power switches clamp LX
-  and Y on their own, as the plan intends, and six stopped runs (dc at tt and
-  ss_cold, step_core and step_io at ff_hot, full at ff_hot) then ran through. The
-  pad ESD diodes of LX and Y are left out until the pins are drawn.
+- **The Y to VC2 clamp stopped the simulator.** Most of the remaining stops named
+  the ESD diode that clamped Y to VC2. Newton failed in it when MF pulled Y back at
+  the end of a dead time. With the well resistance of MB and the quieter gate
+  sensing in place, MB's drain junction clamps Y on its own, as the plan intends,
+  and the clamp was removed. Five of six stopped runs (dc at tt and ss_cold,
+  step_core and step_io at ff_hot, full at ff_hot) then ran through; step_core at
+  tt stopped later, in the LX pad diode. Removing the pad diodes of LX and Y as well
+  made nearly every run stop within 10 us, so they stay.

@@ -46,7 +46,7 @@ equal to its sizing script. Ports are listed in `doc/blocks.rst`.
 
 | Cell | Contents | MOS |
 |---|---|---|
-| pwr_stage | MP, MN, MA, MB, MF in 50 um fingers, Kelvin taps, route and well resistance and 1 nF of PVIN decoupling | 5 |
+| pwr_stage | MP, MN, MA, MB, MF in 50 um fingers, Kelvin taps, route and well resistance, pad ESD diodes and 1 nF of PVIN decoupling | 5 |
 | drv_hsls | MP and MN drivers with gate-sensed dead time | 30 |
 | drv_out | MA, MB and MF drivers, break-before-make at Y | 46 |
 | seq | the sequencer in d_cosim behind kit sg13g2 inverters on VDDL | 28 |
@@ -65,9 +65,9 @@ The converter holds 435 MOS devices, 52 of them in 26 kit sg13g2 inverters.
 
 Against the plan, `seq` is a leaf of its own, because the d_cosim device and its
 bridges need a subcircuit. `pwr_stage` and `bias` carry things the plan does not
-name: the spread resistance of MB's n-well and on-chip decoupling on PVIN and AVIN.
-Each was added when the simulator stopped on a dead-time or bond-wire event
-(`doc/failures.rst`). The pads' ESD diodes are not in the netlist yet.
+name: pad ESD diodes on LX and Y, the spread resistance of MB's n-well and on-chip
+decoupling on PVIN and AVIN. Each was added when the simulator stopped on a
+dead-time or bond-wire event (`doc/failures.rst`).
 
 ## Results
 
