@@ -71,7 +71,35 @@ dead-time or bond-wire event (`doc/failures.rst`).
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no layout exists yet), from the sign-off run
+`signoff run signoff/cendual.toml` of `.ci/run` on a clean clone of commit 40dc9db
+(whose cells and benches are the submitted ones), at the corner named. "stopped" means that ngspice stopped with "timestep too small"
+at the time given, so the run printed no figure; `signoff/pending` lists each such row.
+
+| Row | Limit | tt | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 105 C) |
+|---|---|---|---|---|
+| Cross regulation of VO2 over the VO1 step (step_core.xreg_mv_per_ma) | 0.5 mV/mA max | stopped at 9.9 us | stopped at 14.7 us | 0.172 |
+| Undershoot of VO1 (step_core.undershoot_mv) | 60 mV max | stopped | stopped | 31.5 |
+| Regulation after the VO1 step (step_core.reg_err_pct) | 3% max | stopped | stopped | 0.36 |
+| Cross regulation of VO1 over the VO2 step (step_io.xreg_mv_per_ma) | 0.5 mV/mA max | 0.088 | stopped at 4.0 us | stopped at 6.6 us |
+| Regulation after the VO2 step (step_io.reg_err_pct) | 3% max | 0.54 | stopped | stopped |
+| VO1 at 30/30 mA (dc.vo1_v) | 1.164 to 1.236 V | stopped at 7.6 us | 1.1999 | stopped at 4.0 us |
+| VO2 at 30/30 mA (dc.vo2_v) | 1.746 to 1.854 V | stopped | 1.7951 | stopped |
+| Control current from AVIN (dc.ictrl_ma) | 0.8 mA max at tt | stopped | 0.387 | stopped |
+| Efficiency at 60/60 mA and 3.3 V (full.eff_pct) | 75% min | 88.7 | 88.9 | 87.1 |
+| Freewheel share at 60/60 mA (full.fw_pct) | 8% max | 1.73 | stopped at 2.3 us | 1.15 |
+| Sense gain at code 16, untrimmed, 10 seeds (sense.gain_err_untrimmed_pct) | reported | -1.7 to +3.1 | +9.2 to +13.2 | -12.0 to -6.8 |
+
+Earlier development runs of the same benches at tt (`signoff sim`, on commits with the
+Y clamp diode in place) gave step_core 0.096 mV/mA, 32.2 mV undershoot and 0.35%
+regulation error, and dc 1.2002 V, 1.7936 V and 0.496 mA. They are not the sign-off
+figures and are given only as a guide to the stopped rows. `doc/step_core_tt.png`
+shows both rails and both V_C in that step_core run.
+
+The step and full benches also print the rail slopes over the last 4 us, the shortest
+CHARGE, the CHARGE pulses against the clock edges (96 of 96 in every run that ended)
+and the peak drain-source and gate-drain voltage of each switch. MP sees up to
+4.98 V drain to source at ff_hot for a few ns in the dead time (R8).
 
 ## Timer law
 
@@ -95,7 +123,13 @@ capacitance add to the plain law (`sizing/timer.py`).
 
 ## Budgets
 
-BUDGETS
+- MOS devices: 435 against a plan of 300.
+- CPU time of one 25 us converter run at tt, with 8 runs sharing 8 cores in the
+  sign-off run above: 1221 s and 31,571 accepted points (full), 1345 s and 35,538
+  points (step_io). A development step_core run took 902 s with 33,335 accepted and
+  11,035 rejected points. The plan allows 12 minutes.
+- AVIN current at 30/30 mA: 0.387 mA at ss_cold (dc); 0.496 mA at tt in a development
+  run, against a plan of about 0.65 mA and the 0.8 mA limit.
 
 ## Known limits
 
@@ -105,8 +139,10 @@ BUDGETS
   late in `benches/blk_timer.sp`.
 - The dead-time excursions of LX and Y stress MP beyond the 3.6 V rating for a few
   ns (the step and full benches print vds and vgd of each switch).
-- The sense-gain trim step is 1.25% at code 16 to 17 in the sense bench, against a
-  target of 1%.
+- The sense-gain trim step from code 16 to 17 is 1.16 to 1.29% over the three corners
+  and ten seeds of the sense bench, against a target of 1%. The untrimmed gain
+  follows the rppd corner (+9 to +13% at ss_cold, -12 to -7% at ff_hot), inside the
+  +-16% trim range.
 
 ## Use
 
