@@ -118,7 +118,7 @@ The pairs 60/10 and 10/60 (`--listed`) also settle in the model but stay a liste
 limit until pulse skipping exists. The model takes a 0.3 V pedestal under V_SENSE;
 the circuit has none yet and runs V_C lower.
 
-The drawn C_DC is 1.4 pF, because the threshold comparator's delay and the node's own
+The netlist's C_DC is 1.4 pF, because the threshold comparator's delay and the node's own
 capacitance add to the plain law (`sizing/timer.py`).
 
 ## Budgets
