@@ -67,7 +67,7 @@ XSa1 d selb isen_a gnd sg13_hv_nmos w=0.42u l=0.45u
 XSa2 dd sel_a isen_a gnd sg13_hv_nmos w=0.42u l=0.45u
 XSb1 d sel_a isen_b gnd sg13_hv_nmos w=0.42u l=0.45u
 XSb2 dd selb isen_b gnd sg13_hv_nmos w=0.42u l=0.45u
-XCdc t gnd cap_cmim w=30.55u l=30.55u                              ; 1.4 pF, comparator delay brings t_D(0) to about 80 ns
+XCdc t gnd cap_cmim w=30.55u l=30.55u                              ; 1.4 pF, aims t_D(0) at 80 ns with the comparator delay
 XMrst t tmrb gnd gnd sg13_hv_nmos w=7.41u l=0.45u                ; 200 Ohm, 2.4 mV left by I_REF
 
 * THRESHOLD COMPARATOR

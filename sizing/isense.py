@@ -5,8 +5,9 @@ NMOS = Device("sg13_hv_nmos")
 PMOS = Device("sg13_hv_pmos")
 
 # POWER SWITCH AND RATIO
-MP_WIDTH = power_sizes()["XMP"]["w"]
-MP_LENGTH = power_sizes()["XMP"]["l"]
+MP = power_sizes()["XMP"]
+MP_WIDTH = MP["w"]
+MP_LENGTH = MP["l"]
 RATIO = 400.0                    # K at code 16
 TRIM_STEP = 0.01                 # one LSB as a share of the code 16 width
 GAIN = 3.0                       # V/A at code 16

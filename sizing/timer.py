@@ -5,8 +5,9 @@ from sizing.loop import cmim, rhigh
 VREF = 0.6
 F_CLK = 4e6
 C_SC = 5e-12            # F, the reference capacitor of the timer law
-# 1.4 pF rather than the 1.6 pF of the plain law: the comparator delay and the node's own
-# capacitance add about 12 ns, so t_D(0) lands near 80 ns (benches/blk_timer.sp at tt)
+# 1.4 pF rather than the 1.6 pF of the plain law: at 1.6 pF benches/blk_timer.sp read
+# t_D(0) = 94 ns at tt, from the comparator delay and the node's own capacitance, so
+# 1.4 pF aims at 80 ns. t_D(0) has not been read again at 1.4 pF.
 C_DC = 1.4e-12          # F, t_D(0) = C_DC / C_SC x T
 I_BIAS = 10e-6
 I_REF = F_CLK * C_SC * VREF
