@@ -3,7 +3,7 @@
 vpvin pvin 0 {vdd}
 xdrv pvin 0 hs_p ls_p gp gn drv_hsls
 xout pvin 0 sw_a sw_b fw ga gb gf drv_out
-xpwr pvin 0 lx y vc1 vc2 gp gn ga gb gf pvin_k lx_k pwr_stage
+xpwr pvin 0 lx y vc1 vc2 gp gn ga gb gf pvin_k lx_k y_k pwr_stage
 vc1 vc1 0 1.2
 vc2 vc2 0 1.8
 * inductor current stands in as a current source from LX to Y

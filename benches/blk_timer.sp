@@ -1,4 +1,4 @@
-* timer block bench: I_REF, t_D at 0 and 6 uA of I_SEN, C_DC reset and the return detector
+* timer and return detector block bench: I_REF, t_D at 0 and 6 uA of I_SEN, C_DC reset, return times
 Vavin1 avin1 0 {vdd}
 Vavin2 avin2 0 {vdd}
 Vpvin pvin 0 {vdd}
@@ -6,6 +6,8 @@ Vref vrs 0 0.6
 Rref vrs vref 200
 Ib1 ib1 0 10u
 Ib2 ib2 0 10u
+Ir1 ir1 0 10u
+Ir2 ir2 0 10u
 
 * SLOT TIMING
 * sel_a low is channel A, one 250 ns slot each level
@@ -26,7 +28,8 @@ Vc1a vc1a 0 0.3
 Vc2a vc2a 0 1.8
 Isa1 isa1 0 pwl(0 0 10.3u 0 10.31u 7.5u)
 Isb1 isb1 0 3u
-Xt1 pvin avin1 0 vref vc1a vc2a sel_a hs1 tm1 isa1 isb1 ib1 td1 timer
+Xt1 avin1 0 vref sel_a tm1 isa1 isb1 ib1 ret1 td1 timer
+Xr1 avin1 0 pvin pvin vc1a vc1a vc2a sel_a hs1 ir1 ret1 retdet
 
 * RETURN INSTANCE
 * Its sense inputs sit at 0.3 V, below the cascode, so C_DC stays at zero and the meter
@@ -35,7 +38,8 @@ Vc1b vc1b 0 1.2
 Vc2b vc2b 0 1.8
 Vma isa2 0 0.3
 Vmb isb2 0 0.3
-Xt2 pvin avin2 0 vref vc1b vc2b sel_a hs2 tm2 isa2 isb2 ib2 td2 timer
+Xt2 avin2 0 vref sel_a tm2 isa2 isb2 ib2 ret2 td2 timer
+Xr2 avin2 0 pvin pvin vc1b vc1b vc2b sel_a hs2 ir2 ret2 retdet
 
 .option method=gear reltol=1e-4
 .control
@@ -80,6 +84,6 @@ echo "tret_io_ns = $&tret_io_ns"
 echo "tret_io_ideal_ns = $&tret_io_ideal_ns"
 echo "tret_io_err_pct = $&tret_io_err_pct"
 echo "iavin_ua = $&iavin_ua"
-wrdata /tmp/timerwork/timer_wave.txt v(sel_a) v(hs1) v(tm1) v(td1) v(xt1.t) v(xt1.n) v(xt1.o) v(hs2) v(tm2) v(td2)
+wrdata timer_wave.txt v(sel_a) v(hs1) v(tm1) v(td1) v(xt1.t) v(xt1.n) v(xt1.o) v(hs2) v(tm2) v(td2)
 .endc
 .end

@@ -28,6 +28,7 @@ XO_ea2 ib_ea2 n1 gnd gnd sg13_hv_nmos w=14.74u l=2u
 XO_ls1 ib_ls1 n1 gnd gnd sg13_hv_nmos w=14.74u l=2u
 XO_ls2 ib_ls2 n1 gnd gnd sg13_hv_nmos w=14.74u l=2u
 XO_timer ib_timer n1 gnd gnd sg13_hv_nmos w=14.74u l=2u
+XO_retdet ib_retdet n1 gnd gnd sg13_hv_nmos w=14.74u l=2u
 XO_lvl1 ib_lvl1 n1 gnd gnd sg13_hv_nmos w=14.74u l=2u
 XO_lvl2 ib_lvl2 n1 gnd gnd sg13_hv_nmos w=14.74u l=2u
 XO_lvl3 ib_lvl3 n1 gnd gnd sg13_hv_nmos w=14.74u l=2u

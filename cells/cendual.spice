@@ -25,7 +25,7 @@ xdn_tdone tdone tdone_l avin vddl gnd ib_lvl3 lvl_dn
 * POWER PATH
 xdrv pvin gnd hs_p ls_p gp gn drv_hsls
 xdrvo pvin gnd sw_a_p sw_b_p fw_p ga gb gf drv_out
-xpwr pvin gnd lx y vc1 vc2 gp gn ga gb gf pvin_k lx_k pwr_stage
+xpwr pvin gnd lx y vc1 vc2 gp gn ga gb gf pvin_k lx_k y_k pwr_stage
 
 * CURRENT SENSE AND PWM
 xisense pvin avin gnd gp pvin_k lx_k hs_a sns_a trim4 trim3 trim2 trim1 trim0 ib_isense vsense sns isense
@@ -38,13 +38,14 @@ xfb1 vo1 inn1 vcomp1 gnd fb_core
 xea2 avin gnd vref inn2 vcomp2 ib_ea2 ea
 xfb2 vo2 inn2 vcomp2 gnd fb_io
 
-* LOAD SENSE AND TIMER
+* LOAD SENSE, TIMER AND RETURN DETECTOR
 xls1 avin gnd vc1 vo1 ib_ls1 isen_a lsense
 xls2 avin gnd vc2 vo2 ib_ls2 isen_b lsense
-xtimer pvin avin gnd vref vc1 vc2 sel_a hs_a tmr_a isen_a isen_b ib_timer tdone timer
+xtimer avin gnd vref sel_a tmr_a isen_a isen_b ib_timer ret tdone timer
+xretdet avin gnd pvin lx_k y_k vc1 vc2 sel_a hs_a ib_retdet ret retdet
 
 * BIAS
-xbias avin gnd ib_isense ib_ramp ib_pwm ib_ea1 ib_ea2 ib_ls1 ib_ls2 ib_timer ib_lvl1 ib_lvl2 ib_lvl3 bias
+xbias avin gnd ib_isense ib_ramp ib_pwm ib_ea1 ib_ea2 ib_ls1 ib_ls2 ib_timer ib_retdet ib_lvl1 ib_lvl2 ib_lvl3 bias
 
 * WIRE LOAD ESTIMATES
 * Logic nets about 300 um of Metal2 at 0.1 fF/um, the vsense and V_C runs about 500 um.
@@ -65,4 +66,5 @@ Cw_vcomp1 vcomp1 gnd 50f
 Cw_vcomp2 vcomp2 gnd 50f
 Cw_isen_a isen_a gnd 50f
 Cw_isen_b isen_b gnd 50f
+Cw_ret ret gnd 30f
 .ends cendual

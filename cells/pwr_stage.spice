@@ -1,5 +1,5 @@
 * Power switches of the single inductor and their route resistance
-.subckt pwr_stage pvin gnd lx y vc1 vc2 gp gn ga gb gf pvin_k lx_k
+.subckt pwr_stage pvin gnd lx y vc1 vc2 gp gn ga gb gf pvin_k lx_k y_k
 
 * INPUT SIDE
 XMP lx_k gp pvin_k pvin_k sg13_hv_pmos w=14400u l=0.4u ng=288   ; 0.33 ohm at 3.3 V, gm/ID sizing
@@ -25,7 +25,8 @@ Xesd_y_n pvin y gnd diodevss_4kv
 * Rwell stands for the spread resistance of MB's n-well ties. Without it the simulator lost
 * MB's inner nodes whenever the drain junction took the dead-time current.
 Rwell mb_well vc2_k 2
-* Kelvin taps pvin_k and lx_k sit on MP's own source and drain, outside these drops.
+* Kelvin taps pvin_k and lx_k sit on MP's own source and drain and y_k on the output
+* switches' common drain, outside these drops.
 Rpvin pvin pvin_k 20m
 Rlx lx_k lx 10m
 Rgnd gnd_k gnd 10m

@@ -22,9 +22,10 @@ Power path
      - Ports
      - Notes
    * - pwr_stage
-     - pvin gnd lx y vc1 vc2 gp gn ga gb gf pvin_k lx_k
+     - pvin gnd lx y vc1 vc2 gp gn ga gb gf pvin_k lx_k y_k
      - MP (gp low is on), MN (gn high), MA (ga high, driven to PVIN), MB (gb low,
-       n-well on vc2), MF (gf high). pvin_k and lx_k are Kelvin taps at MP.
+       n-well on vc2), MF (gf high). pvin_k and lx_k are Kelvin taps at MP, y_k at the
+       output switches.
    * - drv_hsls
      - pvin gnd hs_p ls_p gp gn
      - gp falls only after gn is seen low, gn rises only after gp is seen high.
@@ -79,9 +80,13 @@ Control
      - avin gnd vc vo ib isen
      - R_SEN from vc to vo carries the load. isen sinks I_LOAD x R_SEN / R_C. Two instances.
    * - timer
-     - pvin avin gnd vref vc1 vc2 sel_a hs_a tmr_a isen_a isen_b ib tdone
+     - avin gnd vref sel_a tmr_a isen_a isen_b ib ret tdone
      - C_DC charged by I_REF minus the selected I_SEN while tmr_a is high. tdone rises at
-       V(C_DC) = VREF or when the slot's volt-second integrator returns to its start.
+       V(C_DC) = VREF or when ret rises, and only while tmr_a is high.
+   * - retdet
+     - avin gnd pvin lx_k y_k vc1 vc2 sel_a hs_a ib ret
+     - One integrator pair a slot. ret rises when the slot's volt-seconds return to their
+       start, that is when the inductor current is back at its value at the slot's start.
    * - bias
-     - avin gnd ib_isense ib_ramp ib_pwm ib_ea1 ib_ea2 ib_ls1 ib_ls2 ib_timer ib_lvl1 ib_lvl2 ib_lvl3
+     - avin gnd ib_isense ib_ramp ib_pwm ib_ea1 ib_ea2 ib_ls1 ib_ls2 ib_timer ib_retdet ib_lvl1 ib_lvl2 ib_lvl3
      - Self-biased core on rppd with start-up. Each output sinks 10 uA.

@@ -1,4 +1,4 @@
-"""Mode-control timer: switched-capacitor I_REF, C_DC, threshold and return detection."""
+"""Mode-control timer: switched-capacitor I_REF, C_DC and the threshold comparator."""
 from sizing.gmid import Device, inverter, with_fingers
 from sizing.loop import cmim, rhigh
 
@@ -30,18 +30,9 @@ I_SIDE = 0.5e-6
 I_DRIVE = 0.6e-6        # I_REF / 20
 I_DUMMY = 8e-6          # holds the unselected sense output, above I_SEN at full load
 
-# threshold and return comparators
+# threshold comparator
 I_CMP_TAIL = 3e-6
 I_CMP_OUT = 2e-6
-I_NBIAS = 2e-6
-
-# return detector
-R_UNIT = 100e3          # divider unit, each input is divided by four
-R_VI = 250e3            # V-to-I resistor, 3.3 uA from 3.3 V of PVIN
-I_VI_TAIL = 1e-6
-I_VI_MAX = 3.6e-6
-C_INT = 0.4e-12         # each integrator capacitor, 1.35 V at 150 ns of CHARGE from 3.6 V
-C_VI = 0.1e-12
 
 L_MIRROR = 2.0
 L_NMIN = 0.45
@@ -62,9 +53,6 @@ def sizes():
     def copy(current):
         return {"w": round(diode * current / I_BIAS, 2), "l": L_MIRROR}
 
-    def pswitch(resistance):
-        return {"w": pmos.switch_width(resistance, 1.6, L_PMIN), "l": L_PMIN}
-
     def nswitch(resistance, vgs):
         return {"w": nmos.switch_width(resistance, vgs, L_NMIN), "l": L_NMIN}
 
@@ -77,10 +65,10 @@ def sizes():
     table = {"XMbias": {"w": diode, "l": L_MIRROR}}
 
     # logic
-    for name in ("XMsn", "XMhn", "XMtn", "XMc1n", "XMon", "XNa1", "XNa2", "XNb1", "XNb2",
+    for name in ("XMsn", "XMtn", "XMc1n", "XMon", "XNa1", "XNa2", "XNb1", "XNb2",
                  "XAn2", "XAn3"):
         table[name] = dict(gate_n)
-    for name in ("XMsp", "XMhp", "XMtp", "XMc1p", "XMop", "XAp1"):
+    for name in ("XMsp", "XMtp", "XMc1p", "XMop", "XAp1"):
         table[name] = dict(gate_p)
     for name in ("XPa1", "XPa2", "XPb1", "XPb2", "XAp2", "XAp3"):
         table[name] = dict(series_p)
@@ -124,39 +112,6 @@ def sizes():
         "XMlc1": copy(I_CMP_OUT),
     })
 
-    # return comparator, NMOS inputs near AVIN
-    ndiode = nmos.width(8.0, L_MIRROR, I_NBIAS)
-    load2 = pmos.width(10.0, 1.0, I_CMP_TAIL / 2)
-    table.update({
-        "XMnb": copy(I_NBIAS),
-        "XMnd": {"w": ndiode, "l": L_MIRROR},
-        "XMtc2": {"w": round(ndiode * I_CMP_TAIL / I_NBIAS, 2), "l": L_MIRROR},
-        "XMlc2": {"w": ndiode, "l": L_MIRROR},
-        "XMc2a": {"w": nmos.width(15.0, 1.0, I_CMP_TAIL / 2), "l": 1.0},
-        "XMc2b": {"w": nmos.width(15.0, 1.0, I_CMP_TAIL / 2), "l": 1.0},
-        "XMc2c": {"w": load2, "l": 1.0}, "XMc2d": {"w": load2, "l": 1.0},
-        "XMc2e": {"w": round(load2 * I_CMP_OUT / (I_CMP_TAIL / 2), 2), "l": 1.0},
-    })
-
-    # V-to-I converters of the return detector
-    for tag in ("p", "1", "2"):
-        table.update({
-            f"XMvt{tag}": copy(I_VI_TAIL),
-            f"XMv{tag}a": {"w": pmos.width(15.0, 4.0, I_VI_TAIL / 2), "l": 4.0},
-            f"XMv{tag}b": {"w": pmos.width(15.0, 4.0, I_VI_TAIL / 2), "l": 4.0},
-            f"XMv{tag}c": {"w": nmos.width(15.0, 4.0, I_VI_TAIL / 2), "l": 4.0},
-            f"XMv{tag}d": {"w": nmos.width(15.0, 4.0, I_VI_TAIL / 2), "l": 4.0},
-            f"XMf{tag}": {"w": nmos.width(15.0, 1.0, I_VI_MAX), "l": 1.0},
-            f"XRt{tag}": rhigh(3 * R_UNIT), f"XRb{tag}": rhigh(R_UNIT),
-            f"XRs{tag}": rhigh(R_VI), f"XCv{tag}": cmim(C_VI),
-        })
-
-    # integrator steering, reset and comparator input selection
-    for name in ("XSqd", "XSqm", "XSma", "XSmb", "XXna", "XXnb", "XXpa", "XXpb"):
-        table[name] = pswitch(10e3)
-    for name in ("XQpa", "XQna", "XQpb", "XQnb"):
-        table[name] = pswitch(5e3)
-
     with_fingers(table)
     table.update({
         "XRref": rhigh(200e3), "XCref": cmim(2e-12),
@@ -164,7 +119,6 @@ def sizes():
         "XRd": rhigh(R_SPLIT), "XRla": rhigh(R_LOAD), "XRlb": rhigh(R_LOAD),
         "XRx": rhigh(R_DRIVE), "XRf": rhigh(R_FILTER), "XCf": cmim(C_FILTER),
         "XCdc": cmim(C_DC),
-        "XCpa": cmim(C_INT), "XCna": cmim(C_INT), "XCpb": cmim(C_INT), "XCnb": cmim(C_INT),
     })
     return table
 
