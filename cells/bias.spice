@@ -1,5 +1,5 @@
 * Self-biased 10 uA reference on rppd with one sinking branch per consumer
-.subckt bias avin gnd ib_isense ib_ramp ib_pwm ib_ea1 ib_ea2 ib_ls1 ib_ls2 ib_timer ib_lvl1 ib_lvl2 ib_lvl3
+.subckt bias avin gnd ib_isense ib_ramp ib_pwm ib_ea1 ib_ea2 ib_ls1 ib_ls2 ib_timer ib_retdet ib_lvl1 ib_lvl2 ib_lvl3
 
 * CORE
 XP1 n1 n2 avin avin sg13_hv_pmos w=27.5u l=2u ng=3      ; 10 uA at gm/ID 8
