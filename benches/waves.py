@@ -22,6 +22,7 @@ CLAMP_MARGIN = 0.05
 SHORTEST_CHARGE = 20e-9   # s, a CHARGE this short means the loop has lost control
 SETTLE = 1e-6             # s at the start that no figure reads
 LOGIC_HIGH = 0.6          # V, half of VDDL
+SEL_HIGH = 1.5            # V, half of AVIN at its lowest; sel high is the I/O slot
 
 
 class WaveError(RuntimeError):
@@ -155,8 +156,34 @@ def charge_figures(waves, start, stop):
 def switching_figures(waves, charges_counts):
     """CHARGE counts, the least V(Y) and the switch stress, printed by every converter bench."""
     figures = dict(charges_counts)
-    figures["y_min_v"] = float(waves["y"].min())
+    for node in ("y", "lx"):
+        figures[f"{node}_min_v"] = float(waves[node].min())
+        figures[f"{node}_max_v"] = float(waves[node].max())
     figures.update(stress(waves))
+    return figures
+
+
+def slot_currents(waves, start, stop):
+    """Mean inductor current at the start and the end of each channel's slots, in mA.
+
+    A slot runs from one rising clock edge to the next, and its DISCHARGE ends at the first
+    rise of fw_on inside it, or at the next edge when it has no freewheel.
+    """
+    time = waves["time"]
+    edges = rising_edges(time, waves["clk"], start, stop)
+    found = {"core": ([], []), "io": ([], [])}
+    for begin, end in zip(edges, edges[1:]):
+        channel = "io" if np.interp((begin + end) / 2, time, waves["sel"]) > SEL_HIGH else "core"
+        freewheel = rising_edges(time, waves["fw_on"], begin, end)
+        finish = freewheel[0] if freewheel else end
+        found[channel][0].append(np.interp(begin, time, waves["i_l"]))
+        found[channel][1].append(np.interp(finish, time, waves["i_l"]))
+    figures = {}
+    for channel, (starts, ends) in found.items():
+        if not starts:
+            raise WaveError(f"no {channel} slot between {start} and {stop}")
+        figures[f"il_start_{channel}_ma"] = float(np.mean(starts)) * 1e3
+        figures[f"il_end_{channel}_ma"] = float(np.mean(ends)) * 1e3
     return figures
 
 
@@ -192,6 +219,10 @@ def step_figures(waves, bench):
     figures["rail_err_vo2_pct"] = errors[1]
     figures["slope_vo1_mv_per_us"] = slope(time, waves["vo1"], *last) * 1e-3
     figures["slope_vo2_mv_per_us"] = slope(time, waves["vo2"], *last) * 1e-3
+    for name in ("vcomp1", "vcomp2"):
+        _, values = window(time, waves[name], SETTLE, end)
+        figures[f"{name}_min_v"] = float(values.min())
+    figures.update(slot_currents(waves, *last))
     figures.update(switching_figures(waves, counts))
     return figures
 

@@ -29,7 +29,23 @@ def base(vo1=1.2, vo2=1.8):
         "hs_on": hs_on, "fw_on": 0 * flat, "clk": clk, "y": 1.5 * flat, "lx": 1.6 * flat,
         "pvin": 3.3 * flat, "vc1": 1.2 * flat, "vc2": 1.8 * flat, "gp": 3.3 * flat, "gn": 0 * flat,
         "ga": 3.3 * flat, "gb": 0 * flat, "gf": 0 * flat,
+        "sel": slot_select(), "i_l": 0.1 * flat,
     }
+
+
+def slot_select():
+    """sel at AVIN levels, high in every other period, changing at the rising clock edges."""
+    period = np.floor((TIME - 100e-9) / 250e-9)
+    return np.where((TIME >= 100e-9) & (period % 2 == 1), 3.3, 0.0)
+
+
+def slot_current(core, io):
+    """Inductor current that starts each slot at its value and ends it 20 mA higher or lower."""
+    phase = (TIME - 100e-9) % 250e-9
+    io_slot = slot_select() > 1.5
+    start = np.where(io_slot, io[0], core[0])
+    end = np.where(io_slot, io[1], core[1])
+    return start + (end - start) * np.minimum(phase / 200e-9, 1.0)
 
 
 def write(path, data):
@@ -155,3 +171,49 @@ def test_rail_slope_sign_and_size():
     figures = waves.step_figures(data, "step_core")
     assert figures["slope_vo2_mv_per_us"] == pytest.approx(-2.0, rel=1e-3)
     assert figures["slope_vo1_mv_per_us"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_slot_currents_in_both_orders():
+    data = base()
+    data["i_l"] = slot_current(core=(0.10, 0.08), io=(0.08, 0.10))
+    phase = (TIME - 100e-9) % 250e-9
+    data["fw_on"] = np.where(phase > 200e-9, 1.2, 0.0)
+    figures = waves.step_figures(data, "step_io")
+    assert figures["il_start_core_ma"] == pytest.approx(100, abs=0.5)
+    assert figures["il_end_core_ma"] == pytest.approx(80, abs=0.5)
+    assert figures["il_start_io_ma"] == pytest.approx(80, abs=0.5)
+    assert figures["il_end_io_ma"] == pytest.approx(100, abs=0.5)
+    data["i_l"] = slot_current(core=(0.08, 0.10), io=(0.10, 0.08))
+    figures = waves.step_figures(data, "step_io")
+    assert figures["il_start_core_ma"] == pytest.approx(80, abs=0.5)
+    assert figures["il_end_io_ma"] == pytest.approx(80, abs=0.5)
+
+
+def test_slot_end_without_freewheel_is_the_next_edge():
+    data = base()
+    data["i_l"] = slot_current(core=(0.10, 0.04), io=(0.04, 0.10))
+    figures = waves.step_figures(data, "step_core")
+    # no freewheel: the slot ends at the next edge, where the ramp has stopped at its end value
+    assert figures["il_end_core_ma"] == pytest.approx(40, abs=0.5)
+    assert figures["il_end_io_ma"] == pytest.approx(100, abs=0.5)
+
+
+def test_one_channel_missing_fails():
+    data = base()
+    data["sel"] = np.zeros_like(TIME)
+    with pytest.raises(waves.WaveError):
+        waves.step_figures(data, "step_core")
+
+
+def test_node_extremes_and_least_control_voltage():
+    data = base()
+    data["y"] = np.where((TIME > 5e-6) & (TIME < 5.002e-6), 2.4, 1.5)
+    data["lx"] = np.where((TIME > 6e-6) & (TIME < 6.002e-6), -0.6, 1.6)
+    data["vcomp2"] = np.where(TIME > 15e-6, 0.45, 0.9)
+    figures = waves.step_figures(data, "step_io")
+    assert figures["y_max_v"] == pytest.approx(2.4)
+    assert figures["y_min_v"] == pytest.approx(1.5)
+    assert figures["lx_min_v"] == pytest.approx(-0.6)
+    assert figures["lx_max_v"] == pytest.approx(1.6)
+    assert figures["vcomp2_min_v"] == pytest.approx(0.45)
+    assert figures["vcomp1_min_v"] == pytest.approx(0.8)
