@@ -42,7 +42,7 @@ xfb2 vo2 inn2 vcomp2 gnd fb_io
 xls1 avin gnd vc1 vo1 ib_ls1 isen_a lsense
 xls2 avin gnd vc2 vo2 ib_ls2 isen_b lsense
 xtimer avin gnd vref sel_a tmr_a isen_a isen_b ib_timer ret tdone timer
-xretdet avin gnd pvin lx_k y_k vc1 vc2 sel_a hs_a ib_retdet ret retdet
+xretdet avin gnd lx_k y_k sel_a hs_a ib_retdet ret retdet
 
 * BIAS
 xbias avin gnd ib_isense ib_ramp ib_pwm ib_ea1 ib_ea2 ib_ls1 ib_ls2 ib_timer ib_retdet ib_lvl1 ib_lvl2 ib_lvl3 bias

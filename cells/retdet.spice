@@ -1,10 +1,8 @@
-* Volt-second return detector, one integrator pair a slot
-.subckt retdet avin gnd pvin lx_k y_k vc1 vc2 sel_a hs_a ib ret
+* Volt-second return detector on the Kelvin taps, with a floor at zero inductor current
+.subckt retdet avin gnd lx_k y_k sel_a hs_a ib ret
 
 * BIAS
 XMbias ib ib avin avin sg13_hv_pmos w=27.5u l=2u ng=3              ; gm/ID 8 at 10 uA
-XMnb nbias ib avin avin sg13_hv_pmos w=5.5u l=2u             ; 2 uA into the NMOS bias
-XMnd nbias nbias gnd gnd sg13_hv_nmos w=1.64u l=2u
 
 * CONTROL INVERTERS
 XMsn selb sel_a gnd gnd sg13_hv_nmos w=0.28u l=0.45u
@@ -12,68 +10,88 @@ XMsp selb sel_a avin avin sg13_hv_pmos w=0.95u l=0.4u
 XMhn hsb hs_a gnd gnd sg13_hv_nmos w=0.28u l=0.45u
 XMhp hsb hs_a avin avin sg13_hv_pmos w=0.95u l=0.4u
 
-* RETURN DETECTOR INPUTS
-* Each input is divided by four and turned into a current by a follower on R_VI.
-* PVIN charges its integrator only during CHARGE, VCk discharges its own for the
-* whole slot.
-XRtp pvin qp gnd rhigh w=0.5u l=110.29u                           ; 300 kOhm
-XRbp qp gnd gnd rhigh w=0.5u l=36.76u                            ; 100 kOhm
-XMvtp vtp ib avin avin sg13_hv_pmos w=2.75u l=2u              ; 1 uA
-XMvpa vap qp vtp avin sg13_hv_pmos w=16.11u l=4u               ; gm/ID 15
-XMvpb vop sp vtp avin sg13_hv_pmos w=16.11u l=4u
-XMvpc vap vap gnd gnd sg13_hv_nmos w=5.13u l=4u
-XMvpd vop vap gnd gnd sg13_hv_nmos w=5.13u l=4u
-XCvp vop gnd cap_cmim w=8.16u l=8.16u                            ; 0.1 pF
-XMfp ip vop sp gnd sg13_hv_nmos w=7.39u l=1u                  ; gm/ID 15 at 3.6 uA
-XRsp sp gnd gnd rhigh w=0.5u l=91.91u                            ; 250 kOhm
+* INPUT DIVIDERS
+* Both taps see the same network. The AVIN shift keeps each follower conducting down to about
+* -0.5 V of input, so a dead-time swing does not cut the converter off, and it cancels between
+* the two integrators of a slot.
+XRtx lx_k qx gnd rppd w=1u l=580.11u                              ; 150 kOhm
+XRbx qx gnd gnd rppd w=1u l=193.19u                               ; 50 kOhm, gain 0.241
+XRux avin qx gnd rhigh w=0.5u l=336.01u                           ; 994 kOhm, 0.12 V shift
+XRty y_k qy gnd rppd w=1u l=580.11u
+XRby qy gnd gnd rppd w=1u l=193.19u
+XRuy avin qy gnd rhigh w=0.5u l=336.01u
 
-XRt1 vc1 q1 gnd rhigh w=0.5u l=110.29u
-XRb1 q1 gnd gnd rhigh w=0.5u l=36.76u
-XMvt1 vt1 ib avin avin sg13_hv_pmos w=2.75u l=2u
-XMv1a va1 q1 vt1 avin sg13_hv_pmos w=16.11u l=4u
-XMv1b vo1 s1 vt1 avin sg13_hv_pmos w=16.11u l=4u
-XMv1c va1 va1 gnd gnd sg13_hv_nmos w=5.13u l=4u
-XMv1d vo1 va1 gnd gnd sg13_hv_nmos w=5.13u l=4u
-XCv1 vo1 gnd cap_cmim w=8.16u l=8.16u
-XMf1 na vo1 s1 gnd sg13_hv_nmos w=7.39u l=1u
-XRs1 s1 gnd gnd rhigh w=0.5u l=91.91u
+* V-TO-I CONVERTERS
+XMvtx vtx ib avin avin sg13_hv_pmos w=16.5u l=2u                ; 6 uA tail
+XMvxa vax qx vtx avin sg13_hv_pmos w=6.51u l=0.6u                ; gm/ID 12
+XMvxb vox sx vtx avin sg13_hv_pmos w=6.51u l=0.6u
+XMvxc vax vax gnd gnd sg13_hv_nmos w=0.99u l=0.6u
+XMvxd vox vax gnd gnd sg13_hv_nmos w=0.99u l=0.6u
+XMfx mx vox sx gnd sg13_hv_nmos w=4.4u l=0.6u                    ; gm/ID 10 at 13.3 uA
+XRsx sx gnd gnd rppd w=1u l=289.92u                               ; 75 kOhm
 
-XRt2 vc2 q2 gnd rhigh w=0.5u l=110.29u
-XRb2 q2 gnd gnd rhigh w=0.5u l=36.76u
-XMvt2 vt2 ib avin avin sg13_hv_pmos w=2.75u l=2u
-XMv2a va2 q2 vt2 avin sg13_hv_pmos w=16.11u l=4u
-XMv2b vo2 s2 vt2 avin sg13_hv_pmos w=16.11u l=4u
-XMv2c va2 va2 gnd gnd sg13_hv_nmos w=5.13u l=4u
-XMv2d vo2 va2 gnd gnd sg13_hv_nmos w=5.13u l=4u
-XCv2 vo2 gnd cap_cmim w=8.16u l=8.16u
-XMf2 nb vo2 s2 gnd sg13_hv_nmos w=7.39u l=1u
-XRs2 s2 gnd gnd rhigh w=0.5u l=91.91u
+XMvty vty ib avin avin sg13_hv_pmos w=16.5u l=2u
+XMvya vay qy vty avin sg13_hv_pmos w=6.51u l=0.6u
+XMvyb voy sy vty avin sg13_hv_pmos w=6.51u l=0.6u
+XMvyc vay vay gnd gnd sg13_hv_nmos w=0.99u l=0.6u
+XMvyd voy vay gnd gnd sg13_hv_nmos w=0.99u l=0.6u
+XMfy my voy sy gnd sg13_hv_nmos w=4.4u l=0.6u
+XRsy sy gnd gnd rppd w=1u l=289.92u
 
 * INTEGRATORS
-* One pair a slot, each held at AVIN through the other slot.
-XCpa pa avin cap_cmim w=16.33u l=16.33u                            ; 0.4 pF each
-XCna na avin cap_cmim w=16.33u l=16.33u
-XCpb pb avin cap_cmim w=16.33u l=16.33u
-XCnb nb avin cap_cmim w=16.33u l=16.33u
-XSqd ip hs_a avin avin sg13_hv_pmos w=0.94u l=0.4u
-XSqm ip hsb m avin sg13_hv_pmos w=0.94u l=0.4u
-XSma m sel_a pa avin sg13_hv_pmos w=0.94u l=0.4u
-XSmb m selb pb avin sg13_hv_pmos w=0.94u l=0.4u
-XQpa pa selb avin avin sg13_hv_pmos w=1.87u l=0.4u
+* The comparator reads the follower drains, ahead of the lead resistor and the steering switch.
+* Their drop makes it see each integrator about 8 ns ahead, which cancels most of its delay.
+XRlx mx kx gnd rppd w=1u l=17.14u                                 ; 4.5 kOhm lead
+XRly my ky gnd rppd w=1u l=17.14u
+XCpa pa avin cap_cmim w=31.62u l=31.62u                            ; 1.5 pF, 1.3 V after 250 ns
+XCpb pb avin cap_cmim w=31.62u l=31.62u
+XCna na avin cap_cmim w=31.62u l=31.62u
+XCnb nb avin cap_cmim w=31.62u l=31.62u
+XSpa kx sel_a pa avin sg13_hv_pmos w=4.68u l=0.4u                 ; 2 kOhm
+XSpb kx selb pb avin sg13_hv_pmos w=4.68u l=0.4u
+XSna ky sel_a na avin sg13_hv_pmos w=4.68u l=0.4u
+XSnb ky selb nb avin sg13_hv_pmos w=4.68u l=0.4u
+XQpa pa selb avin avin sg13_hv_pmos w=1.87u l=0.4u                ; 5 kOhm
 XQna na selb avin avin sg13_hv_pmos w=1.87u l=0.4u
 XQpb pb sel_a avin avin sg13_hv_pmos w=1.87u l=0.4u
 XQnb nb sel_a avin avin sg13_hv_pmos w=1.87u l=0.4u
-XXna cn sel_a na avin sg13_hv_pmos w=0.94u l=0.4u
-XXnb cn selb nb avin sg13_hv_pmos w=0.94u l=0.4u
-XXpa cp sel_a pa avin sg13_hv_pmos w=0.94u l=0.4u
-XXpb cp selb pb avin sg13_hv_pmos w=0.94u l=0.4u
 
 * RETURN COMPARATOR
-XMtc2 c2t nbias gnd gnd sg13_hv_nmos w=2.46u l=2u             ; 3 uA
-XMc2a c2x cn c2t gnd sg13_hv_nmos w=3.08u l=1u                ; gm/ID 15
-XMc2b o2 cp c2t gnd sg13_hv_nmos w=3.08u l=1u
-XMc2c c2x c2x avin avin sg13_hv_pmos w=3.4u l=1u
-XMc2d o2 c2x avin avin sg13_hv_pmos w=3.4u l=1u
-XMc2e ret o2 avin avin sg13_hv_pmos w=4.53u l=1u              ; load current density
-XMlc2 ret nbias gnd gnd sg13_hv_nmos w=1.64u l=2u             ; 2 uA
+XRtc c2t gnd gnd rhigh w=0.5u l=101.36u                           ; 6 uA tail at 1.8 V
+XMc2a c2x my c2t gnd sg13_hv_nmos w=1.62u l=0.6u                  ; gm/ID 12
+XMc2b o2 mx c2t gnd sg13_hv_nmos w=1.62u l=0.6u
+XMc2c c2x c2x avin avin sg13_hv_pmos w=2.26u l=0.6u
+XMc2d o2 c2x avin avin sg13_hv_pmos w=2.26u l=0.6u
+XMc2e ret o2 avin avin sg13_hv_pmos w=2u l=0.4u                   ; drives the timer gate and wire
+XRret ret gnd gnd rhigh w=0.5u l=338.13u                          ; 1 MOhm holds ret low
+
+* RESET IN CHARGE
+XMro o2 hsb avin avin sg13_hv_pmos w=0.95u l=0.4u
+XMrr ret hs_a gnd gnd sg13_hv_nmos w=0.28u l=0.45u
+
+* ZERO-CURRENT COMPARATOR
+* A common-gate stage from lx_k. It is autozeroed while hs_a is high, with its source on ground
+* and its drain on its gate, and then compares lx_k with ground by the stored gate voltage.
+XMz zo zg zs gnd sg13_hv_nmos w=5.4u l=0.6u                       ; gm/ID 12 at 10 uA
+XMzl zo ib avin avin sg13_hv_pmos w=13.02u l=1u
+XSz1 zo hs_a zg gnd sg13_hv_nmos w=0.56u l=0.45u
+XSz0 zg hsb zg gnd sg13_hv_nmos w=0.28u l=0.45u                   ; dummy, half of XSz1
+XSz2 zs hs_a gnd gnd sg13_hv_nmos w=0.94u l=0.45u                 ; 1.5 kOhm, equal to XSz3
+XSz3 zs hsb lx_k gnd sg13_hv_nmos w=0.94u l=0.45u
+XCz zg gnd cap_cmim w=14.14u l=14.14u                              ; 0.3 pF
+* zo follows lx_k to -0.7 V in the dead time, where XSz1 would drain the stored gate. The
+* Schottky holds zo above about -0.4 V.
+XDz gnd zo gnd schottky_nbl1 nx=4
+
+* ARMING
+* The comparator may fire only after zo has been seen below its gate, that is once lx_k has
+* fallen after CHARGE. LX stays high for the driver delay after hs_a falls.
+XMzd armb zg zo gnd sg13_hv_nmos w=0.28u l=0.45u
+XRza avin armb gnd rhigh w=0.5u l=338.13u                         ; 1 MOhm
+XMas arm armb avin avin sg13_hv_pmos w=0.95u l=0.4u
+XMar arm hs_a gnd gnd sg13_hv_nmos w=0.28u l=0.45u
+
+* FIRE INTO THE RETURN COMPARATOR
+XMfa o2 arm fz gnd sg13_hv_nmos w=0.28u l=2u                      ; limits o2 pull-down to tens of uA
+XMfz fz zo gnd gnd sg13_hv_nmos w=2.97u l=0.6u                    ; 5.5 uA at the autozero gate voltage
 .ends retdet

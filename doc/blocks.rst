@@ -84,9 +84,11 @@ Control
      - C_DC charged by I_REF minus the selected I_SEN while tmr_a is high. tdone rises at
        V(C_DC) = VREF or when ret rises, and only while tmr_a is high.
    * - retdet
-     - avin gnd pvin lx_k y_k vc1 vc2 sel_a hs_a ib ret
-     - One integrator pair a slot. ret rises when the slot's volt-seconds return to their
-       start, that is when the inductor current is back at its value at the slot's start.
+     - avin gnd lx_k y_k sel_a hs_a ib ret
+     - One integrator pair a slot, fed from the Kelvin taps at LX and Y. ret rises when the
+       inductor's volt-seconds over the slot return to zero, that is when its current is back
+       at the slot's start value, or when the current through MN reaches zero. It is held low
+       while hs_a is high.
    * - bias
      - avin gnd ib_isense ib_ramp ib_pwm ib_ea1 ib_ea2 ib_ls1 ib_ls2 ib_timer ib_retdet ib_lvl1 ib_lvl2 ib_lvl3
      - Self-biased core on rppd with start-up. Each output sinks 10 uA.

@@ -1,27 +1,60 @@
-"""Volt-second return detector: dividers, V-to-I converters, integrators and comparator."""
-from sizing.gmid import Device, inverter, with_fingers
-from sizing.loop import cmim, rhigh
+"""Return detector: Kelvin-tap dividers, V-to-I converters, integrators, comparators."""
+from sizing.gmid import Device, inverter, snap, with_fingers
+from sizing.loop import cmim
 
+AVIN = 3.3
 I_BIAS = 10e-6
-I_NBIAS = 2e-6
-I_CMP_TAIL = 3e-6
-I_CMP_OUT = 2e-6
-R_UNIT = 100e3          # divider unit, each input is divided by four
-R_VI = 250e3            # V-to-I resistor, 3.3 uA from 3.3 V of PVIN
-I_VI_TAIL = 1e-6
-I_VI_MAX = 3.6e-6
-C_INT = 0.4e-12         # each integrator capacitor, 1.35 V at 150 ns of CHARGE from 3.6 V
-C_VI = 0.1e-12
+I_VI_TAIL = 6e-6
+I_CMP_TAIL = 6e-6
+I_ZERO = 10e-6          # zero-current stage, also its autozero current
+I_FIRE = 5.5e-6         # fire device at the autozero gate voltage, near the return comparator's tail
+V_TAIL = 1.8            # return comparator tail node with both integrators halfway down
+
+# DIVIDERS AND V-TO-I
+R_TOP = 150e3
+R_BOTTOM = 50e3
+SHIFT = 0.12            # V at the divider output, keeps each follower on down to -0.5 V of input
+R_VI = 75e3
+R_LEAD = 4.5e3          # with the steering switch, about 8 ns of lead against the comparator delay
+PVIN_MAX = 3.6
+C_INT = 1.5e-12         # 1.3 V of droop after 250 ns at the I/O rail
+C_ZERO = 0.3e-12        # autozero settles in an 18 ns CHARGE
+
+# RESISTOR PULL-DOWNS AND PULL-UPS
+R_RET = 1e6
+R_ARM = 1e6
 
 L_MIRROR = 2.0
 L_NMIN = 0.45
 L_PMIN = 0.4
+L_FAST = 0.6
+
+
+def rppd(resistance, width=1.0):
+    """rppd length in um, with the kit's 35 ohm um heads and width offset."""
+    return {"w": width, "l": snap((resistance - 2 * 35.0 / width) * (width + 0.006) / 260.0)}
+
+
+def rhigh(resistance, width=0.5):
+    """rhigh length in um, with the kit's 80 ohm um heads and width offset."""
+    return {"w": width, "l": snap((resistance - 2 * 80.0 / width) * (width - 0.04) / 1360.0)}
+
+
+def divider():
+    """Gain, shift resistor and the largest follower current of each input network."""
+    conductance = 1 / R_TOP + 1 / R_BOTTOM
+    r_shift = (AVIN - SHIFT) / (SHIFT * conductance)
+    gain = (1 / R_TOP) / (conductance + 1 / r_shift)
+    i_max = (gain * PVIN_MAX + SHIFT * PVIN_MAX / AVIN) / R_VI
+    return gain, r_shift, i_max
 
 
 def sizes():
     nmos = Device("sg13_hv_nmos")
     pmos = Device("sg13_hv_pmos")
     diode = pmos.width(8.0, L_MIRROR, I_BIAS)
+    logic_n, logic_p = inverter(5e3)
+    _, r_shift, i_max = divider()
 
     def copy(current):
         return {"w": round(diode * current / I_BIAS, 2), "l": L_MIRROR}
@@ -29,51 +62,67 @@ def sizes():
     def pswitch(resistance):
         return {"w": pmos.switch_width(resistance, 1.6, L_PMIN), "l": L_PMIN}
 
-    logic_n, logic_p = inverter(5e3)
+    def logic(name):
+        return {"w": logic_n, "l": L_NMIN} if name.startswith("n") else {"w": logic_p, "l": L_PMIN}
+
     table = {"XMbias": {"w": diode, "l": L_MIRROR}}
-    for name in ("XMsn", "XMhn"):
-        table[name] = {"w": logic_n, "l": L_NMIN}
-    for name in ("XMsp", "XMhp"):
-        table[name] = {"w": logic_p, "l": L_PMIN}
+    for name in ("XMsn", "XMhn", "XMrr", "XMar"):
+        table[name] = logic("n")
+    for name in ("XMsp", "XMhp", "XMro", "XMas"):
+        table[name] = logic("p")
 
-    # return comparator, NMOS inputs near AVIN
-    ndiode = nmos.width(8.0, L_MIRROR, I_NBIAS)
-    load = pmos.width(10.0, 1.0, I_CMP_TAIL / 2)
-    table.update({
-        "XMnb": copy(I_NBIAS),
-        "XMnd": {"w": ndiode, "l": L_MIRROR},
-        "XMtc2": {"w": round(ndiode * I_CMP_TAIL / I_NBIAS, 2), "l": L_MIRROR},
-        "XMlc2": {"w": ndiode, "l": L_MIRROR},
-        "XMc2a": {"w": nmos.width(15.0, 1.0, I_CMP_TAIL / 2), "l": 1.0},
-        "XMc2b": {"w": nmos.width(15.0, 1.0, I_CMP_TAIL / 2), "l": 1.0},
-        "XMc2c": {"w": load, "l": 1.0}, "XMc2d": {"w": load, "l": 1.0},
-        "XMc2e": {"w": round(load * I_CMP_OUT / (I_CMP_TAIL / 2), 2), "l": 1.0},
-    })
-
-    # V-to-I converters
-    for tag in ("p", "1", "2"):
+    # inputs and V-to-I converters, identical for lx_k and y_k
+    for tag in ("x", "y"):
         table.update({
+            f"XRt{tag}": rppd(R_TOP), f"XRb{tag}": rppd(R_BOTTOM), f"XRu{tag}": rhigh(r_shift),
             f"XMvt{tag}": copy(I_VI_TAIL),
-            f"XMv{tag}a": {"w": pmos.width(15.0, 4.0, I_VI_TAIL / 2), "l": 4.0},
-            f"XMv{tag}b": {"w": pmos.width(15.0, 4.0, I_VI_TAIL / 2), "l": 4.0},
-            f"XMv{tag}c": {"w": nmos.width(15.0, 4.0, I_VI_TAIL / 2), "l": 4.0},
-            f"XMv{tag}d": {"w": nmos.width(15.0, 4.0, I_VI_TAIL / 2), "l": 4.0},
-            f"XMf{tag}": {"w": nmos.width(15.0, 1.0, I_VI_MAX), "l": 1.0},
-            f"XRt{tag}": rhigh(3 * R_UNIT), f"XRb{tag}": rhigh(R_UNIT),
-            f"XRs{tag}": rhigh(R_VI), f"XCv{tag}": cmim(C_VI),
+            f"XMv{tag}a": {"w": pmos.width(12.0, L_FAST, I_VI_TAIL / 2), "l": L_FAST},
+            f"XMv{tag}b": {"w": pmos.width(12.0, L_FAST, I_VI_TAIL / 2), "l": L_FAST},
+            f"XMv{tag}c": {"w": nmos.width(10.0, L_FAST, I_VI_TAIL / 2), "l": L_FAST},
+            f"XMv{tag}d": {"w": nmos.width(10.0, L_FAST, I_VI_TAIL / 2), "l": L_FAST},
+            f"XMf{tag}": {"w": nmos.width(10.0, L_FAST, i_max), "l": L_FAST},
+            f"XRs{tag}": rppd(R_VI), f"XRl{tag}": rppd(R_LEAD),
         })
 
-    # integrator steering, reset and comparator input selection
-    for name in ("XSqd", "XSqm", "XSma", "XSmb", "XXna", "XXnb", "XXpa", "XXpb"):
-        table[name] = pswitch(10e3)
+    # integrator steering and reset
+    for name in ("XSpa", "XSpb", "XSna", "XSnb"):
+        table[name] = pswitch(2e3)
     for name in ("XQpa", "XQna", "XQpb", "XQnb"):
         table[name] = pswitch(5e3)
 
+    # return comparator
+    pair = {"w": nmos.width(12.0, L_FAST, I_CMP_TAIL / 2), "l": L_FAST}
+    load = {"w": pmos.width(8.0, L_FAST, I_CMP_TAIL / 2), "l": L_FAST}
+    table.update({
+        "XRtc": rhigh(V_TAIL / I_CMP_TAIL), "XRret": rhigh(R_RET),
+        "XMc2a": dict(pair), "XMc2b": dict(pair), "XMc2c": dict(load), "XMc2d": dict(load),
+        "XMc2e": {"w": 2.0, "l": L_PMIN},
+    })
+
+    # zero-current comparator
+    table.update({
+        "XMz": {"w": nmos.width(12.0, L_FAST, I_ZERO), "l": L_FAST},
+        "XMzl": {"w": pmos.width(8.0, 1.0, I_ZERO), "l": 1.0},
+        "XSz1": {"w": 2 * logic_n, "l": L_NMIN},
+        "XSz0": {"w": logic_n, "l": L_NMIN},
+        "XSz2": {"w": nmos.switch_width(1.5e3, AVIN, L_NMIN), "l": L_NMIN},
+        "XSz3": {"w": nmos.switch_width(1.5e3, AVIN, L_NMIN), "l": L_NMIN},
+        "XMzd": {"w": logic_n, "l": L_NMIN},
+        "XRza": rhigh(R_ARM),
+        "XMfa": {"w": logic_n, "l": 2.0},
+        "XMfz": {"w": nmos.width(12.0, L_FAST, I_FIRE), "l": L_FAST},
+    })
+
     with_fingers(table)
-    table.update({"XCpa": cmim(C_INT), "XCna": cmim(C_INT), "XCpb": cmim(C_INT), "XCnb": cmim(C_INT)})
+    table.update({
+        "XCpa": cmim(C_INT), "XCpb": cmim(C_INT), "XCna": cmim(C_INT), "XCnb": cmim(C_INT),
+        "XCz": cmim(C_ZERO),
+    })
     return table
 
 
 if __name__ == "__main__":
+    gain, r_shift, i_max = divider()
+    print(f"divider gain {gain:.4f}, shift resistor {r_shift / 1e3:.0f} kOhm, follower peak {i_max * 1e6:.1f} uA")
     for name, values in sizes().items():
         print(name, values)
