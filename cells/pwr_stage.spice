@@ -7,24 +7,26 @@ XMN lx_k gn gnd_k gnd sg13_hv_nmos w=6150u l=0.45u ng=123        ; 0.23 ohm at 3
 
 * OUTPUT SIDE
 XMA y_k ga vc1_k gnd sg13_hv_nmos w=7850u l=0.45u ng=157         ; 0.33 ohm at Vgs 2.1 V with body effect
-XMB y_k gb vc2_k mb_well sg13_hv_pmos w=18800u l=0.4u ng=376      ; 0.43 ohm at Vsg 1.8 V, n-well on VC2
+XMB y_k gb vc2_k vc2_k sg13_hv_pmos w=18800u l=0.4u ng=376      ; 0.43 ohm at Vsg 1.8 V, n-well on VC2
 XMF y_k gf gnd_k gnd sg13_hv_nmos w=3150u l=0.45u ng=63         ; freewheel only, 0.45 ohm
+
+* DEAD-TIME CATCH
+* The Schottky arrays take the inductor current in every dead time, well below the switch
+* junctions: MB's drain-well junction carries under 1 mA at 0.6 V and MN's body diode a few uA.
+XDy y_k vc2_k gnd schottky_nbl1 l=1u w=0.3u Nx=40 Ny=40     ; 0.85 ohm, 0.26 A at 0.6 V, Y to VC2
+XDl gnd lx_k gnd schottky_nbl1 l=1u w=0.3u Nx=40 Ny=40      ; the same from GND to LX
 
 * PVIN DECOUPLING
 XCdec pvin_k dec cap_cmim w=816.50u l=816.50u        ; 1 nF next to MP and MN
 XRdec dec gnd_k gnd rppd w=520u l=1u                  ; 0.5 ohm damps the bond wire resonance
 
 * PAD PROTECTION
-* The kit's ESD diodes also clamp LX and Y during dead times.
 Xesd_lx_p pvin lx gnd diodevdd_4kv
 Xesd_lx_n pvin lx gnd diodevss_4kv
 Xesd_y_p pvin y gnd diodevdd_4kv
 Xesd_y_n pvin y gnd diodevss_4kv
 
 * ROUTE ESTIMATES
-* Rwell stands for the spread resistance of MB's n-well ties. Without it the simulator lost
-* MB's inner nodes whenever the drain junction took the dead-time current.
-Rwell mb_well vc2_k 2
 * Kelvin taps pvin_k and lx_k sit on MP's own source and drain and y_k on the output
 * switches' common drain, outside these drops.
 Rpvin pvin pvin_k 20m

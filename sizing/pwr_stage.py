@@ -11,6 +11,9 @@ R_MB = 0.43
 R_MF = 0.45
 # MA sits on VC1 with its body on GND, so the table's Vsb = 0 figure is derated
 BODY_DERATE = 1.3
+# Dead-time catch: schottky_nbl1 units of 1 x 0.3 um have 1360 ohm each, so 40 x 40 units
+# give 0.85 ohm and carry 0.26 A at 0.6 V forward (dc sweep at tt), the inductor's peak.
+CATCH_UNITS = 40
 
 
 def sizes():
@@ -28,6 +31,8 @@ def sizes():
     for name, width in widths.items():
         count = fingers(width, FINGER_UM)
         table[name] = {"w": snap(count * FINGER_UM), "l": lengths[name], "ng": count}
+    for name in ("XDy", "XDl"):
+        table[name] = {"w": 0.3, "l": 1.0, "nx": CATCH_UNITS, "ny": CATCH_UNITS}
     return table
 
 

@@ -39,8 +39,9 @@ def devices(path):
         for key in ("w", "l"):
             if key in params:
                 values[key] = round(parse_number(params[key]), 4)
-        if "ng" in params:
-            values["ng"] = int(params["ng"])
+        for key in ("ng", "nx", "ny"):
+            if key in params:
+                values[key] = int(params[key])
         found[words[0]] = (model, values)
     return found
 
