@@ -1,7 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/cendual.toml
+TIMER := signoff/timer.toml
 
-.PHONY: all cosim logic tables model sim test unit signoff clean
+.PHONY: all cosim logic layout layout-plot tables model sim test unit signoff clean
 
 all: cosim
 
@@ -12,6 +14,13 @@ cosim:
 logic:
 	$(MAKE) -C logic test
 
+# TIMER LAYOUT
+layout:
+	$(PYTHON_EXE) layout/timer.py
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py
+
 # SIZING AND MODEL
 tables:
 	$(PYTHON) sizing/characterize.py
@@ -20,7 +29,7 @@ model:
 	$(PYTHON) model/cendual_model.py --listed
 
 # TYPICAL STEP RUN
-sim: cosim
+sim: cosim layout
 	signoff sim $(CONFIG) step_core --corner tt
 	$(PYTHON) doc/plot_rails.py build/signoff/cendual.sim.step_core/spec/step_core/tt/waves.txt doc/step_core_tt.png
 
@@ -28,7 +37,8 @@ sim: cosim
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
+	signoff run $(TIMER)
 	signoff run $(CONFIG)
 
 # Every step runs, and the last line counts them, so CI reads one verdict.

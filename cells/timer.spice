@@ -25,8 +25,40 @@ XPb1 ub selb avin avin sg13_hv_pmos w=1.9u l=0.4u
 XPb2 ph2 ph1 ub avin sg13_hv_pmos w=1.9u l=0.4u
 
 * SWITCHED-CAPACITOR REFERENCE
-XCsc fa fb cap_cmim w=29.72u l=29.72u                              ; flying, plates swap at every sel_a edge
-XCn n gnd cap_cmim w=29.72u l=29.72u                               ; equal to the flying capacitor
+* The flying capacitor, its twin on n and C_DC are 16, 16 and 17 units of one common-centroid
+* array, so t_D rests on a count ratio.
+XCsc1 fa fb cap_cmim w=7.43u l=7.43u   ; flying, plates swap at every sel_a edge
+XCsc2 fa fb cap_cmim w=7.43u l=7.43u
+XCsc3 fa fb cap_cmim w=7.43u l=7.43u
+XCsc4 fa fb cap_cmim w=7.43u l=7.43u
+XCsc5 fa fb cap_cmim w=7.43u l=7.43u
+XCsc6 fa fb cap_cmim w=7.43u l=7.43u
+XCsc7 fa fb cap_cmim w=7.43u l=7.43u
+XCsc8 fa fb cap_cmim w=7.43u l=7.43u
+XCsc9 fa fb cap_cmim w=7.43u l=7.43u
+XCsc10 fa fb cap_cmim w=7.43u l=7.43u
+XCsc11 fa fb cap_cmim w=7.43u l=7.43u
+XCsc12 fa fb cap_cmim w=7.43u l=7.43u
+XCsc13 fa fb cap_cmim w=7.43u l=7.43u
+XCsc14 fa fb cap_cmim w=7.43u l=7.43u
+XCsc15 fa fb cap_cmim w=7.43u l=7.43u
+XCsc16 fa fb cap_cmim w=7.43u l=7.43u
+XCn1 n gnd cap_cmim w=7.43u l=7.43u     ; twin of the flying capacitor
+XCn2 n gnd cap_cmim w=7.43u l=7.43u
+XCn3 n gnd cap_cmim w=7.43u l=7.43u
+XCn4 n gnd cap_cmim w=7.43u l=7.43u
+XCn5 n gnd cap_cmim w=7.43u l=7.43u
+XCn6 n gnd cap_cmim w=7.43u l=7.43u
+XCn7 n gnd cap_cmim w=7.43u l=7.43u
+XCn8 n gnd cap_cmim w=7.43u l=7.43u
+XCn9 n gnd cap_cmim w=7.43u l=7.43u
+XCn10 n gnd cap_cmim w=7.43u l=7.43u
+XCn11 n gnd cap_cmim w=7.43u l=7.43u
+XCn12 n gnd cap_cmim w=7.43u l=7.43u
+XCn13 n gnd cap_cmim w=7.43u l=7.43u
+XCn14 n gnd cap_cmim w=7.43u l=7.43u
+XCn15 n gnd cap_cmim w=7.43u l=7.43u
+XCn16 n gnd cap_cmim w=7.43u l=7.43u
 XS1 n ph1 fa gnd sg13_hv_nmos w=2.37u l=0.45u                    ; 1 kOhm at 1.8 V of drive
 XS2 fb ph1 gnd gnd sg13_hv_nmos w=2.37u l=0.45u
 XS3 fa ph2 gnd gnd sg13_hv_nmos w=2.37u l=0.45u
@@ -63,7 +95,23 @@ XSa1 d selb isen_a gnd sg13_hv_nmos w=0.42u l=0.45u
 XSa2 dd sel_a isen_a gnd sg13_hv_nmos w=0.42u l=0.45u
 XSb1 d sel_a isen_b gnd sg13_hv_nmos w=0.42u l=0.45u
 XSb2 dd selb isen_b gnd sg13_hv_nmos w=0.42u l=0.45u
-XCdc t gnd cap_cmim w=30.55u l=30.55u                              ; 1.4 pF, aims t_D(0) at 80 ns with the comparator delay
+XCdc1 t gnd cap_cmim w=7.43u l=7.43u    ; 17 units, 1.408 pF, aims t_D(0) at 80 ns with the comparator delay
+XCdc2 t gnd cap_cmim w=7.43u l=7.43u
+XCdc3 t gnd cap_cmim w=7.43u l=7.43u
+XCdc4 t gnd cap_cmim w=7.43u l=7.43u
+XCdc5 t gnd cap_cmim w=7.43u l=7.43u
+XCdc6 t gnd cap_cmim w=7.43u l=7.43u
+XCdc7 t gnd cap_cmim w=7.43u l=7.43u
+XCdc8 t gnd cap_cmim w=7.43u l=7.43u
+XCdc9 t gnd cap_cmim w=7.43u l=7.43u
+XCdc10 t gnd cap_cmim w=7.43u l=7.43u
+XCdc11 t gnd cap_cmim w=7.43u l=7.43u
+XCdc12 t gnd cap_cmim w=7.43u l=7.43u
+XCdc13 t gnd cap_cmim w=7.43u l=7.43u
+XCdc14 t gnd cap_cmim w=7.43u l=7.43u
+XCdc15 t gnd cap_cmim w=7.43u l=7.43u
+XCdc16 t gnd cap_cmim w=7.43u l=7.43u
+XCdc17 t gnd cap_cmim w=7.43u l=7.43u
 XMrst t tmrb gnd gnd sg13_hv_nmos w=7.41u l=0.45u                ; 200 Ohm, 2.4 mV left by I_REF
 
 * THRESHOLD COMPARATOR

@@ -20,6 +20,13 @@ I_REF = F_CLK * C_SC * VREF
 # which leaves it near 0.1 V after a swap, so both are drawn 6% larger.
 C_FLY = 1.06 * C_SC / 4
 C_HOLD = C_FLY
+
+# unit capacitors
+# The flying capacitor, its twin and C_DC share one unit, so the t_D ratio C_DC / C_FLY
+# is a count ratio in a common-centroid array. C_DC rounds to 17 units (1.408 pF).
+UNITS_FLY = 16
+C_UNIT = C_FLY / UNITS_FLY
+UNITS_DC = round(C_DC / C_UNIT)
 C_OTA = 1.5e-12         # integrating capacitor of the reference loop
 R_SPLIT = 1e6           # between the input sources, sets the loop gm and its linear range
 R_LOAD = 500e3          # under each load device, keeps their mismatch small against R_SPLIT
@@ -42,7 +49,8 @@ L_PMIN = 0.4
 def timing():
     """t_D at zero and at the full-load I_SEN, without the comparator delay."""
     from sizing.lsense import ISEN_60MA
-    return C_DC * VREF / I_REF, C_DC * VREF / (I_REF - ISEN_60MA)
+    drawn = UNITS_DC * C_UNIT
+    return drawn * VREF / I_REF, drawn * VREF / (I_REF - ISEN_60MA)
 
 
 def sizes():
@@ -115,11 +123,13 @@ def sizes():
     with_fingers(table)
     table.update({
         "XRref": rhigh(200e3), "XCref": cmim(2e-12),
-        "XCsc": cmim(C_FLY), "XCn": cmim(C_HOLD), "XCi": cmim(C_OTA),
+        "XCi": cmim(C_OTA),
         "XRd": rhigh(R_SPLIT), "XRla": rhigh(R_LOAD), "XRlb": rhigh(R_LOAD),
         "XRx": rhigh(R_DRIVE), "XRf": rhigh(R_FILTER), "XCf": cmim(C_FILTER),
-        "XCdc": cmim(C_DC),
     })
+    for group, count in (("XCsc", UNITS_FLY), ("XCn", UNITS_FLY), ("XCdc", UNITS_DC)):
+        for index in range(1, count + 1):
+            table[f"{group}{index}"] = cmim(C_UNIT)
     return table
 
 
