@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading and by arithmetic, with two
 small lossless period-by-period models. Nothing was simulated in that review. A
-second reading of the plan and the specification added cases S1 and S2. The table
+second reading of the plan and the specification added cases S1 and S2. The first
+landed circuit was then reviewed from its netlists, finished waveforms, a CI run on
+a clean clone and short solver and device probes, which gave R14 to R19. The table
 keeps each finding, its severity, the fix, and the test or run that covers it. A
 "covered by" entry that names a bench at a corner which has not run yet says so.
 
@@ -77,9 +79,10 @@ keeps each finding, its severity, the fix, and the test or run that covers it. A
    * - R11
      - Light-load slots end with reverse current and pull Y to -0.7 V.
      - High
-     - Return rule floored at zero; sense clamps at zero for reverse current.
-     - Step benches print y_min_v. The zero floor is not built yet
-       (``signoff/pending``).
+     - Return rule floored at zero by a zero-current comparator on LX in retdet;
+       the sense output cannot fall below its pedestal.
+     - ``benches/blk_retdet.sp`` (slots whose current reaches zero before they
+       return); step benches print y_min_v and lx_max_v.
    * - R12
      - At 30/60 mA the light rail needs a CHARGE shorter than the trip path.
      - High
@@ -110,3 +113,44 @@ keeps each finding, its severity, the fix, and the test or run that covers it. A
        at least 149 ns with C_SC and the load-sense gain each 10% off.
      - ``make model`` (freewheel at 60/60 mA is at most 1.6% over supply and
        spread); ``full.fw_pct``.
+   * - R14
+     - Y had no catch in its dead times and flew to about 3.9 V twice a period, and
+       most converter runs stopped with "timestep too small" at such a catch.
+     - High
+     - Schottky arrays from Y to VC2 and from GND to LX (40 x 40 units of
+       schottky_nbl1), MB's well on VC2. The pad ESD diodes stay pad protection.
+     - Step and full benches print y_max_v, y_min_v, lx_max_v, lx_min_v and the
+       V_DS and V_GD of every switch. Whether every run finishes is in the README's
+       results and ``signoff/pending``.
+   * - R15
+     - V_SENSE had no pedestal, so V_C2 sat at 0.14 V at 10 mA, under the
+       comparator's 0.2 V floor.
+     - High
+     - 250 uA from a PVIN mirror into R_SENSE, a 0.3 V pedestal.
+     - Step benches print vcomp1_min_v and vcomp2_min_v.
+   * - R16
+     - 15 converter runs of 17 to 22 CPU-minutes each do not fit CI on two cores.
+     - High
+     - At most 6 CPU-minutes a run at tt and 180 for the sign-off run.
+     - The README records each run's CPU time and points; open items are in
+       ``signoff/pending``.
+   * - R17
+     - The feedback dividers of narrow rhigh mismatch by about 2.1% sigma on VO2.
+     - Medium
+     - Identical wide rppd units, common-centroid with dummies.
+     - ``make mismatch`` (divider and error amplifier over 10 seeds at each corner).
+   * - R18
+     - The return comparator carried its state into the next slot, so a CHARGE
+       under 22 to 30 ns got tdone at once.
+     - High
+     - Comparator reset while hs_a is high.
+     - ``benches/blk_retdet.sp`` (18 ns CHARGE after a returned slot, at every
+       corner: ret is low when tmr_a rises).
+   * - R19
+     - The return detector integrated PVIN and VCk, so it returned 18 ns late at
+       60/60 mA and slots handed on less current than they took.
+     - High
+     - Integrators fed from lx_k and y_k through matched rppd dividers.
+     - ``benches/blk_retdet.sp`` (return time against the ideal for each slot);
+       step benches print il_start and il_end of each channel.
+

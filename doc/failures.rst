@@ -36,6 +36,15 @@ Power path
   (diodevdd_4kv) from Y to VC2, which is modelled for forward current. One unit has
   4 Ohm of series resistance and still stopped the simulator at ff_hot, so four
   units are used.
+- **Y flew to the pad diode at every Y-side dead time (R14).** Nothing below
+  PVIN + 0.6 V took the inductor current at Y, because MB's drain-well junction
+  carries only 19 mA at 1.2 V forward in the kit's model, so Y rose to about 3.9 V
+  twice a period and MP, MF and MA saw up to 4.7 V. A Schottky array
+  (``schottky_nbl1``, 40 x 40 units of 1 x 0.3 um, 0.85 Ohm) from Y to VC2 now holds
+  Y near VC2 + 0.45 V, and a second one from GND to LX holds LX near -0.45 V, where
+  MN's body diode carries only microamperes. MB's well sits on VC2 directly again,
+  because with the catch in place its drain junction no longer conducts and the
+  2 Ohm well resistor only added a node.
 - **Timestep too small on the supply pins.** The bench first put the 10 uF right at
   the pins, so the board capacitor and the on-chip junction capacitance formed a
   loop with almost no resistance, and the simulator stalled on each current step.
@@ -63,6 +72,13 @@ Sequencer
 Current sense and PWM
 ---------------------
 
+- **V_C below the comparator's floor at light load (R15).** V_SENSE started at 0 V
+  for zero current, so V_C2 sat at 0.14 V at 10 mA (step_io at tt), under the
+  comparator's 0.2 V floor. A 250 uA PVIN mirror into R_SENSE now lifts V_SENSE by
+  0.3 V. It runs from PVIN so that it shows in the efficiency rather than in the
+  AVIN current, and a 1 pF capacitor holds its gate to PVIN through the supply's
+  switching steps. The tester's two-point reading cancels it.
+
 - **Amplifier input pulled low at turn-on.** The switch that hands the isense
   amplifier from pvin_k to lx_k was driven straight from gp and closed while LX was
   still low. It is now driven by gp through two inverters.
@@ -84,6 +100,29 @@ Current sense and PWM
 
 Timer and load sense
 --------------------
+
+- **Return detector carried its state into the next slot (R18).** The comparator
+  was cleared only by the next CHARGE's differential, which took 22 to 30 ns, so a
+  shorter CHARGE saw tdone as soon as tmr_a rose. It is now reset while hs_a is
+  high (o2 pulled to AVIN, ret to ground). ``benches/blk_retdet.sp`` runs the case
+  of an 18 ns CHARGE after a returned slot.
+- **Return detector 25 to 27 ns late (R19).** It integrated PVIN and VCk, not the
+  inductor's own voltage, and its comparator took 10 to 19 ns at a 3 uA tail. It
+  now takes lx_k and y_k through identical rppd dividers, one V-to-I converter each
+  (75 kOhm, 6 uA tails) steered by sel_a to the slot's integrators, and reads the
+  integrators through 4.5 kOhm leads that cancel most of the comparator delay.
+- **Light-load slots ended with reverse current (R11).** A common-gate comparator on
+  lx_k, autozeroed while hs_a is high, now ends DISCHARGE when MN's current reaches
+  zero. Its first version armed while LX was still high after CHARGE and fired
+  0.7 ns later, so it arms only once its output has been seen below the stored gate.
+  Its output followed LX to -0.7 V in dead times and turned the autozero switch on,
+  which shifted the threshold by about 35 mA, so a small Schottky holds it above
+  -0.4 V. A fire that pulled o2 to ground made the comparator's input device conduct
+  backwards, drawing 200 uA from AVIN, so the fire device is long (0.28/2 um). A
+  half-size dummy switch cancels the autozero switch's charge injection.
+- **benches/blk_timer.sp could not read t_D at full load.** Its tmr_a window was
+  203 ns, and t_D at 7.5 uA is 206 to 253 ns over the corners. A separate instance
+  now has one 470 ns window across a sel_a edge.
 
 - **lsense 35% low on the 1.2 V rail.** The amplifier output could not swing low
   enough to drive the sense PMOS at ss_cold. The load degeneration went from 150 to
@@ -131,3 +170,19 @@ Whole converter
   step_core and step_io at ff_hot, full at ff_hot) then ran through; step_core at
   tt stopped later, in the LX pad diode. Removing the pad diodes of LX and Y as well
   made nearly every run stop within 10 us, so they stay.
+
+Timer layout
+------------
+
+- **Threshold comparator did not recover after reset.** In the first draft every
+  riser sat at the right edge of the cell, so c1o carried 83 fF against the 2 uA
+  pull-up and thr stayed high for about 110 ns after C_DC was reset. tdone fired
+  1.9 ns into the next window. The comparator devices now sit in adjacent rows and
+  each riser is at the middle of its net's terminals, which leaves 9 fF on c1o.
+- **TopMetal1 spacing (TM1.b).** The larger cmim cells draw TopMetal1 only 0.06 um
+  inside the MIM, so capacitors 0.8 um apart broke the rule. The gap is 1.2 um.
+- **Metal1 area (M1.d).** Via1 pads of 0.29 x 0.31 um are below 0.09 um2. They are
+  0.31 um squares.
+- **Shared PCell temporary files.** The kit's PCell library writes preprocessed files
+  under fixed names in the temporary folder. ``layout/timer.py`` gives it a folder of
+  its own and removes it afterwards.
