@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/cendual.toml
 TIMER := signoff/timer.toml
 
-.PHONY: all cosim logic layout layout-plot tables model sim test unit signoff clean
+.PHONY: all cosim logic layout layout-plot tables model mismatch sim test unit signoff clean
 
 all: cosim
 
@@ -27,6 +27,10 @@ tables:
 
 model:
 	$(PYTHON) model/cendual_model.py --listed
+
+# MISMATCH RECORD
+mismatch:
+	signoff sim $(CONFIG) mismatch --corner tt,ss_cold,ff_hot --samples 10 -j 2
 
 # TYPICAL STEP RUN
 sim: cosim layout

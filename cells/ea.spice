@@ -10,13 +10,13 @@ XMbias ib ib avin avin sg13_hv_pmos w=27.5u l=2u ng=3      ; 10 uA at gm/ID 8
 XMtail tail ib avin avin sg13_hv_pmos w=27.5u l=2u ng=3    ; 10 uA tail
 
 * INPUT STAGE
-XM1 d1 inn tail tail sg13_hv_pmos w=36.99u l=1u ng=4    ; gm/ID 15 for gain and offset
-XM2 d2 vref_f tail tail sg13_hv_pmos w=36.99u l=1u ng=4
-XM3 d1 d1 gnd gnd sg13_hv_nmos w=4.1u l=2u                  ; gm/ID 8 mirror load
-XM4 d2 d1 gnd gnd sg13_hv_nmos w=4.1u l=2u
+XM1 d1 inn tail tail sg13_hv_pmos w=77.75u l=2u ng=8      ; gm/ID 15, 155 um2 for 0.5 mV offset sigma
+XM2 d2 vref_f tail tail sg13_hv_pmos w=77.75u l=2u ng=8
+XM3 d1 d1 gnd gnd sg13_hv_nmos w=8.68u l=4u                ; gm/ID 8 mirror load, long for offset
+XM4 d2 d1 gnd gnd sg13_hv_nmos w=8.68u l=4u
 
 * OUTPUT STAGE
-XM5 out d2 gnd gnd sg13_hv_nmos w=24.6u l=2u ng=3          ; load current density at 30 uA
+XM5 out d2 gnd gnd sg13_hv_nmos w=52.08u l=4u ng=6         ; load current density at 30 uA
 XM6 out ib avin avin sg13_hv_pmos w=82.5u l=2u ng=9        ; 30 uA
 XCc d2 out cap_cmim w=36.51u l=36.51u                      ; 2 pF Miller capacitor
 .ends ea

@@ -1,10 +1,17 @@
 """Divider and type-II network of the 1.8 V loop."""
-from sizing.loop import network, report
+from sizing.loop import divider, network
+
+RAIL = 1.8
 
 
 def sizes():
-    return network(1.8)
+    table = divider(RAIL)
+    compensation = network(RAIL)
+    for name in ("XRz", "XCz", "XCp"):
+        table[name] = compensation[name]
+    return table
 
 
 if __name__ == "__main__":
-    report(1.8)
+    for name, values in sizes().items():
+        print(name, values)

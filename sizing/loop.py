@@ -39,3 +39,46 @@ def network(rail):
 def report(rail):
     for name, values in network(rail).items():
         print(name, values)
+
+
+# MATCHED DIVIDER
+R_UNIT = 25e3           # ohm, every divider unit
+WIDTH_UNIT = 2.0        # um, about 0.09% sigma a unit in the kit's mismatch model
+SHEET_RPPD = 260.0      # ohm/sq
+# The kit model draws rppd 12 nm wider than given and adds 35 ohm um at each head,
+# which a DC sweep of 25 kOhm units from 1 to 4 um wide reproduces within 2 ohm.
+RPPD_WIDTH_GAIN = 0.012
+RPPD_HEADS = 70.0       # ohm um, both heads
+
+
+def rppd(resistance, width=WIDTH_UNIT):
+    body = resistance - RPPD_HEADS / width
+    return {"w": width, "l": snap(body / SHEET_RPPD * (width + RPPD_WIDTH_GAIN))}
+
+
+def legs(rail):
+    """Unit counts of the top and bottom legs, both in series."""
+    top = R_TOP / R_UNIT
+    bottom = top * VREF / (rail - VREF)
+    if abs(top - round(top)) > 1e-9 or abs(bottom - round(bottom)) > 1e-9 or round(top) % 2:
+        raise ValueError(f"{rail} V: the legs are not an even top count over whole units ({top}, {bottom})")
+    return round(top), round(bottom)
+
+
+def row(top, bottom):
+    """Placement order in one row: the bottom units in the middle, the top units split
+    evenly around them and a dummy at each end, so both legs share one centroid."""
+    half = ["top"] * (top // 2)
+    return ["dummy"] + half + ["bottom"] * bottom + half + ["dummy"]
+
+
+def divider(rail):
+    """Unit instances of the divider, in placement order."""
+    unit = rppd(R_UNIT)
+    names = {"top": 0, "bottom": 0, "dummy": 0}
+    table = {}
+    for kind in row(*legs(rail)):
+        names[kind] += 1
+        label = {"top": "XRtop", "bottom": "XRbot", "dummy": "XRdum"}[kind]
+        table[f"{label}{names[kind]}"] = dict(unit)
+    return table
