@@ -76,7 +76,7 @@ XMla o db ra gnd sg13_hv_nmos w=5.13u l=4u
 XMlb db db rb gnd sg13_hv_nmos w=5.13u l=4u
 XRla ra gnd gnd rhigh w=0.5u l=183.82u                            ; 500 kOhm
 XRlb rb gnd gnd rhigh w=0.5u l=183.82u
-XCi o gnd cap_cmim w=31.62u l=31.62u                               ; 1.5 pF, about 300 kHz loop
+XCi o gnd cap_cmim w=44.72u l=44.72u                               ; 3 pF, about 100 kHz loop, 54 deg at ff_hot
 XMx gy o rx gnd sg13_hv_nmos w=3.31u l=1u                     ; gm/ID 20 at I_REF / 20
 XRx rx gnd gnd rhigh w=0.5u l=110.29u                             ; 300 kOhm
 XMy gy gy avin avin sg13_hv_pmos w=1.18u l=4u                 ; gm/ID 5
