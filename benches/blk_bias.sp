@@ -1,6 +1,6 @@
 * bias reference, branch current and start-up from an AVIN ramp
 vavin avin 0 pwl(0 0 1u {vdd})
-xb avin 0 o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 bias
+xb avin 0 o1 o2 o3 o4 o5 o6 o7 o8 o9 bias
 * each branch into a diode-connected PMOS like its consumer
 xd1 o1 o1 avin avin sg13_hv_pmos w=27.5u l=2u ng=3
 xd2 o2 o2 avin avin sg13_hv_pmos w=27.5u l=2u ng=3
@@ -11,9 +11,6 @@ vm6 avin o6 0
 vm7 avin o7 0
 vm8 avin o8 0
 vm9 avin o9 0
-vm10 avin o10 0
-vm11 avin o11 0
-vm12 avin o12 0
 .tran 10n 20u
 .control
 run

@@ -22,8 +22,7 @@ Xload_low out_low 0 cap_cmim w=5.77u l=5.77u
 * DOWN SHIFTER, from an AVIN edge into the sequencer's input inverter
 Vstep_dn step_dn 0 pulse(0 {vdd} 5n 1n 1n 20n 40n)
 Rsource step_dn in_dn 1k
-Idn ib 0 10u
-Xdn in_dn out_dn avin vddl 0 ib lvl_dn
+Xdn in_dn out_dn avin vddl 0 lvl_dn
 Xload_dn load_dn out_dn vddl 0 sg13g2_inv_1
 
 .control

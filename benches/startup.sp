@@ -11,7 +11,7 @@ Rvref vref_src vref 200
 Vclk clk 0 pulse(0 1.2 100n 2n 2n 248n 500n)
 
 xbias avin 0 ib_isense ib_ramp ib_pwm ib_ea1 ib_ea2 ib_ls1 ib_ls2 ib_timer ib_retdet
-+ ib_lvl1 ib_lvl2 ib_lvl3 bias
++ bias
 
 * CONSUMER INPUTS
 Vm_isense in_isense ib_isense 0
@@ -30,12 +30,6 @@ Vm_ls2 in_ls2 ib_ls2 0
 xd_ls2 in_ls2 in_ls2 avin avin sg13_hv_pmos w=27.5u l=2u ng=3
 Vm_retdet in_retdet ib_retdet 0
 xd_retdet in_retdet in_retdet avin avin sg13_hv_pmos w=27.5u l=2u ng=3
-Vm_lvl1 in_lvl1 ib_lvl1 0
-xd_lvl1 in_lvl1 in_lvl1 avin avin sg13_hv_pmos w=4.52u l=1u
-Vm_lvl2 in_lvl2 ib_lvl2 0
-xd_lvl2 in_lvl2 in_lvl2 avin avin sg13_hv_pmos w=4.52u l=1u
-Vm_lvl3 in_lvl3 ib_lvl3 0
-xd_lvl3 in_lvl3 in_lvl3 avin avin sg13_hv_pmos w=4.52u l=1u
 Vm_timer in_timer ib_timer 0
 
 * TIMER
@@ -60,19 +54,19 @@ set wr_singlescale
 set wr_vecnames
 save v(xfast.avin) v(xslow.avin) v(xfast.sel_a) v(xslow.sel_a)
 + i(v.xfast.vm_isense) i(v.xfast.vm_ramp) i(v.xfast.vm_pwm) i(v.xfast.vm_ea1) i(v.xfast.vm_ea2)
-+ i(v.xfast.vm_ls1) i(v.xfast.vm_ls2) i(v.xfast.vm_retdet) i(v.xfast.vm_lvl1) i(v.xfast.vm_lvl2)
-+ i(v.xfast.vm_lvl3) i(v.xfast.vm_timer) i(v.xfast.vm_isa) i(v.xfast.vm_isb)
++ i(v.xfast.vm_ls1) i(v.xfast.vm_ls2) i(v.xfast.vm_retdet)
++ i(v.xfast.vm_timer) i(v.xfast.vm_isa) i(v.xfast.vm_isb)
 + i(v.xslow.vm_isense) i(v.xslow.vm_ramp) i(v.xslow.vm_pwm) i(v.xslow.vm_ea1) i(v.xslow.vm_ea2)
-+ i(v.xslow.vm_ls1) i(v.xslow.vm_ls2) i(v.xslow.vm_retdet) i(v.xslow.vm_lvl1) i(v.xslow.vm_lvl2)
-+ i(v.xslow.vm_lvl3) i(v.xslow.vm_timer) i(v.xslow.vm_isa) i(v.xslow.vm_isb)
++ i(v.xslow.vm_ls1) i(v.xslow.vm_ls2) i(v.xslow.vm_retdet)
++ i(v.xslow.vm_timer) i(v.xslow.vm_isa) i(v.xslow.vm_isb)
 tran 10n 125u 0 50n uic
 linearize
 wrdata startup.txt v(xfast.avin) v(xslow.avin) v(xfast.sel_a) v(xslow.sel_a)
 + i(v.xfast.vm_isense) i(v.xfast.vm_ramp) i(v.xfast.vm_pwm) i(v.xfast.vm_ea1) i(v.xfast.vm_ea2)
-+ i(v.xfast.vm_ls1) i(v.xfast.vm_ls2) i(v.xfast.vm_retdet) i(v.xfast.vm_lvl1) i(v.xfast.vm_lvl2)
-+ i(v.xfast.vm_lvl3) i(v.xfast.vm_timer) i(v.xfast.vm_isa) i(v.xfast.vm_isb)
++ i(v.xfast.vm_ls1) i(v.xfast.vm_ls2) i(v.xfast.vm_retdet)
++ i(v.xfast.vm_timer) i(v.xfast.vm_isa) i(v.xfast.vm_isb)
 + i(v.xslow.vm_isense) i(v.xslow.vm_ramp) i(v.xslow.vm_pwm) i(v.xslow.vm_ea1) i(v.xslow.vm_ea2)
-+ i(v.xslow.vm_ls1) i(v.xslow.vm_ls2) i(v.xslow.vm_retdet) i(v.xslow.vm_lvl1) i(v.xslow.vm_lvl2)
-+ i(v.xslow.vm_lvl3) i(v.xslow.vm_timer) i(v.xslow.vm_isa) i(v.xslow.vm_isb)
++ i(v.xslow.vm_ls1) i(v.xslow.vm_ls2) i(v.xslow.vm_retdet)
++ i(v.xslow.vm_timer) i(v.xslow.vm_isa) i(v.xslow.vm_isb)
 .endc
 .end

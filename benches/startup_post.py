@@ -16,8 +16,7 @@ import numpy as np
 RAMPS = ("fast", "slow")
 BRANCHES = {          # meter name in the deck: nominal current in A
     "isense": 10e-6, "ramp": 10e-6, "pwm": 10e-6, "ea1": 10e-6, "ea2": 10e-6,
-    "ls1": 10e-6, "ls2": 10e-6, "retdet": 10e-6, "lvl1": 10e-6, "lvl2": 10e-6,
-    "lvl3": 10e-6, "timer": 10e-6,
+    "ls1": 10e-6, "ls2": 10e-6, "retdet": 10e-6, "timer": 10e-6,
 }
 I_REF = 12e-6         # A, the timer's reference, on isen_a while sel_a is low, else on isen_b
 AVIN_START = 2.9      # V

@@ -38,12 +38,12 @@ Rret ret 0 1k
 Xtimer avin 0 vref sel_a tmr_a isen_a isen_b ib_timer ret tdone timer
 
 * TIMER DONE INTO THE SEQUENCER
-Xdn_tdone tdone tdone_l avin vddl 0 ib_lvl3 lvl_dn
+Xdn_tdone tdone tdone_l avin vddl 0 lvl_dn
 Xseq_input tdone_b tdone_l vddl 0 sg13g2_inv_1
 
 * BIAS
 * The branches of the other consumers sink their 10 uA from AVIN.
-Xbias avin 0 avin avin avin avin avin avin avin ib_timer avin avin avin ib_lvl3 bias
+Xbias avin 0 avin avin avin avin avin avin avin ib_timer avin bias
 
 * WIRE LOADS, as estimated at the top level
 Cw_sel sel_a 0 30f

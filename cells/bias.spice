@@ -1,5 +1,5 @@
 * Self-biased 10 uA reference on rppd with one sinking branch per consumer
-.subckt bias avin gnd ib_isense ib_ramp ib_pwm ib_ea1 ib_ea2 ib_ls1 ib_ls2 ib_timer ib_retdet ib_lvl1 ib_lvl2 ib_lvl3
+.subckt bias avin gnd ib_isense ib_ramp ib_pwm ib_ea1 ib_ea2 ib_ls1 ib_ls2 ib_timer ib_retdet
 
 * CORE
 XP1 n1 n2 avin avin sg13_hv_pmos w=27.5u l=2u ng=3      ; 10 uA at gm/ID 8
@@ -29,7 +29,4 @@ XO_ls1 ib_ls1 n1 gnd gnd sg13_hv_nmos w=14.74u l=2u
 XO_ls2 ib_ls2 n1 gnd gnd sg13_hv_nmos w=14.74u l=2u
 XO_timer ib_timer n1 gnd gnd sg13_hv_nmos w=14.74u l=2u
 XO_retdet ib_retdet n1 gnd gnd sg13_hv_nmos w=14.74u l=2u
-XO_lvl1 ib_lvl1 n1 gnd gnd sg13_hv_nmos w=14.74u l=2u
-XO_lvl2 ib_lvl2 n1 gnd gnd sg13_hv_nmos w=14.74u l=2u
-XO_lvl3 ib_lvl3 n1 gnd gnd sg13_hv_nmos w=14.74u l=2u
 .ends bias

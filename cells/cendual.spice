@@ -18,9 +18,9 @@ xup_tmr tmr_run tmr_a vddl avin gnd lvl_up
 xup_sns sns_en sns_a vddl avin gnd lvl_up
 
 * LEVEL SHIFTERS TO VDDL
-xdn_trip trip trip_l avin vddl gnd ib_lvl1 lvl_dn
-xdn_armed armed armed_l avin vddl gnd ib_lvl2 lvl_dn
-xdn_tdone tdone tdone_l avin vddl gnd ib_lvl3 lvl_dn
+xdn_trip trip trip_l avin vddl gnd lvl_dn
+xdn_armed armed armed_l avin vddl gnd lvl_dn
+xdn_tdone tdone tdone_l avin vddl gnd lvl_dn
 
 * POWER PATH
 xdrv pvin gnd hs_p ls_p gp gn drv_hsls
@@ -45,7 +45,7 @@ xtimer avin gnd vref sel_a tmr_a isen_a isen_b ib_timer ret tdone timer
 xretdet avin gnd lx_k y_k sel_a hs_a ib_retdet ret retdet
 
 * BIAS
-xbias avin gnd ib_isense ib_ramp ib_pwm ib_ea1 ib_ea2 ib_ls1 ib_ls2 ib_timer ib_retdet ib_lvl1 ib_lvl2 ib_lvl3 bias
+xbias avin gnd ib_isense ib_ramp ib_pwm ib_ea1 ib_ea2 ib_ls1 ib_ls2 ib_timer ib_retdet bias
 
 * WIRE LOAD ESTIMATES
 * Logic nets about 300 um of Metal2 at 0.1 fF/um, the vsense and V_C runs about 500 um.

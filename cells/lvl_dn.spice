@@ -1,4 +1,4 @@
-.subckt lvl_dn in out avin vddl gnd ib
+.subckt lvl_dn in out avin vddl gnd
 
 * FIRST STAGE ON VDDL
 * Thick-oxide gates take the full AVIN swing, and the PMOS stays off with its gate above VDDL.
@@ -7,8 +7,5 @@ XMdown mid in gnd gnd sg13_hv_nmos w=0.3u l=0.45u     ; minimum width covers the
 
 * OUTPUT
 Xinvert out mid vddl gnd sg13g2_inv_1
-
-* BIAS TERMINATION
-XMbias ib ib avin avin sg13_hv_pmos w=4.52u l=1u      ; 10 uA at gm/ID 5
 
 .ends

@@ -49,7 +49,7 @@ Signal crossing
      - in out vddl vddh gnd
      - Non-inverting, vddh is pvin or avin. Nine instances.
    * - lvl_dn
-     - in out avin vddl gnd ib
+     - in out avin vddl gnd
      - Non-inverting, from AVIN levels to VDDL. Three instances (trip, armed, tdone).
 
 Control
@@ -90,5 +90,5 @@ Control
        at the slot's start value, or when the current through MN reaches zero. It is held low
        while hs_a is high.
    * - bias
-     - avin gnd ib_isense ib_ramp ib_pwm ib_ea1 ib_ea2 ib_ls1 ib_ls2 ib_timer ib_retdet ib_lvl1 ib_lvl2 ib_lvl3
+     - avin gnd ib_isense ib_ramp ib_pwm ib_ea1 ib_ea2 ib_ls1 ib_ls2 ib_timer ib_retdet
      - Self-biased core on rppd with start-up. Each output sinks 10 uA.

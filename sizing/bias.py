@@ -12,7 +12,7 @@ SHEET_RPPD = 260.0      # ohm/sq
 WIDTH_RPPD = 1.0        # um
 # the square law overstates the pair's difference, so benches/blk_bias.sp at tt set this trim
 SQUARE_LAW_TRIM = 0.976
-OUTPUTS = ["isense", "ramp", "pwm", "ea1", "ea2", "ls1", "ls2", "timer", "retdet", "lvl1", "lvl2", "lvl3"]
+OUTPUTS = ["isense", "ramp", "pwm", "ea1", "ea2", "ls1", "ls2", "timer", "retdet"]
 
 
 def resistor():

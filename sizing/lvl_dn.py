@@ -15,8 +15,6 @@ VDDL_LOW = 1.1     # V, pull-up gate drive at the lowest VDDL less margin
 AVIN = 3.3         # V
 STAGE_CAP = 10e-15  # F, kit inverter input and own drains
 EDGE = 0.5e-9      # s
-BIAS_CURRENT = 10e-6  # A, sunk by the bias cell
-BIAS_GM_ID = 5.0
 
 
 def sizes():
@@ -25,13 +23,9 @@ def sizes():
     pull_up = PMOS.width(gm_id_at(PMOS, VDDL_LOW, 0.4), 0.4, drive_current)
     pull_down = NMOS.width(gm_id_at(NMOS, AVIN, 0.45), 0.45, drive_current)
 
-    # Terminator of the unused bias input
-    bias = PMOS.width(BIAS_GM_ID, 1.0, BIAS_CURRENT)
-
     return {
         "XMup": {"w": pull_up, "l": 0.4},
         "XMdown": {"w": max(pull_down, 0.3), "l": 0.45},
-        "XMbias": {"w": bias, "l": 1.0},
     }
 
 

@@ -76,8 +76,8 @@ def test_branch_settled_before_avin_reaches_start_counts_zero(tmp_path, capsys):
 
 
 def test_worst_branch_and_ramp_in_either_order(tmp_path, capsys):
-    for late in ({("fast", "ea1"): 9e-6, ("fast", "lvl3"): 4e-6},
-                 {("fast", "ea1"): 4e-6, ("fast", "lvl3"): 9e-6}):
+    for late in ({("fast", "ea1"): 9e-6, ("fast", "timer"): 4e-6},
+                 {("fast", "ea1"): 4e-6, ("fast", "timer"): 9e-6}):
         write(tmp_path / "s.txt", run(late))
         assert figures(tmp_path / "s.txt", capsys)["t_settle_fast_us"] == pytest.approx(expected(9e-6, 1e-6), abs=0.05)
     for late in ({("fast", "pwm"): 12e-6, ("slow", "pwm"): 92e-6},
