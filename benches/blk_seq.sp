@@ -33,12 +33,9 @@ Rtrip trip_source trip_a 1k
 Rtdone tdone_source tdone_a 1k
 
 * LEVEL SHIFTERS INTO THE SEQUENCER
-Ibias1 ib1 0 10u
-Ibias2 ib2 0 10u
-Ibias3 ib3 0 10u
-Xdn_trip trip_a trip avin vddl 0 ib1 lvl_dn
-Xdn_armed armed_a armed avin vddl 0 ib2 lvl_dn
-Xdn_tdone tdone_a tdone avin vddl 0 ib3 lvl_dn
+Xdn_trip trip_a trip avin vddl 0 lvl_dn
+Xdn_armed armed_a armed avin vddl 0 lvl_dn
+Xdn_tdone tdone_a tdone avin vddl 0 lvl_dn
 
 * SEQUENCER, each output loaded by a level shifter input
 Xseq vddl 0 clk en test trip armed tdone hs_on ls_on sw_a sw_b fw_on tmr_run sel_b sns_en seq

@@ -4,16 +4,14 @@
 Xin_clk clk_n clk vddl gnd sg13g2_inv_1
 Xin_en en_n en vddl gnd sg13g2_inv_1
 Xin_test test_n test vddl gnd sg13g2_inv_1
-Xin_trip trip_n trip vddl gnd sg13g2_inv_1
-Xin_armed armed_n armed vddl gnd sg13g2_inv_1
-Xin_tdone tdone_n tdone vddl gnd sg13g2_inv_1
 
 * BRIDGES AND SEQUENCER
-* Every pin has one kit inverter, so the sequencer takes and gives inverted bits.
+* trip, armed and tdone arrive from the kit inverter that ends each lvl_dn and are taken as
+* they are. Every other pin has a kit inverter here, so those bits are taken and given inverted.
 * Model seq_core is defined by each deck, because only the deck text gets $ROOT
 * replaced and d_cosim opens its library relative to the run folder.
-Ain [clk_n en_n test_n trip_n armed_n tdone_n] [clk_d en_d test_d trip_d armed_d tdone_d] seq_adc
-Acore [~clk_d ~en_d ~test_d ~trip_d ~armed_d ~tdone_d] [~hs_d ~ls_d ~sw_a_d ~sw_b_d ~fw_d ~tmr_d ~sel_d ~sns_d] seq_core
+Ain [clk_n en_n test_n trip armed tdone] [clk_d en_d test_d trip_d armed_d tdone_d] seq_adc
+Acore [~clk_d ~en_d ~test_d trip_d armed_d tdone_d] [~hs_d ~ls_d ~sw_a_d ~sw_b_d ~fw_d ~tmr_d ~sel_d ~sns_d] seq_core
 Aout [hs_d ls_d sw_a_d sw_b_d fw_d tmr_d sel_d sns_d] [hs_n ls_n sw_a_n sw_b_n fw_n tmr_n sel_n sns_n] seq_dac
 
 .model seq_adc adc_bridge in_low=0.6 in_high=0.6 rise_delay=0.1n fall_delay=0.1n
