@@ -1,12 +1,13 @@
 * Rails, reference filters and compensation nodes near their working levels
-* A cap_cmim holds its charge on its inner node 1, so that node is preset too.
+* A cap_cmim holds its charge on its inner node 1, so that node is preset too, except in
+* the drawn timer, whose extracted netlist has no such node.
 .ic v(vc1)=1.2 v(vo1)=1.2 v(vc2)=1.8 v(vo2)=1.8
 .ic v(xdut.xea1.vref_f)=0.6 v(xdut.xea1.xcf.1)=0.6
 .ic v(xdut.xea2.vref_f)=0.6 v(xdut.xea2.xcf.1)=0.6
-.ic v(xdut.xtimer.vref_f)=0.6 v(xdut.xtimer.xcref.1)=0.6
+.ic v(xdut.xtimer.vref_f)=0.6
 .ic v(xdut.inn1)=0.6 v(xdut.inn2)=0.6
 .ic v(xdut.vcomp1)={vc_preset1} v(xdut.xfb1.nz)={vc_preset1} v(xdut.xfb1.xcz.1)={vc_preset1} v(xdut.xfb1.xcp.1)={vc_preset1}
 .ic v(xdut.vcomp2)={vc_preset2} v(xdut.xfb2.nz)={vc_preset2} v(xdut.xfb2.xcz.1)={vc_preset2} v(xdut.xfb2.xcp.1)={vc_preset2}
 .ic v(xdut.xea1.d2)=0.81 v(xdut.xea1.xcc.1)=0.81 v(xdut.xea2.d2)=0.81 v(xdut.xea2.xcc.1)=0.81
-.ic v(xdut.xtimer.o)=0.91 v(xdut.xtimer.xci.1)=0.91
-.ic v(xdut.xtimer.gy)=2.26 v(xdut.xtimer.g2)=2.26 v(xdut.xtimer.xcf.1)=2.26
+.ic v(xdut.xtimer.o)=0.91
+.ic v(xdut.xtimer.gy)=2.26 v(xdut.xtimer.g2)=2.26
