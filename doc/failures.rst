@@ -170,6 +170,62 @@ Whole converter
   step_core and step_io at ff_hot, full at ff_hot) then ran through; step_core at
   tt stopped later, in the LX pad diode. Removing the pad diodes of LX and Y as well
   made nearly every run stop within 10 us, so they stay.
+- **Random stops traced to the loosened truncation tolerance.** With the catches,
+  the pedestal and the new return detector in place, the converter runs still
+  stopped with "timestep too small" at dead-time and clock-edge events, at a node
+  or device that changed with every small edit of the circuit. ngspice sets trtol to
+  1 when XSPICE devices are present, and the first landing had restored 7 with
+  ``xtrtol=7``. We ran dc, full, step_io and step_core for 5 us at tt, ss_cold and
+  ff_hot (12 runs) with each setting:
+
+  ========================== ======= ========================== ====================
+  Setting                    Stopped Iterations a run (mean)    Where stopped
+  ========================== ======= ========================== ====================
+  trapezoidal, xtrtol=7      4 of 12 39,952                     dc ff_hot 0.61 us,
+                                                                full ff_hot 1.53 us,
+                                                                full tt 2.86 us,
+                                                                step_io ss_cold 1.86 us
+  gear, xtrtol=28            2 of 12 33,683                     dc ff_hot 2.11 us,
+                                                                full ff_hot 0.10 us
+  trapezoidal, xtrtol=3      2 of 6  56,925                     dc tt 1.36 us,
+                                                                full ff_hot 1.11 us
+  trapezoidal, xtrtol=2      0 of 12 68,870
+  trapezoidal, xtrtol=1      0 of 12 87,949
+  ========================== ======= ========================== ====================
+
+  The figures of the runs that finished agree to within 0.3 mV and 0.3 points
+  (dc at tt: 1.19400, 1.19372 and 1.19374 V on VO1 and 1.79104, 1.79091 and
+  1.79091 V on VO2 at xtrtol 7, 2 and 1; dc at ss_cold: 1.20004, 1.19985 and
+  1.19986 V; full at ss_cold: 67.41, 67.67 and 67.67% efficiency and 12.17, 12.25
+  and 12.28% freewheel, all 5 us runs that have not settled). The converter decks now
+  use ``xtrtol=2``, which costs 1.7 times the iterations of ``xtrtol=7``. Gear with
+  a loose tolerance was the cheapest setting but still stopped, and gear at
+  ``xtrtol=7`` took 49,097 iterations for 4 us of dc at tt against 30,971 for
+  trapezoidal.
+
+Regulation loops and benches
+----------------------------
+
+- **Error amplifier offset of 2.4 to 2.7 mV sigma.** The 4.1/2 um loads and the
+  37 um2 input pair were too small for the hv devices' mismatch, against 1.8 mV
+  (0.3% of VREF). The loads are L = 4 um and the inputs L = 2 um now, which gives
+  1.1 to 1.4 mV over 10 seeds at each corner (``make mismatch``).
+- **Timer reference loop at 40.5 degrees at ff_hot.** The rhigh resistors of the loop
+  drop 25% at that corner, which nearly doubles its crossover. The integrating
+  capacitor XCi went from 1.5 to 3 pF, which gives 53.7 degrees at 198 kHz there
+  (stab bench) and slows the start-up at ss_cold from 9.4 to 12.6 us.
+- **stab bench, loops coupled through VREF.** A shared 200 Ohm VREF node carried one
+  loop's drive into another, and the timer's crossover read 5.9 kHz instead of
+  171 kHz. Each loop has its own VREF source.
+- **stab bench, held twin at another DC point.** With a current-source load on isense
+  the operating point fell back to a transient solve, in which the 1 F hold
+  capacitors pinned their nodes at 0 V. A load resistor lets the normal solve
+  succeed, and ``benches/stab_post.py`` checks that both twins share a DC point.
+- **startup bench, "timestep too small" at clock edges.** It named avin, vref, ph1 and
+  clk with AVIN through 20 mOhm, trapezoidal integration and a level shifter on the
+  clock input at ff_hot. The bench drives AVIN as a ramp, stands a source in for the
+  shifter on sel_a and runs ``method=gear reltol=1e-4``. The converter benches keep
+  the shifter in place.
 
 Timer layout
 ------------

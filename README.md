@@ -10,14 +10,17 @@ channel's error amplifier, discharges it into the rail, and then freewheels it.
 The freewheel time adapts to the load (adaptive pseudo-continuous conduction). A
 mode-control timer charges a MIM capacitor with a switched-capacitor reference
 current less the sensed load current of the active rail, so the discharge is
-allowed to run longer as the load grows. A volt-second return detector also ends
-the discharge once the inductor current is back at its value at the start of the
-period, so a heavy rail never hands a large current to a light one. We follow
+allowed to run longer as the load grows. A volt-second return detector on the
+Kelvin taps of LX and Y also ends the discharge once the inductor current is back at
+its value at the start of the period, or at zero, so a heavy rail never hands a large
+current to a light one and no slot ends with reverse current. We follow
 "4.15 W SIDO Buck Converter with Low Cross Regulation Using Adaptive PCCM Control"
 (Lee, Wang, Wang), Sections II-A to II-C, for the timer and the two current sensors.
 
 Every analog block is transistors on the kit's high-voltage devices. The channel
-sequencer is SystemVerilog, run in ngspice through d_cosim with Verilator.
+sequencer is SystemVerilog, run in ngspice through d_cosim with Verilator. The
+mode-control timer is drawn (`layout/timer.py`) and signed off on its extracted
+netlist, which the converter benches also use.
 
 ## Block diagram
 
@@ -25,14 +28,14 @@ sequencer is SystemVerilog, run in ngspice through d_cosim with Verilator.
  PVIN ──┬──────────────────────────────┐
         │  drv_hsls ──gp──► MP ─┐      │                 ┌─► MA ──► VC1 ─R_SEN─► VO1
         │           ──gn──► MN ─┴─ LX ─┤ L (off chip) ─ Y ┼─► MB ──► VC2 ─R_SEN─► VO2
-        │                              │                 └─► MF ──► GND
-        │  isense (sense FET on gp) ──► vsense ◄── ramp        ▲ drv_out
-        │                                  │                   │
-        │  ea + fb_core ─► V_C1 ─┐         ▼                   │
-        │  ea + fb_io   ─► V_C2 ─┴─► pwm_cmp ─► trip, armed ─┐ │
-        │                                                     ▼ │
+        │             GND ─►|─ LX      │     Y ─|◄─ VC2  └─► MF ──► GND   (Schottky catches)
+        │  isense (sense FET on gp, 0.3 V pedestal) ──► vsense ◄── ramp     ▲ drv_out
+        │                                  │                                │
+        │  ea + fb_core ─► V_C1 ─┐         ▼                                │
+        │  ea + fb_io   ─► V_C2 ─┴─► pwm_cmp ─► trip, armed ─┐              │
+        │                                                     ▼              │
         │  lsense ×2 ─► I_SEN ─► timer ─► tdone ──► lvl_dn ─► seq (SystemVerilog, VDDL)
-        │                                                     │
+        │  retdet (lx_k, y_k) ─► ret ─┘                       │
         └── lvl_up ×9 ◄── hs_on ls_on sw_a sw_b fw_on tmr_run sel_b sns_en
  bias: one 10 uA branch per consumer
 ```
@@ -46,28 +49,30 @@ equal to its sizing script. Ports are listed in `doc/blocks.rst`.
 
 | Cell | Contents | MOS |
 |---|---|---|
-| pwr_stage | MP, MN, MA, MB, MF in 50 um fingers, Kelvin taps, route and well resistance, pad ESD diodes and 1 nF of PVIN decoupling | 5 |
+| pwr_stage | MP, MN, MA, MB, MF in 50 um fingers, Schottky catch arrays on Y and LX, Kelvin taps, route resistance, pad ESD diodes and 1 nF of PVIN decoupling | 5 |
 | drv_hsls | MP and MN drivers with gate-sensed dead time | 30 |
 | drv_out | MA, MB and MF drivers, break-before-make at Y | 46 |
-| seq | the sequencer in d_cosim behind kit sg13g2 inverters on VDDL | 28 |
+| seq | the sequencer in d_cosim behind kit sg13g2 inverters on VDDL | 22 |
 | lvl_up | VDDL to PVIN or AVIN, nine instances | 8 |
-| lvl_dn | AVIN to VDDL, three instances | 5 |
-| isense | sense FET with a 5-bit finger trim, folded-cascode regulating amplifier, R_SENSE, SNS switch | 50 |
+| lvl_dn | AVIN to VDDL, three instances | 4 |
+| isense | sense FET with a 5-bit finger trim, folded-cascode regulating amplifier, R_SENSE on a 0.3 V pedestal, SNS switch | 53 |
 | ramp | slope compensation current during CHARGE, reset in TEST | 18 |
 | pwm_cmp | V_C mux, comparator, blanking restarted at every clock edge | 26 |
 | ea | two-stage Miller amplifier, two instances | 8 |
-| fb_core, fb_io | divider and type-II network | 0 |
+| fb_core, fb_io | common-centroid divider of 25 kOhm rppd units and type-II network | 0 |
 | lsense | R_SEN, R_C and the matching amplifier, two instances | 9 |
-| timer | switched-capacitor I_REF, C_DC, threshold comparator and the volt-second return detector | 93 |
-| bias | self-biased rppd reference with start-up, 100 pF of AVIN decoupling | 18 |
+| timer | switched-capacitor I_REF, C_DC and the threshold comparator; drawn | 52 |
+| retdet | volt-second return detector on lx_k and y_k, zero-current comparator | 43 |
+| bias | self-biased rppd reference with start-up, 100 pF of AVIN decoupling | 16 |
 
-The converter holds 435 MOS devices, 52 of them in 26 kit sg13g2 inverters.
+The converter holds 429 MOS devices, 46 of them in 23 kit sg13g2 inverters.
 
 Against the plan, `seq` is a leaf of its own, because the d_cosim device and its
-bridges need a subcircuit. `pwr_stage` and `bias` carry things the plan does not
-name: pad ESD diodes on LX and Y, the spread resistance of MB's n-well and on-chip
-decoupling on PVIN and AVIN. Each was added when the simulator stopped on a
-dead-time or bond-wire event (`doc/failures.rst`).
+bridges need a subcircuit, and the return detector is a leaf of its own (`retdet`),
+so that the drawn timer holds only the timer. `pwr_stage` and `bias` carry things the
+plan does not name: pad ESD diodes on LX and Y and on-chip decoupling on PVIN and
+AVIN, both added when the simulator stopped on a bond-wire event
+(`doc/failures.rst`).
 
 ## Results
 
@@ -115,11 +120,12 @@ I_SEN at 60 mA, which gives t_D(60 mA) = 213 ns nominal and at least 149 ns acro
 the spread. Every pair settles with margin (the light rail's charge at the shortest
 CHARGE is at most 0.43 of its load), and the freewheel at 60/60 mA is at most 1.6%.
 The pairs 60/10 and 10/60 (`--listed`) also settle in the model but stay a listed
-limit until pulse skipping exists. The model takes a 0.3 V pedestal under V_SENSE;
-the circuit has none yet and runs V_C lower.
+limit until pulse skipping exists. The model takes a 0.3 V pedestal under V_SENSE,
+which `isense` now has.
 
-The netlist's C_DC is 1.4 pF, because the threshold comparator's delay and the node's own
-capacitance add to the plain law (`sizing/timer.py`).
+The drawn C_DC is 17 unit capacitors, 1.408 pF, because the threshold comparator's
+delay and the node's own capacitance add to the plain law (`sizing/timer.py`). C_SC
+and its twin are 16 units each in the same common-centroid array.
 
 ## Budgets
 
