@@ -120,6 +120,17 @@ Timer and load sense
   -0.4 V. A fire that pulled o2 to ground made the comparator's input device conduct
   backwards, drawing 200 uA from AVIN, so the fire device is long (0.28/2 um). A
   half-size dummy switch cancels the autozero switch's charge injection.
+- **Freewheel level left where start-up put it.** Once the return detector met its
+  ideal within 3 ns, every slot handed on the current it had started with, and only
+  the freewheel's own loss (L/R near 4 us) could lower it. The step benches, which
+  start from zero inductor current with the compensation preset, built a freewheel
+  level near 70 to 90 mA in the first microseconds and kept it: at ss_cold before the
+  VO1 step the freewheel took 70 to 80% of the period, the shortest CHARGE (13 ns)
+  still overfed VO1, V_C1 sat at 0.12 V on the comparator's floor and step_core read
+  0.56 mV/mA and reg_err_pct = 100 (a development sign-off run). The LX converter of
+  the return detector is now 5% stronger than the Y converter, so a slot returns
+  when its current is about 5% of its rise below the start value, and the level
+  steps down by 2 to 7 mA a slot to what the loads need.
 - **benches/blk_timer.sp could not read t_D at full load.** Its tmr_a window was
   203 ns, and t_D at 7.5 uA is 206 to 253 ns over the corners. A separate instance
   now has one 470 ns window across a sel_a edge.
@@ -187,13 +198,15 @@ Whole converter
                                                                 step_io ss_cold 1.86 us
   gear, xtrtol=28            2 of 12 33,683                     dc ff_hot 2.11 us,
                                                                 full ff_hot 0.10 us
+  gear, xtrtol=14            1 of 5  42,578                     step_io ff_hot 0.61 us
   trapezoidal, xtrtol=3      2 of 6  56,925                     dc tt 1.36 us,
                                                                 full ff_hot 1.11 us
   trapezoidal, xtrtol=2      0 of 12 68,870
   trapezoidal, xtrtol=1      0 of 12 87,949
   ========================== ======= ========================== ====================
 
-  The figures of the runs that finished agree to within 0.3 mV and 0.3 points
+  The gear and xtrtol=3 sets were stopped once they had shown stops, so they count
+  fewer runs. The figures of the runs that finished agree to within 0.3 mV and 0.3 points
   (dc at tt: 1.19400, 1.19372 and 1.19374 V on VO1 and 1.79104, 1.79091 and
   1.79091 V on VO2 at xtrtol 7, 2 and 1; dc at ss_cold: 1.20004, 1.19985 and
   1.19986 V; full at ss_cold: 67.41, 67.67 and 67.67% efficiency and 12.17, 12.25
