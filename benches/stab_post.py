@@ -14,6 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
+from wrdata import read_table
+
 # name: (method, columns). Tian: return side, forward side, probe current of the second run.
 # Blackman: driven node of the closed cell, the same node of its held twin.
 LOOPS = {
@@ -36,25 +38,11 @@ class StabError(RuntimeError):
 
 
 def read_ac(path):
-    """ngspice wrdata of complex vectors with wr_singlescale and wr_vecnames: one frequency
-    column, then a real and an imaginary column under the same name for each vector."""
-    path = Path(path)
-    if not path.exists():
-        raise StabError(f"{path}: no response file")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise StabError(f"{path}: too few lines")
-    names = [name.lower() for name in lines[0].split()]
-    if not names or names[0] != "frequency" or len(names) % 2 != 1:
+    """One frequency column, then a real and an imaginary column under the same name for each
+    complex vector."""
+    names, data = read_table(path, "frequency", StabError)
+    if len(names) % 2 != 1:
         raise StabError(f"{path}: first line must be frequency and pairs of names")
-    try:
-        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise StabError(f"{path}: unreadable number ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise StabError(f"{path}: {len(names)} names but rows of another length")
-    if not np.all(np.isfinite(data)):
-        raise StabError(f"{path}: non-finite values")
     frequency = data[:, 0]
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise StabError(f"{path}: frequencies must rise from above zero")

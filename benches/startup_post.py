@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from wrdata import read_table
+
 RAMPS = ("fast", "slow")
 BRANCHES = {          # meter name in the deck: nominal current in A
     "isense": 10e-6, "ramp": 10e-6, "pwm": 10e-6, "ea1": 10e-6, "ea2": 10e-6,
@@ -33,24 +35,8 @@ class StartupError(RuntimeError):
 
 
 def read_waves(path):
-    """ngspice wrdata with wr_singlescale and wr_vecnames: one time column, names on line one."""
-    path = Path(path)
-    if not path.exists():
-        raise StartupError(f"{path}: no waveform file")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise StartupError(f"{path}: too few lines")
-    names = [name.lower() for name in lines[0].split()]
-    if not names or names[0] != "time":
-        raise StartupError(f"{path}: first line must name the columns, starting with time")
-    try:
-        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise StartupError(f"{path}: unreadable number ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise StartupError(f"{path}: {len(names)} names but rows of another length")
-    if not np.all(np.isfinite(data)):
-        raise StartupError(f"{path}: non-finite values")
+    """One time column and a column for each saved vector, by name."""
+    names, data = read_table(path, "time", StartupError)
     if np.any(np.diff(data[:, 0]) <= 0):
         raise StartupError(f"{path}: time must rise")
     return {name: data[:, k] for k, name in enumerate(names)}

@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from wrdata import read_table
+
 NOMINAL = {"vo1": 1.2, "vo2": 1.8}
 PERIOD = 250e-9
 T_STEP = 10e-6
@@ -30,24 +32,8 @@ class WaveError(RuntimeError):
 
 
 def read_waves(path):
-    """ngspice wrdata with wr_singlescale and wr_vecnames: one time column, names on line one."""
-    path = Path(path)
-    if not path.exists():
-        raise WaveError(f"{path}: no waveform file")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise WaveError(f"{path}: too few lines")
-    names = [name.lower() for name in lines[0].split()]
-    if not names or names[0] != "time":
-        raise WaveError(f"{path}: first line must name the columns, starting with time")
-    try:
-        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise WaveError(f"{path}: unreadable number ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise WaveError(f"{path}: {len(names)} names but rows of another length")
-    if not np.all(np.isfinite(data)):
-        raise WaveError(f"{path}: non-finite values")
+    """One time column and a column for each saved vector, by name."""
+    names, data = read_table(path, "time", WaveError)
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
         raise WaveError(f"{path}: time runs backwards")

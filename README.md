@@ -76,35 +76,53 @@ AVIN, both added when the simulator stopped on a bond-wire event
 
 ## Results
 
-All figures below come from the schematic (no layout exists yet), from the sign-off run
-`signoff run signoff/cendual.toml` of `.ci/run` on a clean clone of commit 40dc9db
-(whose cells and benches are the submitted ones), at the corner named. "stopped" means that ngspice stopped with "timestep too small"
-at the time given, so the run printed no figure; `signoff/pending` lists each such row.
+All converter figures come from the schematic with the drawn timer's extracted
+netlist in place, from the sign-off run `signoff run signoff/cendual.toml` of
+`.ci/run` on a clean clone of commit RUNCOMMIT (whose cells and benches are the
+submitted ones), at the corner named. "stopped" means that ngspice stopped with
+"timestep too small" at the time given, so the run printed no figure.
+`signoff/pending` lists every row that is not met, with its reason.
 
-| Row | Limit | tt | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 105 C) |
-|---|---|---|---|---|
-| Cross regulation of VO2 over the VO1 step (step_core.xreg_mv_per_ma) | 0.5 mV/mA max | stopped at 9.9 us | stopped at 14.7 us | 0.172 |
-| Undershoot of VO1 (step_core.undershoot_mv) | 60 mV max | stopped | stopped | 31.5 |
-| Regulation after the VO1 step (step_core.reg_err_pct) | 3% max | stopped | stopped | 0.36 |
-| Cross regulation of VO1 over the VO2 step (step_io.xreg_mv_per_ma) | 0.5 mV/mA max | 0.088 | stopped at 4.0 us | stopped at 6.6 us |
-| Regulation after the VO2 step (step_io.reg_err_pct) | 3% max | 0.54 | stopped | stopped |
-| VO1 at 30/30 mA (dc.vo1_v) | 1.164 to 1.236 V | stopped at 7.6 us | 1.1999 | stopped at 4.0 us |
-| VO2 at 30/30 mA (dc.vo2_v) | 1.746 to 1.854 V | stopped | 1.7951 | stopped |
-| Control current from AVIN (dc.ictrl_ma) | 0.8 mA max at tt | stopped | 0.387 | stopped |
-| Efficiency at 60/60 mA and 3.3 V (full.eff_pct) | 75% min | 88.7 | 88.9 | 87.1 |
-| Freewheel share at 60/60 mA (full.fw_pct) | 8% max | 1.73 | stopped at 2.3 us | 1.15 |
-| Sense gain at code 16, untrimmed, 10 seeds (sense.gain_err_untrimmed_pct) | reported | -1.7 to +3.1 | +9.2 to +13.2 | -12.0 to -6.8 |
+RESULTS_TABLE
 
-Earlier development runs of the same benches at tt (`signoff sim`, on commits with the
-Y clamp diode in place) gave step_core 0.096 mV/mA, 32.2 mV undershoot and 0.35%
-regulation error, and dc 1.2002 V, 1.7936 V and 0.496 mA. They are not the sign-off
-figures and are given only as a guide to the stopped rows. `doc/step_core_tt.png`
-shows both rails and both V_C in that step_core run.
+The step and full benches also print the rail slopes over the last 4 us, the least
+V_C of each channel, the inductor current at each slot's start and end, the shortest
+CHARGE, the CHARGE pulses against the clock edges, the extremes of Y and LX and the
+peak drain-source and gate-drain voltage of each switch.
 
-The step and full benches also print the rail slopes over the last 4 us, the shortest
-CHARGE, the CHARGE pulses against the clock edges (96 of 96 in every run that ended)
-and the peak drain-source and gate-drain voltage of each switch. MP sees up to
-4.98 V drain to source at ff_hot for a few ns in the dead time (R8).
+STRESS_TEXT
+
+### Timer, drawn and extracted
+
+`signoff run signoff/timer.toml` signs the timer off on its own: zero DRC errors in
+the kit's KLayout deck, an LVS match, and t_D at the 60 mA sense current (7.5 uA) of
+TIMER_TD ns over five mismatch seeds at tt on the extracted layout, against the
+134 ns floor. The cell is 111 x 340 um with 1.14 pF of extracted wiring. Its bench
+feeds the timer from the bias cell and the sequencer's level shifters, which the deck
+includes as schematic fixtures. C_SC, its twin and C_DC sit in one 9 x 9
+common-centroid array of 7.43 um units with a ring of dummies, and the I_REF mirror
+is interdigitated with a dummy at each end (`doc/timer_layout.png`). Two planted
+faults are caught: the copy mirror drawn at 32 fingers against 20 (timer row,
+t_D near 83 ns) and every MIM drawn with its plates swapped (LVS).
+
+### Stability, start-up and mismatch
+
+The stab bench breaks each feedback amplifier's loop in place: the two error
+amplifiers with Tian's probe at their inputs, the isense regulating loop (50, 150
+and 300 mA), both lsense loops (10 and 60 mA) and the timer's I_REF loop with the
+switched capacitor shown by its mean conductance. The other loops use Blackman's
+impedance formula on a held twin of the cell at the same operating point, which read
+within 3.4 degrees of Tian's probe on probed copies of the cells. The startup bench
+ramps AVIN in 1 us and in 100 us and times every bias branch and the timer's
+reference to within 5% of its final current.
+
+STAB_TEXT
+
+`make mismatch` runs the error amplifiers with their dividers in a closed DC loop over
+10 seeds at each corner. With the common-centroid rppd dividers the DC error of the
+rails is 0.20% (VO1) and 0.24% (VO2) sigma at tt, 0.19 and 0.23% at ss_cold and
+0.21 and 0.25% at ff_hot, and the amplifier offsets are 1.1 to 1.4 mV sigma against
+1.8 mV (schematic, a development run of `make mismatch`).
 
 ## Timer law
 
@@ -127,40 +145,55 @@ The drawn C_DC is 17 unit capacitors, 1.408 pF, because the threshold comparator
 delay and the node's own capacitance add to the plain law (`sizing/timer.py`). C_SC
 and its twin are 16 units each in the same common-centroid array.
 
+## Simulation settings
+
+The converter decks run trapezoidal integration with `xtrtol=2` and `gmin=1e-10`.
+ngspice drops trtol to 1 when XSPICE devices are present. Restoring 7 halved the
+points, but on a set of twelve 5 us runs it let four of them stop with "timestep too
+small" at dead-time and clock-edge events, where `xtrtol=2` and `xtrtol=1` stopped
+none; gear with loose tolerances was cheaper and still stopped (`doc/failures.rst`
+has the comparison and the figures of both settings).
+
 ## Budgets
 
-- MOS devices: 435 against a plan of 300.
-- CPU time of one 25 us converter run at tt, with 8 runs sharing 8 cores in the
-  sign-off run above: 1221 s and 31,571 accepted points (full), 1345 s and 35,538
-  points (step_io). A development step_core run took 902 s with 33,335 accepted and
-  11,035 rejected points. The plan allows 12 minutes.
-- AVIN current at 30/30 mA: 0.387 mA at ss_cold (dc); 0.496 mA at tt in a development
-  run, against a plan of about 0.65 mA and the 0.8 mA limit.
+- MOS devices: 429 against a plan of 300. The level shifters (nine lvl_up and three
+  lvl_dn, 84 MOS, one per signal and domain), the drivers' gate sensing and
+  break-before-make logic (76), the sense amplifier with its trim switches and
+  pedestal (53), the timer (52) and the return detector with its zero-current stage
+  (43) keep it over.
+- CPU time of one 25 us converter run at tt: CPU_TEXT
+- AVIN current at 30/30 mA: ICTRL_TEXT
 
 ## Known limits
 
 - VDDL is tied to VO1, so a cold start needs VDDL from an always-on 1.2 V source.
   Every transient here starts with the rails preset.
-- The return detector has no floor at zero current yet, and it fires 7 to 12 ns
-  late in `benches/blk_timer.sp`.
-- The dead-time excursions of LX and Y stress MP beyond the 3.6 V rating for a few
-  ns (the step and full benches print vds and vgd of each switch).
+- The dead-time excursions of LX stress MP up to VDS_MP_TEXT drain to source for a
+  few ns (R8); the catch arrays hold Y within 0.6 V of VC2 and LX within 0.65 V of
+  ground, so no other switch sees more than the input.
+- The return detector's zero-current stage fires up to 12 ns before the zero crossing
+  at ff_hot, at 6 to 8 mA, and 4 ns after it at ss_cold for the I/O slot, at -3.4 mA
+  (`benches/blk_retdet.sp`).
 - The sense-gain trim step from code 16 to 17 is 1.16 to 1.29% over the three corners
   and ten seeds of the sense bench, against a target of 1%. The untrimmed gain
-  follows the rppd corner (+9 to +13% at ss_cold, -12 to -7% at ff_hot), inside the
-  +-16% trim range.
+  follows the rppd corner, inside the +-16% trim range.
 
 ## Use
 
-On a fresh machine (after `.ci/run` or `pip install pytest numpy matplotlib`):
+On a fresh machine (after `.ci/run`, or `pip install pytest numpy matplotlib` for
+`python3` and `pip install gdstk` for the Python that has the klayout module, named by
+`PYTHON_EXE`):
 
-    make sim     # the typical-corner step_core run, its figures and doc/step_core_tt.png
-    make test    # what CI runs
+    make sim       # the typical-corner step_core run, its figures and doc/step_core_tt.png
+    make layout    # build/layout/timer.gds from layout/timer.py (make layout-plot: the PNG)
+    make mismatch  # dividers and error amplifiers over 10 seeds at each corner
+    make model     # the cycle-by-cycle model's margin table
+    make test      # what CI runs
 
 `make test` builds the sequencer's shared object from source, runs the Icarus bench
-of the sequencer, the unit tests, and then `signoff run signoff/cendual.toml`.
+of the sequencer and the unit tests, draws the timer, and then runs
+`signoff run signoff/timer.toml` and `signoff run signoff/cendual.toml`.
 
 `signoff` is a tool that this project needs and does not contain. Its last line
 decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
-listed in `signoff/pending` with its reason. `make model` prints the cycle-by-cycle
-model's margin table.
+listed in `signoff/pending` with its reason.
