@@ -28,7 +28,7 @@ XMvxb vox sx vtx avin sg13_hv_pmos w=6.51u l=0.6u
 XMvxc vax vax gnd gnd sg13_hv_nmos w=0.99u l=0.6u
 XMvxd vox vax gnd gnd sg13_hv_nmos w=0.99u l=0.6u
 XMfx mx vox sx gnd sg13_hv_nmos w=4.4u l=0.6u                    ; gm/ID 10 at 13.3 uA
-XRsx sx gnd gnd rppd w=1u l=276.1u                                ; 71.4 kOhm, 5% stronger than the Y side
+XRsx sx gnd gnd rppd w=1u l=289.92u                               ; 75 kOhm
 
 XMvty vty ib avin avin sg13_hv_pmos w=16.5u l=2u
 XMvya vay qy vty avin sg13_hv_pmos w=6.51u l=0.6u
@@ -36,14 +36,11 @@ XMvyb voy sy vty avin sg13_hv_pmos w=6.51u l=0.6u
 XMvyc vay vay gnd gnd sg13_hv_nmos w=0.99u l=0.6u
 XMvyd voy vay gnd gnd sg13_hv_nmos w=0.99u l=0.6u
 XMfy my voy sy gnd sg13_hv_nmos w=4.4u l=0.6u
-XRsy sy gnd gnd rppd w=1u l=289.92u                               ; 75 kOhm
+XRsy sy gnd gnd rppd w=1u l=289.92u
 
 * INTEGRATORS
-* The LX converter is 5% stronger than the Y converter, so a slot returns with its current
-* about 5% of its rise below the start value and the freewheel level steps down to what the
-* loads need. The comparator reads the follower drains, ahead of the lead resistor and the
-* steering switch. Their drop makes it see each integrator about 8 ns ahead, which cancels
-* most of its delay.
+* The comparator reads the follower drains, ahead of the lead resistor and the steering switch.
+* Their drop makes it see each integrator about 8 ns ahead, which cancels most of its delay.
 XRlx mx kx gnd rppd w=1u l=17.14u                                 ; 4.5 kOhm lead
 XRly my ky gnd rppd w=1u l=17.14u
 XCpa pa avin cap_cmim w=31.62u l=31.62u                            ; 1.5 pF, 1.3 V after 250 ns

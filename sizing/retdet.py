@@ -15,10 +15,6 @@ R_TOP = 150e3
 R_BOTTOM = 50e3
 SHIFT = 0.12            # V at the divider output, keeps each follower on down to -0.5 V of input
 R_VI = 75e3
-# The LX converter is made 5% stronger, so each slot returns when its current is about 5% of
-# its rise below the start value. Without this step down, an exact return leaves the
-# freewheel level where start-up put it, and light slots overfeed their rails.
-STEP_DOWN = 0.05
 R_LEAD = 4.5e3          # with the steering switch, about 8 ns of lead against the comparator delay
 PVIN_MAX = 3.6
 C_INT = 1.5e-12         # 1.3 V of droop after 250 ns at the I/O rail
@@ -85,7 +81,7 @@ def sizes():
             f"XMv{tag}c": {"w": nmos.width(10.0, L_FAST, I_VI_TAIL / 2), "l": L_FAST},
             f"XMv{tag}d": {"w": nmos.width(10.0, L_FAST, I_VI_TAIL / 2), "l": L_FAST},
             f"XMf{tag}": {"w": nmos.width(10.0, L_FAST, i_max), "l": L_FAST},
-            f"XRs{tag}": rppd(R_VI / (1 + STEP_DOWN) if tag == "x" else R_VI), f"XRl{tag}": rppd(R_LEAD),
+            f"XRs{tag}": rppd(R_VI), f"XRl{tag}": rppd(R_LEAD),
         })
 
     # integrator steering and reset
