@@ -120,17 +120,19 @@ Timer and load sense
   -0.4 V. A fire that pulled o2 to ground made the comparator's input device conduct
   backwards, drawing 200 uA from AVIN, so the fire device is long (0.28/2 um). A
   half-size dummy switch cancels the autozero switch's charge injection.
-- **Freewheel level left where start-up put it.** Once the return detector met its
-  ideal within 3 ns, every slot handed on the current it had started with, and only
-  the freewheel's own loss (L/R near 4 us) could lower it. The step benches, which
-  start from zero inductor current with the compensation preset, built a freewheel
-  level near 70 to 90 mA in the first microseconds and kept it: at ss_cold before the
-  VO1 step the freewheel took 70 to 80% of the period, the shortest CHARGE (13 ns)
-  still overfed VO1, V_C1 sat at 0.12 V on the comparator's floor and step_core read
-  0.56 mV/mA and reg_err_pct = 100 (a development sign-off run). The LX converter of
-  the return detector is now 5% stronger than the Y converter, so a slot returns
-  when its current is about 5% of its rise below the start value, and the level
-  steps down by 2 to 7 mA a slot to what the loads need.
+- **Freewheel level left where start-up put it (open).** Once the return detector met
+  its ideal within 3 ns, every slot handed on the current it had started with, and
+  only the freewheel's own loss (L/R near 4 us) could lower it. The step benches,
+  which start from zero inductor current with the compensation preset, build a
+  freewheel level of 70 to 90 mA in the first microseconds and keep it: at ss_cold
+  before the VO1 step the freewheel takes 70 to 80% of the period, the shortest
+  CHARGE (13 ns) still overfeeds VO1, V_C1 sits at 0.12 V on the comparator's floor,
+  and step_core reads 0.56 mV/mA with reg_err_pct = 100 (development sign-off run on
+  the submitted circuit). We tried a return detector whose LX converter is 5% stronger
+  than its Y converter, so that each slot returns about 5% of its rise below its start
+  current. In the next development sign-off run step_core stopped at 8.1 us at tt, a
+  run that finishes without the change, so the change was taken back. The level stays
+  an open item in ``signoff/pending``.
 - **benches/blk_timer.sp could not read t_D at full load.** Its tmr_a window was
   203 ns, and t_D at 7.5 uA is 206 to 253 ns over the corners. A separate instance
   now has one 470 ns window across a sel_a edge.
