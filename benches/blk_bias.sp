@@ -17,8 +17,9 @@ run
 meas tran ib avg i(vm3) from=15u to=20u
 meas tran iavin avg i(vavin) from=15u to=20u
 let ib_ua = ib * 1e6
-let iself_ua = (-iavin - 11 * ib) * 1e6
-meas tran t_set when i(vm3)=9.5e-6 rise=1
+let iself_ua = (-iavin - 9 * ib) * 1e6
+let iset = 0.95 * ib
+meas tran t_set when i(vm3)=$&iset rise=1
 echo "ib_ua = $&ib_ua"
 echo "iself_ua = $&iself_ua"
 .endc

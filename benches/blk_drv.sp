@@ -28,9 +28,12 @@ meas tran t_gb_fall trig v(sw_b) val=1.65 rise=1 targ v(gb) val=1.65 fall=1
 meas tran lx_min min v(lx) from=0 to=500n
 meas tran y_min min v(y) from=0 to=500n
 meas tran lx_max max v(lx) from=0 to=500n
-echo "t_gp_fall_ns = $&t_gp_fall"
-echo "t_gn_rise_ns = $&t_gn_rise"
-echo "t_gb_fall_ns = $&t_gb_fall"
+let t_gp_fall_ns = t_gp_fall * 1e9
+let t_gn_rise_ns = t_gn_rise * 1e9
+let t_gb_fall_ns = t_gb_fall * 1e9
+echo "t_gp_fall_ns = $&t_gp_fall_ns"
+echo "t_gn_rise_ns = $&t_gn_rise_ns"
+echo "t_gb_fall_ns = $&t_gb_fall_ns"
 echo "lx_min_v = $&lx_min"
 echo "y_min_v = $&y_min"
 .endc
