@@ -78,25 +78,52 @@ AVIN, both added when the simulator stopped on a bond-wire event
 
 All converter figures come from the schematic with the drawn timer's extracted
 netlist in place, from the sign-off run `signoff run signoff/cendual.toml` of
-`.ci/run` on a clean clone of commit RUNCOMMIT (whose cells and benches are the
+`.ci/run` on a clean clone of commit 891d9bf (whose cells and benches are the
 submitted ones), at the corner named. "stopped" means that ngspice stopped with
 "timestep too small" at the time given, so the run printed no figure.
-`signoff/pending` lists every row that is not met, with its reason.
+`signoff/pending` lists every row that is not met, with its reason. The efficiency
+row is taken at 3.3 V at every corner; at ss_cold that run stopped, and the 3.0 V run
+of the same corner read 94.6% (its freewheel share, 3.75%, is the row's figure).
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 105 C) |
+|---|---|---|---|---|
+| Cross regulation of VO2 over the VO1 step (step_core.xreg_mv_per_ma) | 0.5 mV/mA max | 0.110 | 0.563 | 0.073 |
+| Undershoot of VO1 (step_core.undershoot_mv) | 60 mV max | 31.3 | 45.7 | 30.1 |
+| Regulation after the VO1 step (step_core.reg_err_pct) | 3% max | 0.36 | 100.00 | 0.12 |
+| Cross regulation of VO1 over the VO2 step (step_io.xreg_mv_per_ma) | 0.5 mV/mA max | 0.169 | 0.288 | stopped at 5.43 us |
+| Regulation after the VO2 step (step_io.reg_err_pct) | 3% max | 0.35 | 0.41 | stopped at 5.43 us |
+| VO1 at 30/30 mA (dc.vo1_v) | 1.164 to 1.236 V | 1.1998 | 1.1995 | 1.2000 |
+| VO2 at 30/30 mA (dc.vo2_v) | 1.746 to 1.854 V | 1.8000 | 1.8022 | 1.8000 |
+| Control current from AVIN (dc.ictrl_ma) | 0.8 mA max at tt | 0.507 | 0.391 | 0.685 |
+| Efficiency at 60/60 mA and 3.3 V (full.eff_pct) | 75% min | 88.7 | stopped at 6.68 us | 87.7 |
+| Freewheel share at 60/60 mA (full.fw_pct) | 8% max | 1.90 | 3.75 | 1.93 |
+| Least loop phase margin (stab.pm_min_deg) | 45 deg min | 53.8 | 50.5 | 50.6 |
+| Start-up settling after AVIN reaches 2.9 V (startup.t_settle_us) | 20 us max | 9.07 | 12.44 | 4.96 |
+| Sense gain at code 16, untrimmed, 10 seeds (sense.gain_err_untrimmed_pct) | reported | -1.4 to +1.9 | +9.4 to +12.3 | -11.7 to -7.9 |
+| Step from trim code 16 to 17, 10 seeds (sense.gain_step_pct) | 1% target | 1.22 to 1.25 | 1.25 to 1.28 | 1.16 to 1.20 |
+
+`doc/step_core_tt.png` shows both rails and both V_C in the step_core run at tt of
+that sign-off run.
 
 The step and full benches also print the rail slopes over the last 4 us, the least
 V_C of each channel, the inductor current at each slot's start and end, the shortest
 CHARGE, the CHARGE pulses against the clock edges, the extremes of Y and LX and the
 peak drain-source and gate-drain voltage of each switch.
 
-STRESS_TEXT
+All 96 clock edges gave one CHARGE in every run that finished. The catch arrays hold
+Y at most 2.51 V (ss_cold) and LX at least -0.68 V. MP sees up to 4.08 V drain to
+source at tt and 4.34 V at ff_hot for a few ns when LX falls below ground in the
+dead time after MP opens, and its gate-drain voltage reaches 4.29 V at ff_hot (R8).
+At ss_cold LX also rose to 4.01 V and Y fell to -0.95 V in step_core, in slots that
+ended with reverse current while the freewheel level was high (`freewheel_level` in
+`signoff/pending`). MB's gate-drain voltage reaches 3.99 V at ff_hot, from gb above
+PVIN while Y sits at its catch. Every other switch stays at or below the input.
 
 ### Timer, drawn and extracted
 
 `signoff run signoff/timer.toml` signs the timer off on its own: zero DRC errors in
 the kit's KLayout deck, an LVS match, and t_D at the 60 mA sense current (7.5 uA) of
-TIMER_TD ns over five mismatch seeds at tt on the extracted layout, against the
+225.5 to 238.7 ns over five mismatch seeds at tt on the extracted layout, against the
 134 ns floor. The cell is 111 x 340 um with 1.14 pF of extracted wiring. Its bench
 feeds the timer from the bias cell and the sequencer's level shifters, which the deck
 includes as schematic fixtures. C_SC, its twin and C_DC sit in one 9 x 9
@@ -116,13 +143,26 @@ within 3.4 degrees of Tian's probe on probed copies of the cells. The startup be
 ramps AVIN in 1 us and in 100 us and times every bias branch and the timer's
 reference to within 5% of its final current.
 
-STAB_TEXT
+| Loop (stab bench, schematic) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Error amplifier, core | 98.8 deg at 106 kHz | 96.9 deg at 86 kHz | 101.5 deg at 141 kHz |
+| Error amplifier, I/O | 103.3 deg at 70 kHz | 100.3 deg at 57 kHz | 107.3 deg at 93 kHz |
+| isense at 300 mA | 62.9 deg at 96 MHz | 58.5 deg at 116 MHz | 66.1 deg at 78 MHz |
+| lsense, I/O rail, 60 mA | 53.8 deg at 6.6 MHz | 50.5 deg at 7.3 MHz | 58.1 deg at 5.6 MHz |
+| Timer I_REF loop | 70.2 deg at 96 kHz | 81.1 deg at 45 kHz | 50.6 deg at 191 kHz |
+| Start-up, 1 us and 100 us ramps | 9.07 and 0 us | 12.44 and 0 us | 4.96 and 1.00 us |
+
+The figures come from the sign-off run above. The least margin is the I/O lsense loop
+at 60 mA at tt and ss_cold and the timer's reference loop at ff_hot, whose integrating
+capacitor went from 1.5 to 3 pF for it. The timer's reference loop also sets the
+start-up time at every corner; every bias branch settles within 0.05 us.
 
 `make mismatch` runs the error amplifiers with their dividers in a closed DC loop over
 10 seeds at each corner. With the common-centroid rppd dividers the DC error of the
-rails is 0.20% (VO1) and 0.24% (VO2) sigma at tt, 0.19 and 0.23% at ss_cold and
-0.21 and 0.25% at ff_hot, and the amplifier offsets are 1.1 to 1.4 mV sigma against
-1.8 mV (schematic, a development run of `make mismatch`).
+rails is 0.19% (VO1) and 0.23% (VO2) sigma at tt, -0.33 to +0.49% at worst (the
+sign-off run, whose stretch row rail_mismatch takes the tt seeds), 0.19 and 0.23% at
+ss_cold and 0.21 and 0.25% at ff_hot (a development run of `make mismatch`). The
+amplifier offsets are 1.1 to 1.4 mV sigma against 1.8 mV (schematic).
 
 ## Timer law
 
@@ -161,16 +201,27 @@ has the comparison and the figures of both settings).
   break-before-make logic (76), the sense amplifier with its trim switches and
   pedestal (53), the timer (52) and the return detector with its zero-current stage
   (43) keep it over.
-- CPU time of one 25 us converter run at tt: CPU_TEXT
-- AVIN current at 30/30 mA: ICTRL_TEXT
+- CPU time of one 25 us converter run at tt: 1524 s (step_core), 1585 s (step_io), 1634 s (dc) and
+  1457 s (full), each with about 60,000 accepted and 24,000 rejected points, with
+  eight runs sharing eight cores in the sign-off run above. The plan allows 6 minutes.
+  The fifteen converter runs of the sign-off run took 361 CPU-minutes, against 180 for
+  the whole run, and the whole `.ci/run` took 56 minutes of wall time on eight cores.
+  CI therefore does not fit 120 minutes on a two-core machine (`signoff/pending`).
+- AVIN current at 30/30 mA: 0.507 mA at tt (dc), against the 0.8 mA limit; 0.391 mA at ss_cold and
+  0.685 mA at ff_hot.
 
 ## Known limits
 
 - VDDL is tied to VO1, so a cold start needs VDDL from an always-on 1.2 V source.
   Every transient here starts with the rails preset.
-- The dead-time excursions of LX stress MP up to VDS_MP_TEXT drain to source for a
-  few ns (R8); the catch arrays hold Y within 0.6 V of VC2 and LX within 0.65 V of
-  ground, so no other switch sees more than the input.
+- The dead-time excursions of LX stress MP up to 4.34 V drain to source for a few ns
+  at ff_hot (R8).
+- Two converter runs still stop with "timestep too small" (step_io at ff_hot, full at
+  ss_cold and 3.3 V), and the freewheel level is not regulated, which fails the
+  step_core rows at ss_cold (`signoff/pending`).
+- Three block findings of the crossed corners are open: the bias current spread, the
+  Y dead time at slow corners and the timer's DC operating point
+  (`doc/crossed_corners.rst`).
 - The return detector's zero-current stage fires up to 12 ns before the zero crossing
   at ff_hot, at 6 to 8 mA, and 4 ns after it at ss_cold for the I/O slot, at -3.4 mA
   (`benches/blk_retdet.sp`).
