@@ -1,17 +1,12 @@
 """Divider and type-II network of the 1.8 V loop."""
-from sizing.loop import divider, network
+from sizing.loop import feedback, report
 
 RAIL = 1.8
 
 
 def sizes():
-    table = divider(RAIL)
-    compensation = network(RAIL)
-    for name in ("XRz", "XCz", "XCp"):
-        table[name] = compensation[name]
-    return table
+    return feedback(RAIL)
 
 
 if __name__ == "__main__":
-    for name, values in sizes().items():
-        print(name, values)
+    report(RAIL)

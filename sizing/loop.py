@@ -36,9 +36,6 @@ def network(rail):
     }
 
 
-def report(rail):
-    for name, values in network(rail).items():
-        print(name, values)
 
 
 # MATCHED DIVIDER
@@ -82,3 +79,17 @@ def divider(rail):
         label = {"top": "XRtop", "bottom": "XRbot", "dummy": "XRdum"}[kind]
         table[f"{label}{names[kind]}"] = dict(unit)
     return table
+
+
+def feedback(rail):
+    """The matched divider of a rail with the Rz, Cz and Cp of its type-II network."""
+    table = divider(rail)
+    compensation = network(rail)
+    for name in ("XRz", "XCz", "XCp"):
+        table[name] = compensation[name]
+    return table
+
+
+def report(rail):
+    for name, values in feedback(rail).items():
+        print(name, values)
