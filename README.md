@@ -78,8 +78,9 @@ AVIN, both added when the simulator stopped on a bond-wire event
 
 All converter figures come from the schematic with the drawn timer's extracted
 netlist in place, from the sign-off run `signoff run signoff/cendual.toml` of
-`.ci/run` on a clean clone of commit 891d9bf (whose cells and benches are the
-submitted ones), at the corner named. "stopped" means that ngspice stopped with
+`.ci/run` on a clean clone of commit 038b867 (whose cells and benches are the
+submitted ones), at the corner named. An earlier run of the same cells and benches
+(891d9bf) printed the same figures to the last digit. "stopped" means that ngspice stopped with
 "timestep too small" at the time given, so the run printed no figure.
 `signoff/pending` lists every row that is not met, with its reason. The efficiency
 row is taken at 3.3 V at every corner; at ss_cold that run stopped, and the 3.0 V run
@@ -201,12 +202,15 @@ has the comparison and the figures of both settings).
   break-before-make logic (76), the sense amplifier with its trim switches and
   pedestal (53), the timer (52) and the return detector with its zero-current stage
   (43) keep it over.
-- CPU time of one 25 us converter run at tt: 1524 s (step_core), 1585 s (step_io), 1634 s (dc) and
-  1457 s (full), each with about 60,000 accepted and 24,000 rejected points, with
-  eight runs sharing eight cores in the sign-off run above. The plan allows 6 minutes.
-  The fifteen converter runs of the sign-off run took 361 CPU-minutes, against 180 for
-  the whole run, and the whole `.ci/run` took 56 minutes of wall time on eight cores.
-  CI therefore does not fit 120 minutes on a two-core machine (`signoff/pending`).
+- CPU time of one 25 us converter run at tt in that sign-off run, with eight runs
+  sharing eight cores: 1334 s (step_core), 1371 s (step_io), 1448 s (dc) and 1213 s
+  (full), each with about 60,000 accepted and 24,000 rejected points. The plan allows
+  6 minutes. The fifteen converter runs took 309 CPU-minutes and the whole sign-off run
+  about 341 (the sense, startup and stab runs counted by their own run time), against
+  180. The whole `.ci/run` took 50 minutes of wall time on eight cores, so CI does not
+  fit 120 minutes on a two-core machine (`signoff/pending`). In the earlier run, with
+  other simulations sharing the machine, the same converter runs took 1457 to 1634 s
+  at tt and 361 CPU-minutes in all.
 - AVIN current at 30/30 mA: 0.507 mA at tt (dc), against the 0.8 mA limit; 0.391 mA at ss_cold and
   0.685 mA at ff_hot.
 
