@@ -20,7 +20,9 @@ let ib_ua = ib * 1e6
 let iself_ua = (-iavin - 9 * ib) * 1e6
 let iset = 0.95 * ib
 meas tran t_set when i(vm3)=$&iset rise=1
+let t_set_us = t_set * 1e6
 echo "ib_ua = $&ib_ua"
+echo "t_set_us = $&t_set_us"
 echo "iself_ua = $&iself_ua"
 .endc
 .end

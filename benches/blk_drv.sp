@@ -36,5 +36,36 @@ echo "t_gn_rise_ns = $&t_gn_rise_ns"
 echo "t_gb_fall_ns = $&t_gb_fall_ns"
 echo "lx_min_v = $&lx_min"
 echo "y_min_v = $&y_min"
+
+* DEAD TIMES
+* Taken at the switch nodes: LX sits below -0.25 V and Y above VC2 + 0.2 V only while both
+* switches of that side are off, so an overlap leaves no dip and the measure fails.
+meas tran lx_mn_mp_start when v(lx)=-0.25 fall=1 td=5n
+meas tran lx_mn_mp_end when v(lx)=-0.25 rise=1 td=5n
+meas tran lx_mp_mn_start when v(lx)=-0.25 fall=1 td=65n
+meas tran lx_mp_mn_end when v(lx)=-0.25 rise=1 td=65n
+meas tran y_ma_mb_start when v(y)=2.0 rise=1 td=195n
+meas tran y_ma_mb_end when v(y)=2.0 fall=1 td=195n
+meas tran y_mb_ma_start when v(y)=2.0 rise=1 td=445n
+meas tran y_mb_ma_end when v(y)=2.0 fall=1 td=445n
+let dead_lx_mn_mp_ns = (lx_mn_mp_end - lx_mn_mp_start) * 1e9
+let dead_lx_mp_mn_ns = (lx_mp_mn_end - lx_mp_mn_start) * 1e9
+let dead_y_ma_mb_ns = (y_ma_mb_end - y_ma_mb_start) * 1e9
+let dead_y_mb_ma_ns = (y_mb_ma_end - y_mb_ma_start) * 1e9
+echo "dead_lx_mn_mp_ns = $&dead_lx_mn_mp_ns"
+echo "dead_lx_mp_mn_ns = $&dead_lx_mp_mn_ns"
+echo "dead_y_ma_mb_ns = $&dead_y_ma_mb_ns"
+echo "dead_y_mb_ma_ns = $&dead_y_mb_ma_ns"
+
+* SHOOT-THROUGH
+meas tran ipvin_min min i(vpvin) from=0 to=500n
+meas tran ivc1_min min i(vc1) from=0 to=500n
+meas tran ivc2_min min i(vc2) from=0 to=500n
+let ipvin_peak_a = -ipvin_min
+let ivc1_back_a = -ivc1_min
+let ivc2_back_a = -ivc2_min
+echo "ipvin_peak_a = $&ipvin_peak_a"
+echo "ivc1_back_a = $&ivc1_back_a"
+echo "ivc2_back_a = $&ivc2_back_a"
 .endc
 .end

@@ -1,4 +1,4 @@
-* Self-biased 10 uA reference on rppd with one sinking branch per consumer
+* Self-biased 10 uA reference on rppd and rsil with one sinking branch per consumer
 .subckt bias avin gnd ib_isense ib_ramp ib_pwm ib_ea1 ib_ea2 ib_ls1 ib_ls2 ib_timer ib_retdet
 
 * CORE
@@ -6,7 +6,8 @@ XP1 n1 n2 avin avin sg13_hv_pmos w=27.5u l=2u ng=3      ; 10 uA at gm/ID 8
 XP2 n2 n2 avin avin sg13_hv_pmos w=27.5u l=2u ng=3
 XN1 n1 n1 gnd gnd sg13_hv_nmos w=14.74u l=2u            ; 10 uA at gm/ID 10
 XN2 n2 n1 s2 gnd sg13_hv_nmos w=58.96u l=2u ng=6        ; 1:4 against XN1
-XR s2 gnd gnd rppd w=1u l=37.54u                        ; sets 10 uA with the 1:4 pair
+XR s2 s3 gnd rppd w=1u l=22.97u                         ; 60% of the 10 uA degeneration
+XRt s3 gnd gnd rsil w=0.5u l=284.43u                    ; 40% in rsil to follow the mobility drift
 
 * START-UP
 * XS2 leaks well under 1 uA once the core runs, because XS3 then holds ns low

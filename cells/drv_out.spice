@@ -2,10 +2,11 @@
 .subckt drv_out pvin gnd sw_a_p sw_b_p fw_p ga gb gf
 
 * GATE SENSING
-* Skewed inverters: an NMOS switch counts as off below about 0.7 V on its gate and MB above
-* about PVIN - 0.75 V, where each carries well under 1 mA. Small inverters square up the edge.
+* Skewed inverters: MF counts as off below about 0.7 V on its gate, MA below about 0.8 V and
+* MB above about PVIN - 0.9 V, where each carries well under 1 mA, because the sources of MA
+* and MB sit at VC1 and VC2. Small inverters square up the edge.
 XSAn ma_raw ga gnd gnd sg13_hv_nmos w=8u l=0.45u
-XSAp ma_raw ga pvin pvin sg13_hv_pmos w=0.5u l=1.5u
+XSAp ma_raw ga pvin pvin sg13_hv_pmos w=0.5u l=0.6u          ; shorter than XSFp for the Y dead time
 XSA1n ma_on ma_raw gnd gnd sg13_hv_nmos w=2.34u l=0.45u
 XSA1p ma_on ma_raw pvin pvin sg13_hv_pmos w=7.91u l=0.4u
 XSA2n ma_off ma_on gnd gnd sg13_hv_nmos w=2.34u l=0.45u
@@ -16,7 +17,7 @@ XSF1n mf_on mf_raw gnd gnd sg13_hv_nmos w=2.34u l=0.45u
 XSF1p mf_on mf_raw pvin pvin sg13_hv_pmos w=7.91u l=0.4u
 XSF2n mf_off mf_on gnd gnd sg13_hv_nmos w=2.34u l=0.45u
 XSF2p mf_off mf_on pvin pvin sg13_hv_pmos w=7.91u l=0.4u
-XSBn mb_on gb gnd gnd sg13_hv_nmos w=0.5u l=8u
+XSBn mb_on gb gnd gnd sg13_hv_nmos w=0.5u l=2u            ; 8 um held the Y dead time over 5 ns at ss, 105 C
 XSBp mb_on gb pvin pvin sg13_hv_pmos w=10u l=0.4u
 XSBbn mb_off mb_on gnd gnd sg13_hv_nmos w=2.34u l=0.45u
 XSBbp mb_off mb_on pvin pvin sg13_hv_pmos w=7.91u l=0.4u

@@ -10,6 +10,13 @@ GM_ID_P = 8.0
 L_MIRROR = 2.0
 SHEET_RPPD = 260.0      # ohm/sq
 WIDTH_RPPD = 1.0        # um
+SHEET_RSIL = 7.0        # ohm/sq
+WIDTH_RSIL = 0.5        # um
+# The current goes as 1/(mobility R^2), and rppd alone drifts too little to follow the mobility
+# drop, so rsil (+3100 ppm/K) takes this share of R. The total sits 2% above the square-law
+# value to centre the spread of the crossed corners.
+RSIL_SHARE = 0.4
+CENTRE_TRIM = 1.02
 # the square law overstates the pair's difference, so benches/blk_bias.sp at tt set this trim
 SQUARE_LAW_TRIM = 0.976
 OUTPUTS = ["isense", "ramp", "pwm", "ea1", "ea2", "ls1", "ls2", "timer", "retdet"]
@@ -42,7 +49,9 @@ def sizes():
     for name in OUTPUTS:
         table[f"XO_{name}"] = {"w": unit_n, "l": L_MIRROR}
     with_fingers(table)
-    table["XR"] = {"w": WIDTH_RPPD, "l": snap(resistance / SHEET_RPPD * WIDTH_RPPD)}
+    total = CENTRE_TRIM * resistance
+    table["XR"] = {"w": WIDTH_RPPD, "l": snap((1 - RSIL_SHARE) * total / SHEET_RPPD * WIDTH_RPPD)}
+    table["XRt"] = {"w": WIDTH_RSIL, "l": snap(RSIL_SHARE * total / SHEET_RSIL * WIDTH_RSIL)}
     return table
 
 

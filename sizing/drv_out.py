@@ -31,6 +31,11 @@ def sizes():
         table[f"{name}p"] = dict(SENSE_LOW["p"])
     table["XSBn"] = dict(SENSE_HIGH["n"])
     table["XSBp"] = dict(SENSE_HIGH["p"])
+    # MA and MB conduct only with their gates well above VC1 or below VC2, so their sense
+    # inverters may flip further from the rails. The shorter weak sides keep the Y dead time
+    # under 5 ns with slow devices at 3.0 V and 105 C.
+    table["XSBn"]["l"] = 2.0
+    table["XSAp"]["l"] = 0.6
     return with_fingers(table)
 
 
