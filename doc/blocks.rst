@@ -91,4 +91,4 @@ Control
        while hs_a is high.
    * - bias
      - avin gnd ib_isense ib_ramp ib_pwm ib_ea1 ib_ea2 ib_ls1 ib_ls2 ib_timer ib_retdet
-     - Self-biased core on rppd with start-up. Each output sinks 10 uA.
+     - Self-biased core on rppd and rsil with start-up. Each output sinks 10 uA.

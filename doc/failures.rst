@@ -52,6 +52,15 @@ Power path
   on a board, and the macro carries its own decoupling: 100 pF with 2 Ohm of
   damping on AVIN (in ``bias``) and 1 nF with 0.5 Ohm on PVIN (in ``pwr_stage``).
 
+- **Y dead time over 5 ns at slow and hot-low crossings.** The weak sides of the MA and
+  MB sense inverters (XSAp 0.5/1.5 um, XSBn 0.5/8 um) were slow with ss devices at
+  3.0 V and 105 C, so the Y dead time reached 7.47 ns at ss_wcs_hot_low. They are
+  0.5/0.6 and 0.5/2 um now, which gives at most 4.16 ns with no overlap at the ten
+  corners of ``blk_drv``. XSBn alone stopped the bench at ff_bcs_cold_high, so both
+  changed together. The same cure on MP's sense device (XSPn in ``drv_hsls``) left the
+  LX dead time with 0.07 ns at ff_bcs_cold_high and stopped the bench at ss_bcs_cold,
+  so it stays at 0.5/8 um.
+
 Sequencer
 ---------
 
@@ -217,10 +226,48 @@ Whole converter
   a loose tolerance was the cheapest setting but still stopped, and gear at
   ``xtrtol=7`` took 49,097 iterations for 4 us of dc at tt against 30,971 for
   trapezoidal.
+- **Cheaper solver settings stop runs (CPU budget, open).** A 25 us run at tt spends
+  about 83% of its time loading the PSP devices (2 ms an iteration for 429 MOS, 3.8
+  iterations a point), so only fewer points or fewer devices can bring it near 6
+  CPU-minutes. We tried the settings below on the converter as submitted, with the timer
+  as a schematic, against ``xtrtol=2`` alone. On 2 us of dc at tt (two runs sharing
+  the machine):
+
+  ============================================ ======== =========== ======== ===========
+  Setting, added to ``xtrtol=2 gmin=1e-10``    Points   Iterations  CPU (s)  Stopped
+  ============================================ ======== =========== ======== ===========
+  none (Sparse)                                6,236    23,833      58.9
+  ``klu``                                      6,117    23,326      53.3
+  ``klu chgtol=1e-13``                         4,105    16,845      44.5
+  ``klu chgtol=1e-13 reltol=2e-3``             3,054    13,023      35.8
+  ``klu chgtol=1e-12``                         2,885    13,221      34.1
+  ``klu reltol=2e-3``                                                        at 0.33 us
+  ============================================ ======== =========== ======== ===========
+
+  On whole 25 us runs at tt, every cheaper setting stopped a run with "timestep too
+  small": ``klu`` stopped step_core at 8.11 us (node board) and finished dc (1.1998 V,
+  1.8000 V, 0.4997 mA, 92,545 points, 1051 s), ``klu chgtol=1e-12`` stopped dc at
+  7.71 us and step_core at 6.86 us, and the same with the sequencer's co-simulation
+  delay at 0.3 or 1 ns instead of 0.1 ns stopped both again (1.36 and 16.2 us for dc,
+  8.39 and 0.46 us for step_core). The reference setting itself finished step_core
+  (0.1117 mV/mA, 31.2 mV, 0.36%, 84,361 points, 1003 s) but stopped dc at 23.3 us with
+  the timer as a schematic, where the sign-off run with the extracted timer finishes
+  it. ``xtrtol=1`` stopped full at ss_cold and 3.3 V at its first step (10 ps), with
+  or without the supply pins preset to VDD. Most of these stops sit in an LX dead
+  time after CHARGE, with LX on its catch array at -0.43 V and MN still off, and name
+  the Y array's diode, the LX array's diode or the board node. The converter decks
+  keep ``xtrtol=2`` and Sparse, and the run time stays an open item.
 
 Regulation loops and benches
 ----------------------------
 
+- **Bias current -27% to +39% over the crossed corners.** The self-biased core sets
+  its current as 1/(mobility R^2), and rppd drifts only +170 ppm/K, so the mobility
+  drop and the rppd corners added up. 40% of the resistor is rsil now (+3100 ppm/K),
+  and the total sits 2% above the square-law value, which gives -20% to +25% at the
+  ten corners of ``blk_bias``. The bench read its start-up against a fixed 9.5 uA,
+  which failed at corners that settle lower, and it now takes 95% of the settled
+  current.
 - **Error amplifier offset of 2.4 to 2.7 mV sigma.** The 4.1/2 um loads and the
   37 um2 input pair were too small for the hv devices' mismatch, against 1.8 mV
   (0.3% of VREF). The loads are L = 4 um and the inputs L = 2 um now, which gives

@@ -63,7 +63,7 @@ equal to its sizing script. Ports are listed in `doc/blocks.rst`.
 | lsense | R_SEN, R_C and the matching amplifier, two instances | 9 |
 | timer | switched-capacitor I_REF, C_DC and the threshold comparator; drawn | 52 |
 | retdet | volt-second return detector on lx_k and y_k, zero-current comparator | 43 |
-| bias | self-biased rppd reference with start-up, 100 pF of AVIN decoupling | 16 |
+| bias | self-biased rppd and rsil reference with start-up, 100 pF of AVIN decoupling | 16 |
 
 The converter holds 429 MOS devices, 46 of them in 23 kit sg13g2 inverters.
 
