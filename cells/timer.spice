@@ -63,6 +63,10 @@ XS1 n ph1 fa gnd sg13_hv_nmos w=2.37u l=0.45u                    ; 1 kOhm at 1.8
 XS2 fb ph1 gnd gnd sg13_hv_nmos w=2.37u l=0.45u
 XS3 fa ph2 gnd gnd sg13_hv_nmos w=2.37u l=0.45u
 XS4 n ph2 fb gnd sg13_hv_nmos w=2.37u l=0.45u
+* XRleak gives n a DC path, without which the operating point fails at every corner. The kit
+* model puts half of its 0.17 pF on n, but the drawn serpentine spreads it over 53 segments,
+* so the twin keeps all 16 units.
+XRleak n gnd gnd rhigh w=0.5u l=1838.24u                          ; 5 MOhm, about 0.5% of I_REF
 
 * REFERENCE LOOP
 * The input pair is split by XRd so that the loop integrator has a low gm and a

@@ -238,23 +238,27 @@ Failures
 Bias
 ~~~~
 
-The branch current of the self-biased reference is 36% high at the locked
-ff_hot corner and 39% high at ss_bcs_hot. At ff_wcs_cold it is 27% low, and the
-bench's start-up measure (the first crossing of a fixed 9.5 uA) fails, so ngspice
-reports an error there.
+With its resistor all rppd, the branch current of the self-biased reference was
+36% high at the locked ff_hot corner and 39% high at ss_bcs_hot. At ff_wcs_cold it
+was 27% low, and the bench's start-up measure (then the first crossing of a fixed
+9.5 uA) failed, so ngspice reported an error there.
 
 The core sets I ∝ 1/(μ·R²), and rppd drifts only +170 ppm/K, so the current
 rises 1.32 times from -40 to 105 C, mostly from the mobility drop. The rppd corners add
 1.33 times between wcs and bcs, and the output branch, with its drain at AVIN in
-this bench, adds 6.6% from 3.0 to 3.6 V. The spread is 7.34 to 13.90 uA (1.89 to
+this bench, adds 6.6% from 3.0 to 3.6 V. The spread was 7.34 to 13.90 uA (1.89 to
 1), wider than the 1.86 to 1 that a ±30% band allows, so centring alone cannot
 mend it.
 
-We propose a series rsil segment (+3100 ppm/K) that takes 40% of the resistance,
-with the total 2% higher to centre the spread:
+The cell now has a series rsil segment (+3100 ppm/K) that takes 40% of the
+resistance, with the total 2% above the square-law value to centre the spread.
+Both lengths come from the bias sizing script:
 
-- XR: ``rppd w=1u l=37.54u`` becomes ``rppd w=1u l=22.97u``,
-- new XRt: ``rsil w=0.5u l=284.4u`` in series to ground.
+- XR: ``rppd w=1u l=22.97u`` (was ``l=37.54u``),
+- XRt: ``rsil w=0.5u l=284.43u``, in series to ground.
+
+We reran ``blk_bias`` on the schematic at the ten corners with the cell before
+and after the change. The run before the change repeats the first pass exactly.
 
 .. list-table::
    :header-rows: 1
@@ -271,7 +275,7 @@ with the total 2% higher to centre the spread:
      - ss_wcs_hot_low
      - ff_bcs_cold_high
      - ff_bcs_hot_low
-   * - present
+   * - rppd only
      - 9.85
      - 7.44
      - 13.63
@@ -282,7 +286,7 @@ with the total 2% higher to centre the spread:
      - 9.80
      - 10.59
      - 12.78
-   * - rppd with 40% rsil
+   * - rppd and rsil (in the cell)
      - 9.70
      - 8.09
      - 12.26
@@ -293,49 +297,179 @@ with the total 2% higher to centre the spread:
      - 8.38
      - 11.95
      - 11.48
+   * - t_set_us, rppd and rsil
+     - 0.41
+     - 0.46
+     - 0.60
+     - 0.46
+     - 0.58
+     - 0.58
+     - 0.54
+     - 0.54
+     - 0.60
+     - 0.56
 
-The band becomes -20% to +25%. With 25, 33, 40 and 50% rsil at the present total
-the worst branches were -21/+32%, -20/+30%, -18/+28% and -16/+28%. With the
-start-up threshold at 95% of the settled current, the current settles within 0.63 us of
-the AVIN ramp start at every corner, with the present and the proposed resistor.
-The block benches feed their consumers an ideal 10 uA, so none of the figures
-above carry the bias spread. Note that a flatter current is no longer constant-gm,
-so the consumers' gm then falls by about the square root of the mobility drop at
-105 C, and their benches should be rerun with the bias cell in place.
+The band is now -20% to +25% of 10 uA, inside the ±30% that this note allows a
+bias branch. With 25, 33, 40 and 50% rsil at the old total the worst branches
+were -21/+32%, -20/+30%, -18/+28% and -16/+28%, which is why the total was raised
+as well. The bench's own current (iself_ua) is 18.8 uA at tt, 15.9 uA at ss_cold
+and 23.0 uA at ff_hot, against 19.0, 14.8 and 25.4 uA before.
 
-Two bench slips showed up on the way. ``t_set`` uses a fixed 9.5 uA, so it fails
-at any corner that settles lower, and ``iself_ua`` still subtracts 11 branch
-currents while the cell has 9 outputs, so it reads -0.65 uA at tt. With 9 it reads
-19.0 uA at tt.
+Two bench slips showed up on the way and are mended. ``t_set`` used a fixed
+9.5 uA, so it failed at any corner that settled lower, and ``iself_ua`` subtracted
+11 branch currents while the cell has 9 outputs, so it read -0.65 uA at tt. The
+bench now takes the start-up at 95% of the settled current and prints it as
+t_set_us. The current settles within 0.63 us of the start of the AVIN ramp at
+every corner, with either resistor.
+
+Consumers with the bias cell in place
+.....................................
+
+The consumer benches feed an ideal 10 uA, so their figures do not move with the
+bias cell. We ran them (committed, schematic) at tt, ss_cold and ff_hot before and
+after the change, and every figure came out the same. A flatter current is no
+longer constant-gm, so we also ran scratch copies of the same benches in which
+branches of the bias cell replace the ideal sources (not committed). There the
+branch reads a little under the ``blk_bias`` figure, because its drain sits at the
+consumer's diode and not at AVIN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Bias cell in place
+     - tt, before
+     - tt, after
+     - ss_cold, before
+     - ss_cold, after
+     - ff_hot, before
+     - ff_hot, after
+   * - branch current (uA)
+     - 9.46
+     - 9.32
+     - 7.13
+     - 7.76
+     - 13.07
+     - 11.75
+   * - blk_isense gain (V/A)
+     - 2.998
+     - 2.998
+     - 3.317
+     - 3.317
+     - 2.692
+     - 2.694
+   * - blk_isense settling at 170 mA (ns)
+     - 20.4
+     - 20.5
+     - 23.7
+     - 23.4
+     - 16.3
+     - 17.0
+   * - blk_isense ramp slope (V/us)
+     - 1.34
+     - 1.32
+     - 0.91
+     - 1.00
+     - 2.05
+     - 1.83
+   * - blk_pwm comparator delay (ns)
+     - 6.36
+     - 6.40
+     - 7.47
+     - 7.22
+     - 5.39
+     - 5.60
+   * - blk_pwm shortest blanking (ns)
+     - 9.39
+     - 9.39
+     - 11.48
+     - 11.48
+     - 7.62
+     - 7.62
+   * - blk_lsense gain error, core (%)
+     - -0.64
+     - -0.62
+     - -3.60
+     - -3.67
+     - 3.23
+     - 3.43
+   * - blk_lsense gain error, I/O (%)
+     - 3.04
+     - 3.06
+     - 0.16
+     - 0.06
+     - 7.11
+     - 7.35
+   * - blk_timer iref_ua at 10 us
+     - 12.22
+     - 12.22
+     - 12.35
+     - 12.38
+     - 11.00
+     - 11.00
+   * - blk_timer td0_ns
+     - 82.8
+     - 82.9
+     - 89.9
+     - 89.3
+     - 82.9
+     - 83.3
+   * - blk_timer td60_ns
+     - 205.2
+     - 205.3
+     - 313.8
+     - 271.7
+     - 248.2
+     - 248.6
+
+With the ideal 10 uA the ramp slope is 1.42, 1.31 and 1.53 V/us at tt, ss_cold
+and ff_hot, so the ramp itself moves by less than 10%. With the bias cell the
+slope follows the branch current. At ss_cold and ff_hot it is 0.68 and 1.53 times
+the tt figure with the old resistor, and 0.76 and 1.39 times with the new one. The
+converter has not been run with the new resistor, and the least slope (ss_cold)
+must still be checked against half of rail B's falling slope there.
+
+The timer's t_D at 7.5 uA at ss_cold reads 313.8 ns with the old resistor and
+271.7 ns with the new one, against 205.8 ns with the ideal 10 uA, while I_REF
+moves by less than 1%. The bench reads it at 10 us, before the reference has
+settled at that corner (see Timer), and we have not yet found which part of the
+timer is that sensitive to its bias. Every other figure moves by less than 0.8 ns
+or 0.3 points.
 
 Output driver dead time
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The Y dead time from MB off to MA on is 5.14 ns at the locked ss_cold corner and
-reaches 5.91, 5.88 and 7.47 ns at ss_bcs_hot, ff_bcs_hot_low and
-ss_wcs_hot_low. At ss_wcs_hot_low the opposite edge (MA off to MB on) takes
-5.21 ns as well. No corner shows an overlap. Every catch dip is present, the PVIN
-source peaks at 0.32 A at most and VC1 and VC2 see at most 22 mA of reverse
-current.
+The Y dead time from MB off to MA on was 5.14 ns at the locked ss_cold corner and
+reached 5.91, 5.88 and 7.47 ns at ss_bcs_hot, ff_bcs_hot_low and ss_wcs_hot_low.
+At ss_wcs_hot_low the opposite edge (MA off to MB on) took 5.21 ns as well. No
+corner showed an overlap.
 
 In the ss_wcs_hot_low waveform gb passes 2.5 V 2 ns after sw_b falls, but ga
-rises only 5.3 ns after that. The MB sense inverter (XSBn 0.5/8 um against XSBp
+rose only 5.3 ns after that. The MB sense inverter (XSBn 0.5/8 um against XSBp
 10/0.4 um) pulls mb_on down through its long NMOS alone once the PMOS is off, and that is
 slow with slow devices at 3.0 V and 105 C. The MA sense has the mirror image, a
 weak 0.5/1.5 um PMOS (XSAp) pulling ma_raw up. Both thresholds sit far from where
 MA and MB conduct, because their sources are at VC1 and VC2, so a faster sense
 costs no margin against overlap.
 
-We propose, in ``drv_out`` only:
+Both sense devices are now shorter in ``drv_out``, with the lengths set in its
+sizing script:
 
-- XSBn ``w=0.5u l=8u`` to ``w=0.5u l=2u``,
-- XSAp ``w=0.5u l=1.5u`` to ``w=0.5u l=0.6u``.
+- XSBn ``w=0.5u l=2u`` (was ``l=8u``),
+- XSAp ``w=0.5u l=0.6u`` (was ``l=1.5u``).
+
+``blk_drv`` now prints the four dead times in ns, taken at the switch node as
+the time that LX sits below -0.25 V or Y above VC2 + 0.2 V. This happens only
+while both switches of that side are off and the catch path carries the 150 mA,
+so an overlap leaves no dip and the measure fails. The bench also prints the peak
+current drawn from PVIN and the reverse current into VC1 and VC2. We reran it on
+the schematic at the ten corners with the cell before and after the change.
 
 .. list-table::
    :header-rows: 1
    :widths: 16 8 8 8 8 8 8 8 8 8 8
 
-   * - Y dead time, MB off to MA on / MA off to MB on (ns)
+   * - blk_drv, dead time (ns)
      - tt
      - ss_cold
      - ff_hot
@@ -346,7 +480,7 @@ We propose, in ``drv_out`` only:
      - ss_wcs_hot_low
      - ff_bcs_cold_high
      - ff_bcs_hot_low
-   * - present
+   * - Y, MB off to MA on / MA off to MB on, before
      - 4.69 / 3.55
      - 5.14 / 3.48
      - 4.67 / 3.86
@@ -357,7 +491,7 @@ We propose, in ``drv_out`` only:
      - 7.47 / 5.21
      - 3.00 / 2.60
      - 5.88 / 4.35
-   * - XSBn and XSAp shortened
+   * - Y, the same, after (in the cell)
      - 2.54 / 2.42
      - 2.98 / 2.44
      - 2.41 / 2.59
@@ -368,22 +502,43 @@ We propose, in ``drv_out`` only:
      - 4.16 / 3.54
      - 1.63 / 1.79
      - 3.12 / 2.81
+   * - LX, MP off to MN on / MN off to MP on (unchanged)
+     - 2.82 / 2.48
+     - 3.01 / 2.63
+     - 2.84 / 2.51
+     - 3.01 / 2.63
+     - 3.82 / 3.15
+     - 2.13 / 1.99
+     - 2.84 / 2.51
+     - 4.97 / 4.04
+     - 1.41 / 1.48
+     - 3.82 / 3.24
 
-With the change MA is counted off below 0.67 to 0.85 V on ga and MB above PVIN
-less 0.72 to 0.98 V on gb (dc sweep of the sense inverters at the ten corners),
-against 0.58 to 0.79 V and 0.56 to 0.83 V now. Both stay well clear of the
-switches' own thresholds above VC1 and below VC2. The changed drivers show no
-overlap at any corner, with the same current peaks as before. XSBn alone mended
-the MB-to-MA edge but stopped with "timestep too small" at ff_bcs_cold_high
-(203.7 ns, as gb fell with Y on the catch array), so the two changes are proposed
-together.
+Every Y dead time is now under 5 ns, the longest being 4.16 ns at ss_wcs_hot_low.
+Every dip is present at every corner. PVIN peaks at 0.317 A at most, as before,
+and the reverse current into VC2 falls from 22.4 to 17.5 mA at most
+(ff_bcs_cold_high), with VC1 at 17.3 mA. A dc sweep of the sense inverters at the
+ten corners counts MA off below 0.67 to 0.85 V on ga and MB off above PVIN less
+0.72 to 0.98 V on gb, against 0.58 to 0.79 V and 0.56 to 0.83 V before. Both stay
+well clear of the switches' own thresholds above VC1 and below VC2. In the first
+pass, XSBn alone mended the MB-to-MA edge but stopped with "timestep too small" at
+ff_bcs_cold_high (203.7 ns, as gb fell with Y on the catch array), which is why
+the two changes go in together.
 
-The LX dead time after MP turns off is 4.97 ns at ss_wcs_hot_low, inside 5 ns
-with no margin. It comes from the same weak sense NMOS (XSPn 0.5/8 um in
-``drv_hsls``).
+The LX dead time after MP turns off stays at 4.97 ns at ss_wcs_hot_low, inside
+5 ns with no margin. It comes from the same kind of weak sense NMOS (XSPn 0.5/8 um
+in ``drv_hsls``), but MP's source is at PVIN, so its sense threshold cannot move
+away from the rail without moving towards MP's own threshold. We tried shorter
+XSPn lengths in scratch cells and kept 8 um:
 
-The committed ``blk_drv`` prints t_gp_fall_ns, t_gn_rise_ns and t_gb_fall_ns in
-seconds (4.68E-09 at tt) and no dead time.
+- At 2 um the dead time falls to 0.07 to 1.83 ns, but at ff_bcs_cold_high the dip
+  lasts only 0.07 ns, so MN turns on just as MP stops conducting, with no margin left. At ss_bcs_cold the
+  bench does not run, because the operating point and its transient fallback
+  both fail ("timestep too small").
+- At 4 um it is 0.50 to 2.90 ns, and the bench fails at ss_bcs_cold in the same
+  way.
+
+A faster MP sense needs a different sense circuit and stays open.
 
 Timer
 ~~~~~
@@ -391,32 +546,107 @@ Timer
 In a first pass, with the timer as it stood before its integrator went from 1.5
 to 3 pF (481d9a1), ``blk_timer`` did not run at ff_bcs_cold_high. The operating
 point failed, and so did the transient fallback ("timestep too small", naming the
-vref node). Each of the bench's three timer instances ran alone. At 79641e5 the
-bench runs at all ten corners, but the operating point still fails (gmin and
-source stepping) at every one of them, and every run rests on ngspice's transient
-fallback.
+vref node). Each of the bench's three timer instances ran alone. With the 3 pF
+integrator the bench runs at all ten corners, but the operating point fails (gmin
+and source stepping) at three of the four corners rerun below, and those runs rest
+on ngspice's transient fallback.
 
 The cause is the switched-capacitor node n. It meets only capacitors, switch
 channels, M1's drain and a gate, so at DC it has no path to ground and its only
 operating point is the saturated one (n at AVIN, I_REF zero), which Newton cannot
-reach. We propose a DC path, with the twin capacitor one unit smaller to make up
-for the resistor's own capacitance on n (about 90 fF from the kit model's area and
-perimeter terms, close to one 82 fF unit):
+reach. The cell now has a DC path there, and the layout draws it:
 
-- new XRleak: ``rhigh w=0.5u l=1838.2u`` (5 MOhm) from n to gnd,
-- XCn16 removed, so the twin of the flying capacitor has 15 units.
+- XRleak, ``rhigh w=0.5u l=1838.24u`` (5 MOhm, length from the timer's sizing
+  script), from n to gnd. It takes about 0.5% of I_REF.
+- In the layout it is a serpentine of 53 segments of 34.7 um in a row of its own
+  above the other resistors, as wide as the capacitor array. The cell grows from
+  111 x 340 um to 111 x 380 um.
 
-With this change the operating point converges by gmin stepping at all ten
-corners, and ff_bcs_cold_high runs with either integrator (t_D at 7.5 uA
-262.1 ns with 1.5 pF and the leak alone, 244.7 ns with 3 pF and both changes,
-committed bench). Settled over 30 us,
-the leak moves I_REF by +0.3 to +0.5% and t_D at 7.5 uA by about -1%:
+We first proposed to take one unit (XCn16) off the twin of the flying capacitor as
+well, to make up for the resistor's own capacitance on n. The kit model puts half
+of the resistor's 0.17 pF at each end, so in the schematic n gains about 87 fF,
+close to one 82 fF unit. In the drawn serpentine that capacitance is spread over
+the 53 segments, each behind 94 kOhm of body, and a swap on n sees only the first
+few. The extracted timer bears this out, so the twin keeps its 16 units:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 26
+
+   * - ``timer`` bench, tt, extracted layout
+     - td60_ns, no mismatch
+     - td60_ns over 5 seeds
+   * - no leak, twin of 16 units (before)
+     - 225.7
+     - 225.5 to 239.4
+   * - leak, twin of 15 units
+     - 209.8
+     - 188.1 to 215.6
+   * - leak, twin of 16 units (committed)
+     - 229.7
+     - 204.1 to 235.6
+
+These runs take the bias cell of 4d740ca (rppd only) as the bench's fixture. The
+runs without mismatch are the bench's deck on the typical models.
+The array of the 15-unit trial left its centre cell to a dummy. The spread over
+seeds grew (sigma 6.0 against 13.6 ns), but the draws need not be the same ones,
+since the extracted netlist gained 53 resistor segments and its devices are
+numbered afresh. Five seeds do not tell whether the mismatch sensitivity grew.
+
+``signoff run signoff/timer.toml`` ends SIGNOFF PASS with the change: zero DRC
+errors, an LVS match, 1412 fF of extracted wiring, t_D at 7.5 uA of 208.1 to
+242.2 ns over the five seeds at tt on the extracted layout (with the bias cell of
+0e1bc49, 40% rsil, as fixture), and both planted faults caught (the copy mirror
+at 79.6 to 89.7 ns, the swapped MIM plates in LVS).
+
+``blk_timer`` (schematic, committed bench, readings at 10 us) now converges by
+dynamic gmin stepping at each of the four corners we ran:
 
 .. list-table::
    :header-rows: 1
    :widths: 28 18 18 18 18
 
-   * - blk_timer, 30 us, present / with leak
+   * - blk_timer, before / with the leak
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_bcs_cold_high
+   * - operating point
+     - failed / converged
+     - failed / converged
+     - converged / converged
+     - failed / converged
+   * - iref_ua
+     - 12.25 / 11.92
+     - 12.16 / 12.21
+     - 10.95 / 10.74
+     - 10.98 / 10.76
+   * - td0_ns
+     - 82.4 / 84.6
+     - 89.8 / 89.4
+     - 84.2 / 85.7
+     - 82.1 / 83.7
+   * - td60_ns
+     - 204.6 / 218.7
+     - 215.8 / 215.3
+     - 253.4 / 267.8
+     - 247.9 / 263.4
+
+In the schematic I_REF falls by 1.9 to 2.7% and t_D at 7.5 uA grows by 6 to 7%
+at tt, ff_hot and ff_bcs_cold_high, because the model's 87 fF sits on n. At
+ss_cold the bench reads the reference before it has settled (below). With the twin
+at 15 units the same bench read td60_ns of 205.1, 205.8, 248.9 and 244.7 ns at
+these corners. The extracted layout, which the converter benches use, moves by 2%
+at tt.
+
+An earlier run of the 30 us copy of the bench, with the leak and a twin of 15
+units, moved I_REF by +0.3 to +0.5% and t_D at 7.5 uA by about -1% once settled:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - blk_timer, 30 us, no leak / leak and 15 units
      - tt
      - ss_cold
      - ff_wcs_cold
@@ -437,9 +667,7 @@ the leak moves I_REF by +0.3 to +0.5% and t_D at 7.5 uA by about -1%:
      - 178.8 / 176.8
      - 247.3 / 244.7
 
-Without the twin change the rhigh leak gave 11.91 against 12.14 uA at tt with the
-1.5 pF integrator (committed bench), which is why the twin loses a unit. The
-timer is drawn, so its layout must follow.
+The committed leak with 16 units was not run through the 30 us copy.
 
 The committed bench also reads I_REF and t_D before the reference has settled.
 Since the integrator went to 3 pF the reference takes about 12.6 us to start at

@@ -53,6 +53,7 @@ CAP_PITCH_GAP = 1200    # between neighbouring capacitors of a row
 CHANNEL_MARGIN = 800
 WELL_MARGIN = 620
 RESISTOR_SEGMENT = 25.0  # um, longest rhigh segment
+LEAK_SEGMENT = 35.0     # um, keeps the leak row within the width of the capacitor array
 
 # Largest finger of an ordinary device, so rows stay low.
 FINGER_MAX = 5.0        # um
@@ -62,7 +63,8 @@ FINGER_MAX = 5.0        # um
 CAP_GROUPS = ("XCsc", "XCn", "XCdc")
 MIRROR = ("XM1", "XM2", "XMy")
 BIG_CAPS = ("XCref", "XCi", "XCf")
-RESISTORS = ("XRref", "XRd", "XRla", "XRlb", "XRx", "XRf")
+LEAK = "XRleak"          # a row of its own, with longer segments
+RESISTORS = ("XRref", "XRd", "XRla", "XRlb", "XRx", "XRf", LEAK)
 SWITCH_ROW = ("XS3", "XS1", "XS2", "XS4", "XMrst", "XSa1", "XSb1", "XSa2", "XSb2",
               "XNa1", "XNa2", "XNb1", "XNb2", "XMsn", "XMtn")
 SENSE_ROW = ("XMcas", "XMdc", "XMdum", "XPa1", "XPa2", "XPb1", "XPb2", "XMsp", "XMtp")
@@ -478,10 +480,10 @@ def mirror_rows(devices, instances, rows):
     return parts
 
 
-def resistor_part(devices, inst):
+def resistor_part(devices, inst, longest=RESISTOR_SEGMENT):
     length = inst.params["l"] * 1e6
     width = inst.params["w"] * 1e6
-    segments = math.ceil(length / RESISTOR_SEGMENT)
+    segments = math.ceil(length / longest)
     segment = round(length / segments / 0.005) * 0.005
     cell = devices.make("rhigh", w=f"{width:.3f}u", l=f"{segment:.3f}u",
                         NumberOfSegments=segments, SegmentConnection="Serial")
@@ -709,8 +711,10 @@ def build(netlist=NETLIST):
     rows.append(mos_row(LOOP_ROWS[1], pmos=True))
 
     # resistors and single capacitors
-    rows.append(row_of(devices, [resistor_part(devices, take(n)) for n in RESISTORS],
+    rows.append(row_of(devices, [resistor_part(devices, take(n)) for n in RESISTORS if n != LEAK],
                        tap="ptap1", tap_net="gnd", gap=2000))
+    rows.append(row_of(devices, [resistor_part(devices, take(LEAK), LEAK_SEGMENT)],
+                       tap="ptap1", tap_net="gnd"))
     parts = []
     for name in BIG_CAPS:
         inst = take(name)

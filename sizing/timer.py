@@ -27,6 +27,13 @@ C_HOLD = C_FLY
 UNITS_FLY = 16
 C_UNIT = C_FLY / UNITS_FLY
 UNITS_DC = round(C_DC / C_UNIT)
+
+# DC path of the SC node
+# Without a leak the node has no DC path, and the operating point fails at every corner.
+# 5 MOhm adds about 0.5% to I_REF. The twin keeps its 16 units, because in the drawn
+# serpentine the resistor's own capacitance hardly reaches n (extracted t_D within 2%).
+R_LEAK = 5e6
+
 C_OTA = 3e-12           # integrating capacitor of the reference loop, 54 deg at ff_hot
 R_SPLIT = 1e6           # between the input sources, sets the loop gm and its linear range
 R_LOAD = 500e3          # under each load device, keeps their mismatch small against R_SPLIT
@@ -126,6 +133,7 @@ def sizes():
         "XCi": cmim(C_OTA),
         "XRd": rhigh(R_SPLIT), "XRla": rhigh(R_LOAD), "XRlb": rhigh(R_LOAD),
         "XRx": rhigh(R_DRIVE), "XRf": rhigh(R_FILTER), "XCf": cmim(C_FILTER),
+        "XRleak": rhigh(R_LEAK),
     })
     for group, count in (("XCsc", UNITS_FLY), ("XCn", UNITS_FLY), ("XCdc", UNITS_DC)):
         for index in range(1, count + 1):
