@@ -113,7 +113,7 @@ failure. The three locked corners come first for reference.
      - ss_wcs_hot_low
      - ff_bcs_cold_high
      - ff_bcs_hot_low
-   * - blk_bias, branch current (uA)
+   * - blk_bias, branch current (uA), first pass
      - 9.85
      - 7.44
      - 13.63 F
@@ -124,7 +124,18 @@ failure. The three locked corners come first for reference.
      - 9.80
      - 10.59
      - 12.78
-   * - blk_drv, longest dead time (ns)
+   * - blk_bias, branch current (uA), rppd and rsil
+     - 9.70
+     - 8.09
+     - 12.26
+     - 11.26
+     - 12.47
+     - 7.98
+     - 8.85
+     - 8.38
+     - 11.95
+     - 11.48
+   * - blk_drv, longest Y dead time (ns), first pass
      - 4.69
      - 5.14 F
      - 4.67
@@ -135,6 +146,17 @@ failure. The three locked corners come first for reference.
      - 7.47 F
      - 3.00
      - 5.88 F
+   * - blk_drv, longest Y dead time (ns), sense devices shortened
+     - 2.54
+     - 2.98
+     - 2.59
+     - 2.98
+     - 3.21
+     - 2.15
+     - 2.59
+     - 4.16
+     - 1.79
+     - 3.12
    * - blk_isense, gain (V/A, 3.0 nominal)
      - 3.00
      - 3.31
@@ -215,8 +237,12 @@ failure. The three locked corners come first for reference.
 
 Notes on the figures:
 
-- blk_drv. The longest dead time is always Y's, from MB off to MA on. The figure
-  is from the scratch copy, because the committed bench prints driver delays only.
+- blk_drv. The longest dead time is always Y's, from MB off to MA on. The first
+  pass took it from a scratch copy, and the committed bench now prints all four dead
+  times. The LX dead time after MP opens reaches 4.97 ns at ss_wcs_hot_low, inside
+  5 ns with no margin (Output driver dead time).
+- blk_bias and blk_drv. The second rows are the cells as they stand, rerun on the
+  schematic with the committed benches.
 - blk_isense. The gain follows the resistor corner (+10.3 to +10.6% at wcs,
   -10.0 to -10.2% at bcs), inside the 16% trim range at every corner. The 2%
   settling at 170 mA takes at most 24.4 ns (ff_wcs_cold).
@@ -722,4 +748,5 @@ What was not run
   these corners.
 - Mismatch. Each run is seed 1 of the kit's corner models.
 - The converter benches (step_core, step_io, dc, full, sense) at the crossings.
-- The consumer benches with the proposed bias cell in place of their ideal 10 uA.
+- The consumer benches with the bias cell in place of their ideal 10 uA at the
+  crossings. They ran at tt, ss_cold and ff_hot only (Bias).
