@@ -140,7 +140,15 @@ Timer and load sense
   the submitted circuit). We tried a return detector whose LX converter is 5% stronger
   than its Y converter, so that each slot returns about 5% of its rise below its start
   current. In the next development sign-off run step_core stopped at 8.1 us at tt, a
-  run that finishes without the change, so the change was taken back. The level stays
+  run that finishes without the change, so the change was taken back. After the bias
+  and driver changes we tried a 3% step-down (LX converter resistor 72.8 against
+  75 kOhm): step_core at tt read 0.122 against 0.125 mV/mA, and at ss_cold 0.501 mV/mA
+  with reg_err_pct = 100 (V_C1 down to 0.16 V) against 0.511 mV/mA and 0.54% without
+  it, so it was not kept. The traces show why a fixed step-down cannot settle the
+  level: only a slot that the clock or the timer ends raises it, and t_D at 60 mA
+  (above 200 ns) is longer than what is left of the period, so after the VO1 step the
+  level at ss_cold rises until the core slot returns, overshoots to about 190 mA while
+  the error amplifier unwinds, decays to about 60 mA and rises again. The level stays
   an open item in ``signoff/pending``.
 - **benches/blk_timer.sp could not read t_D at full load.** Its tmr_a window was
   203 ns, and t_D at 7.5 uA is 206 to 253 ns over the corners. A separate instance
