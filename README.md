@@ -12,8 +12,9 @@ mode-control timer charges a MIM capacitor with a switched-capacitor reference
 current less the sensed load current of the active rail, so the discharge is
 allowed to run longer as the load grows. A volt-second return detector on the
 Kelvin taps of LX and Y also ends the discharge once the inductor current is back at
-its value at the start of the period, or at zero, so a heavy rail never hands a large
-current to a light one and no slot ends with reverse current. We follow
+its value at the start of the period, or at zero, so that a heavy rail does not hand a
+large current to a light one and a slot does not end with reverse current (at ss_cold
+some light slots still do, see Known limits). We follow
 "4.15 W SIDO Buck Converter with Low Cross Regulation Using Adaptive PCCM Control"
 (Lee, Wang, Wang), Sections II-A to II-C, for the timer and the two current sensors.
 
@@ -78,28 +79,27 @@ AVIN, both added when the simulator stopped on a bond-wire event
 
 All converter figures come from the schematic with the drawn timer's extracted
 netlist in place, from the sign-off run `signoff run signoff/cendual.toml` of
-`.ci/run` on a clean clone of commit 038b867 (whose cells and benches are the
-submitted ones), at the corner named. An earlier run of the same cells and benches
-(891d9bf) printed the same figures to the last digit. "stopped" means that ngspice stopped with
-"timestep too small" at the time given, so the run printed no figure.
-`signoff/pending` lists every row that is not met, with its reason. The efficiency
-row is taken at 3.3 V at every corner; at ss_cold that run stopped, and the 3.0 V run
-of the same corner read 94.6% (its freewheel share, 3.75%, is the row's figure).
+`.ci/run` on a clean clone of commit 5d3d839 (whose cells and benches are the
+submitted ones), at the corner named. Runs of unchanged cells and benches have printed
+the same figures to the last digit. All fifteen converter runs of that sign-off run
+finished their 25 us. `signoff/pending` lists every row that is not met, with its
+reason. The efficiency row is taken at 3.3 V at every corner, and the freewheel row at
+the corner's own supply.
 
 | Row | Limit | tt | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 105 C) |
 |---|---|---|---|---|
-| Cross regulation of VO2 over the VO1 step (step_core.xreg_mv_per_ma) | 0.5 mV/mA max | 0.110 | 0.563 | 0.073 |
-| Undershoot of VO1 (step_core.undershoot_mv) | 60 mV max | 31.3 | 45.7 | 30.1 |
-| Regulation after the VO1 step (step_core.reg_err_pct) | 3% max | 0.36 | 100.00 | 0.12 |
-| Cross regulation of VO1 over the VO2 step (step_io.xreg_mv_per_ma) | 0.5 mV/mA max | 0.169 | 0.288 | stopped at 5.43 us |
-| Regulation after the VO2 step (step_io.reg_err_pct) | 3% max | 0.35 | 0.41 | stopped at 5.43 us |
+| Cross regulation of VO2 over the VO1 step (step_core.xreg_mv_per_ma) | 0.5 mV/mA max | 0.124 | 0.510 (missed) | 0.049 |
+| Undershoot of VO1 (step_core.undershoot_mv) | 60 mV max | 31.6 | 41.4 | 31.2 |
+| Regulation after the VO1 step (step_core.reg_err_pct) | 3% max | 0.36 | 0.53 | 0.14 |
+| Cross regulation of VO1 over the VO2 step (step_io.xreg_mv_per_ma) | 0.5 mV/mA max | 0.170 | 0.260 | 0.140 |
+| Regulation after the VO2 step (step_io.reg_err_pct) | 3% max | 0.37 | 0.44 | 0.33 |
 | VO1 at 30/30 mA (dc.vo1_v) | 1.164 to 1.236 V | 1.1998 | 1.1995 | 1.2000 |
-| VO2 at 30/30 mA (dc.vo2_v) | 1.746 to 1.854 V | 1.8000 | 1.8022 | 1.8000 |
-| Control current from AVIN (dc.ictrl_ma) | 0.8 mA max at tt | 0.507 | 0.391 | 0.685 |
-| Efficiency at 60/60 mA and 3.3 V (full.eff_pct) | 75% min | 88.7 | stopped at 6.68 us | 87.7 |
-| Freewheel share at 60/60 mA (full.fw_pct) | 8% max | 1.90 | 3.75 | 1.93 |
-| Least loop phase margin (stab.pm_min_deg) | 45 deg min | 53.8 | 50.5 | 50.6 |
-| Start-up settling after AVIN reaches 2.9 V (startup.t_settle_us) | 20 us max | 9.07 | 12.44 | 4.96 |
+| VO2 at 30/30 mA (dc.vo2_v) | 1.746 to 1.854 V | 1.8000 | 1.8012 | 1.8001 |
+| Control current from AVIN (dc.ictrl_ma) | 0.8 mA max at tt | 0.499 | 0.419 | 0.622 |
+| Efficiency at 60/60 mA and 3.3 V (full.eff_pct) | 75% min | 88.8 | 91.0 | 87.9 |
+| Freewheel share at 60/60 mA (full.fw_pct) | 8% max | 0.79 | 2.62 | 1.56 |
+| Least loop phase margin (stab.pm_min_deg) | 45 deg min | 53.8 | 50.5 | 50.8 |
+| Start-up settling after AVIN reaches 2.9 V (startup.t_settle_us) | 20 us max | 9.08 | 12.24 | 5.05 |
 | Sense gain at code 16, untrimmed, 10 seeds (sense.gain_err_untrimmed_pct) | reported | -1.4 to +1.9 | +9.4 to +12.3 | -11.7 to -7.9 |
 | Step from trim code 16 to 17, 10 seeds (sense.gain_step_pct) | 1% target | 1.22 to 1.25 | 1.25 to 1.28 | 1.16 to 1.20 |
 
@@ -111,21 +111,23 @@ V_C of each channel, the inductor current at each slot's start and end, the shor
 CHARGE, the CHARGE pulses against the clock edges, the extremes of Y and LX and the
 peak drain-source and gate-drain voltage of each switch.
 
-All 96 clock edges gave one CHARGE in every run that finished. The catch arrays hold
-Y at most 2.51 V (ss_cold) and LX at least -0.68 V. MP sees up to 4.08 V drain to
-source at tt and 4.34 V at ff_hot for a few ns when LX falls below ground in the
-dead time after MP opens, and its gate-drain voltage reaches 4.29 V at ff_hot (R8).
-At ss_cold LX also rose to 4.01 V and Y fell to -0.95 V in step_core, in slots that
-ended with reverse current while the freewheel level was high (`freewheel_level` in
-`signoff/pending`). MB's gate-drain voltage reaches 3.99 V at ff_hot, from gb above
-PVIN while Y sits at its catch. Every other switch stays at or below the input.
+All 96 clock edges gave one CHARGE in every run. The catch arrays hold Y at most
+2.51 V (full at ss_cold) and LX at least -0.69 V. MP sees up to 4.08 V drain to
+source at tt and 4.35 V at ff_hot for a few ns when LX falls below ground in the
+dead time after MP opens, and its gate-drain voltage reaches 4.30 V at ff_hot (R8).
+At ss_cold LX also rose to 4.00 V and Y fell to -0.93 V in step_core, in slots that
+ended with reverse current before the step (`freewheel_level` in `signoff/pending`).
+MB's gate-drain voltage reaches 3.98 V at ff_hot, from gb above PVIN while Y sits at
+its catch. Every other switch stays at or below the input.
 
 ### Timer, drawn and extracted
 
 `signoff run signoff/timer.toml` signs the timer off on its own: zero DRC errors in
 the kit's KLayout deck, an LVS match, and t_D at the 60 mA sense current (7.5 uA) of
-225.5 to 238.7 ns over five mismatch seeds at tt on the extracted layout, against the
-134 ns floor. The cell is 111 x 340 um with 1.14 pF of extracted wiring. Its bench
+208.1 to 242.2 ns over five mismatch seeds at tt on the extracted layout, against the
+134 ns floor (the `.ci/run` above). The cell is 111 x 380 um with 1.41 pF of extracted
+wiring. A 5 MOhm rhigh serpentine from the switched-capacitor node to ground gives
+that node a DC path, so every operating point converges. Its bench
 feeds the timer from the bias cell and the sequencer's level shifters, which the deck
 includes as schematic fixtures. C_SC, its twin and C_DC sit in one 9 x 9
 common-centroid array of 7.43 um units with a ring of dummies, and the I_REF mirror
@@ -150,8 +152,8 @@ reference to within 5% of its final current.
 | Error amplifier, I/O | 103.3 deg at 70 kHz | 100.3 deg at 57 kHz | 107.3 deg at 93 kHz |
 | isense at 300 mA | 62.9 deg at 96 MHz | 58.5 deg at 116 MHz | 66.1 deg at 78 MHz |
 | lsense, I/O rail, 60 mA | 53.8 deg at 6.6 MHz | 50.5 deg at 7.3 MHz | 58.1 deg at 5.6 MHz |
-| Timer I_REF loop | 70.2 deg at 96 kHz | 81.1 deg at 45 kHz | 50.6 deg at 191 kHz |
-| Start-up, 1 us and 100 us ramps | 9.07 and 0 us | 12.44 and 0 us | 4.96 and 1.00 us |
+| Timer I_REF loop | 70.3 deg at 95 kHz | 81.1 deg at 45 kHz | 50.8 deg at 189 kHz |
+| Start-up, 1 us and 100 us ramps | 9.08 and 0 us | 12.24 and 0 us | 5.05 and 1.60 us |
 
 The figures come from the sign-off run above. The least margin is the I/O lsense loop
 at 60 mA at tt and ss_cold and the timer's reference loop at ff_hot, whose integrating
@@ -203,16 +205,16 @@ has the comparison and the figures of both settings).
   pedestal (53), the timer (52) and the return detector with its zero-current stage
   (43) keep it over.
 - CPU time of one 25 us converter run at tt in that sign-off run, with eight runs
-  sharing eight cores: 1334 s (step_core), 1371 s (step_io), 1448 s (dc) and 1213 s
-  (full), each with about 60,000 accepted and 24,000 rejected points. The plan allows
-  6 minutes. The fifteen converter runs took 309 CPU-minutes and the whole sign-off run
-  about 341 (the sense, startup and stab runs counted by their own run time), against
-  180. The whole `.ci/run` took 50 minutes of wall time on eight cores, so CI does not
-  fit 120 minutes on a two-core machine (`signoff/pending`). In the earlier run, with
-  other simulations sharing the machine, the same converter runs took 1457 to 1634 s
-  at tt and 361 CPU-minutes in all.
-- AVIN current at 30/30 mA: 0.507 mA at tt (dc), against the 0.8 mA limit; 0.391 mA at ss_cold and
-  0.685 mA at ff_hot.
+  sharing eight cores: 1623 s (step_core), 1633 s (step_io), 1709 s (dc) and 1308 to
+  1381 s (full), with 57,000 to 65,000 accepted and 23,000 to 27,000 rejected points.
+  The plan allows 6 minutes. The fifteen converter runs took 381 CPU-minutes, and the
+  whole `.ci/run` 426 CPU-minutes and 59 minutes of wall time on eight cores, against
+  180 CPU-minutes for the sign-off run, so CI does not fit 120 minutes on a two-core
+  machine (`signoff/pending`). The load of the PSP models takes about 83% of a run, at
+  about 2 ms an iteration on an idle core. KLU, a looser chgtol or reltol and
+  `xtrtol=1` each stopped converter runs (`doc/failures.rst`).
+- AVIN current at 30/30 mA: 0.499 mA at tt (dc), against the 0.8 mA limit; 0.419 mA at ss_cold and
+  0.622 mA at ff_hot.
 
 ## Known limits
 
@@ -220,12 +222,15 @@ has the comparison and the figures of both settings).
   Every transient here starts with the rails preset.
 - The dead-time excursions of LX stress MP up to 4.34 V drain to source for a few ns
   at ff_hot (R8).
-- Two converter runs still stop with "timestep too small" (step_io at ff_hot, full at
-  ss_cold and 3.3 V), and the freewheel level is not regulated, which fails the
-  step_core rows at ss_cold (`signoff/pending`).
-- Three block findings of the crossed corners are open: the bias current spread, the
-  Y dead time at slow corners and the timer's DC operating point
-  (`doc/crossed_corners.rst`).
+- The freewheel level is not regulated, which leaves step_core's cross regulation at
+  ss_cold 2% over its row and lets V_C reach the comparator's floor before the steps
+  at ss_cold (`signoff/pending`).
+- The converter runs finish, but they stand close to "timestep too small": with the
+  timer as a schematic, or with KLU, dc or step_core at tt stopped (`doc/failures.rst`).
+- The crossed corners moved the bias core to rppd with rsil, shortened the Y dead
+  time and gave the timer's switched-capacitor node a DC path. The LX dead time
+  reaches 4.97 ns at ss_wcs_hot_low, and the ramp slope and the timer's t_D at ss_cold
+  follow the bias current (`doc/crossed_corners.rst`, `signoff/pending`).
 - The return detector's zero-current stage fires up to 12 ns before the zero crossing
   at ff_hot, at 6 to 8 mA, and 4 ns after it at ss_cold for the I/O slot, at -3.4 mA
   (`benches/blk_retdet.sp`).
