@@ -148,8 +148,14 @@ Timer and load sense
   level: only a slot that the clock or the timer ends raises it, and t_D at 60 mA
   (above 200 ns) is longer than what is left of the period, so after the VO1 step the
   level at ss_cold rises until the core slot returns, overshoots to about 190 mA while
-  the error amplifier unwinds, decays to about 60 mA and rises again. The level stays
-  an open item in ``signoff/pending``.
+  the error amplifier unwinds, decays to about 60 mA and rises again. At tt the
+  same swing runs from about 156 to 65 mA. Before the step, at 10/30 mA, the level
+  at tt sits at 3 to 5 mA, held by the zero-current floor, while at ss_cold it falls
+  to -40 mA: the floor fires about 4 ns late there (-3.4 mA on the I/O slot), and once
+  a slot starts lower than the shortest CHARGE can lift (about 6.5 mA on the I/O
+  slot at 3.0 V), LX never falls after CHARGE, the floor never arms, and the return
+  detector alone ends DISCHARGE, late. The level stays an open item in
+  ``signoff/pending``.
 - **benches/blk_timer.sp could not read t_D at full load.** Its tmr_a window was
   203 ns, and t_D at 7.5 uA is 206 to 253 ns over the corners. A separate instance
   now has one 470 ns window across a sel_a edge.
