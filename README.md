@@ -80,8 +80,8 @@ AVIN, both added when the simulator stopped on a bond-wire event
 All converter figures come from the schematic with the drawn timer's extracted
 netlist in place, from the sign-off run `signoff run signoff/cendual.toml` of
 `.ci/run` on a clean clone of commit 5d3d839 (whose cells and benches are the
-submitted ones), at the corner named. Runs of unchanged cells and benches have printed
-the same figures to the last digit. All fifteen converter runs of that sign-off run
+submitted ones), at the corner named. The `.ci/run` of 6374fe1, with the same cells
+and benches, printed the same figures to the last digit. All fifteen converter runs of that sign-off run
 finished their 25 us. `signoff/pending` lists every row that is not met, with its
 reason. The efficiency row is taken at 3.3 V at every corner, and the freewheel row at
 the corner's own supply.
