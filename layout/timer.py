@@ -63,8 +63,8 @@ FINGER_MAX = 5.0        # um
 CAP_GROUPS = ("XCsc", "XCn", "XCdc")
 MIRROR = ("XM1", "XM2", "XMy")
 BIG_CAPS = ("XCref", "XCi", "XCf")
+RESISTORS = ("XRref", "XRd", "XRla", "XRlb", "XRx", "XRf")
 LEAK = "XRleak"          # a row of its own, with longer segments
-RESISTORS = ("XRref", "XRd", "XRla", "XRlb", "XRx", "XRf", LEAK)
 SWITCH_ROW = ("XS3", "XS1", "XS2", "XS4", "XMrst", "XSa1", "XSb1", "XSa2", "XSb2",
               "XNa1", "XNa2", "XNb1", "XNb2", "XMsn", "XMtn")
 SENSE_ROW = ("XMcas", "XMdc", "XMdum", "XPa1", "XPa2", "XPb1", "XPb2", "XMsp", "XMtp")
@@ -711,7 +711,7 @@ def build(netlist=NETLIST):
     rows.append(mos_row(LOOP_ROWS[1], pmos=True))
 
     # resistors and single capacitors
-    rows.append(row_of(devices, [resistor_part(devices, take(n)) for n in RESISTORS if n != LEAK],
+    rows.append(row_of(devices, [resistor_part(devices, take(n)) for n in RESISTORS],
                        tap="ptap1", tap_net="gnd", gap=2000))
     rows.append(row_of(devices, [resistor_part(devices, take(LEAK), LEAK_SEGMENT)],
                        tap="ptap1", tap_net="gnd"))

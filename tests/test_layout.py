@@ -115,7 +115,7 @@ def test_the_drawn_netlist_fits_the_plan():
     assert timer.mirror_pairs(instances) == {"XM1": 10, "XM2": 10}
     planned = (set(timer.SWITCH_ROW) | set(timer.SENSE_ROW) | set(sum(timer.COMPARATOR_ROWS, ()))
                | set(sum(timer.LOOP_ROWS, ())) | set(timer.MIRROR) | set(timer.BIG_CAPS)
-               | set(timer.RESISTORS) | {unit for units in groups.values() for unit in units})
+               | set(timer.RESISTORS) | {timer.LEAK} | {unit for units in groups.values() for unit in units})
     assert planned == set(instances)
 
 
