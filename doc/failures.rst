@@ -306,6 +306,16 @@ Regulation loops and benches
 Timer layout
 ------------
 
+- **Timer twin one unit short on the extracted layout.** A 5 MOhm rhigh from the
+  switched-capacitor node to ground now gives that node a DC path, without which every
+  block-bench operating point fell back to a transient one. The kit model puts half
+  of the resistor's 0.17 pF on the node, so the schematic study took one unit from
+  the flying capacitor's twin to make up for it. Drawn as a 53-segment serpentine,
+  the resistor's capacitance hardly reaches the node, and with 15 units the extracted
+  t_D at 60 mA fell 7% (timer bench on the extracted layout, tt, no mismatch: 209.8
+  against 225.7 ns), and one sample
+  stopped with "timestep too small" at 2.51 us on sel_b. The twin keeps its 16 units,
+  which moves the extracted t_D by 2% (229.7 ns).
 - **Threshold comparator did not recover after reset.** In the first draft every
   riser sat at the right edge of the cell, so c1o carried 83 fF against the 2 uA
   pull-up and thr stayed high for about 110 ns after C_DC was reset. tdone fired

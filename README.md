@@ -204,15 +204,25 @@ has the comparison and the figures of both settings).
   break-before-make logic (76), the sense amplifier with its trim switches and
   pedestal (53), the timer (52) and the return detector with its zero-current stage
   (43) keep it over.
-- CPU time of one 25 us converter run at tt in that sign-off run, with eight runs
-  sharing eight cores: 1623 s (step_core), 1633 s (step_io), 1709 s (dc) and 1308 to
-  1381 s (full), with 57,000 to 65,000 accepted and 23,000 to 27,000 rejected points.
-  The plan allows 6 minutes. The fifteen converter runs took 381 CPU-minutes, and the
-  whole `.ci/run` 426 CPU-minutes and 59 minutes of wall time on eight cores, against
-  180 CPU-minutes for the sign-off run, so CI does not fit 120 minutes on a two-core
-  machine (`signoff/pending`). The load of the PSP models takes about 83% of a run, at
-  about 2 ms an iteration on an idle core. KLU, a looser chgtol or reltol and
-  `xtrtol=1` each stopped converter runs (`doc/failures.rst`).
+- CPU time of the converter runs, from ngspice's own transient time in the `.ci/run`
+  of 6374fe1, with eight runs sharing eight cores (the run of 5d3d839 took 1308 to
+  1719 s a run and 381 CPU-minutes in all, on the same points):
+
+  | Bench | Corner | CPU (s) | Accepted points | Rejected points |
+  |---|---|---|---|---|
+  | step_core | tt / ss_cold / ff_hot | 1417 / 1499 / 1389 | 60,603 / 62,123 / 60,566 | 24,762 / 26,032 / 24,751 |
+  | step_io | tt / ss_cold / ff_hot | 1453 / 1484 / 1461 | 61,709 / 62,159 / 61,893 | 25,497 / 25,871 / 25,632 |
+  | dc | tt / ss_cold / ff_hot | 1537 / 1512 / 1637 | 64,584 / 63,335 / 64,185 | 26,837 / 26,482 / 26,511 |
+  | full | tt / ss_cold / ff_hot | 1482 / 1584 / 1496 | 56,956 / 60,023 / 58,256 | 22,776 / 24,843 / 23,310 |
+  | full at 3.3 V | tt / ss_cold / ff_hot | 1495 / 1579 / 1481 | 56,956 / 60,257 / 55,859 | 22,776 / 24,855 / 22,364 |
+
+  The plan allows 6 minutes a run at tt. The fifteen converter runs took 375
+  CPU-minutes, and the whole `.ci/run` 421 CPU-minutes (user time) and 59 minutes of
+  wall time on eight cores, against 180 CPU-minutes for the sign-off run, so CI does
+  not fit 120 minutes on a two-core machine (`signoff/pending`). The load of the PSP
+  models takes about 83% of a run, at about 2 ms an iteration on an idle core. KLU, a
+  looser chgtol or reltol and `xtrtol=1` each stopped converter runs
+  (`doc/failures.rst`).
 - AVIN current at 30/30 mA: 0.499 mA at tt (dc), against the 0.8 mA limit; 0.419 mA at ss_cold and
   0.622 mA at ff_hot.
 
