@@ -205,6 +205,8 @@ def step_figures(waves, bench):
     figures["rail_err_vo2_pct"] = errors[1]
     figures["slope_vo1_mv_per_us"] = slope(time, waves["vo1"], *last) * 1e-3
     figures["slope_vo2_mv_per_us"] = slope(time, waves["vo2"], *last) * 1e-3
+    figures["slope_before_vo1_mv_per_us"] = slope(time, waves["vo1"], *before) * 1e-3
+    figures["slope_before_vo2_mv_per_us"] = slope(time, waves["vo2"], *before) * 1e-3
     for name in ("vcomp1", "vcomp2"):
         _, values = window(time, waves[name], SETTLE, end)
         figures[f"{name}_min_v"] = float(values.min())
