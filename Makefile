@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/cendual.toml
 TIMER := signoff/timer.toml
 
-.PHONY: all cosim logic layout layout-plot tables model mismatch sim test unit signoff clean
+.PHONY: all cosim logic layout reduced layout-plot tables model mismatch sim test unit signoff clean
 
 all: cosim
 
@@ -17,6 +17,11 @@ logic:
 # TIMER LAYOUT
 layout:
 	$(PYTHON_EXE) layout/timer.py
+
+# The converter runs read the drawn timer with its parallel units merged (layout/reduce.py)
+reduced: layout
+	signoff extract $(TIMER) timer --out build/signoff/timer.reduce
+	$(PYTHON_EXE) layout/reduce.py build/extracted/timer.spice build/extracted/timer_reduced.spice
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py
@@ -33,7 +38,7 @@ mismatch:
 	signoff sim $(CONFIG) mismatch --corner tt,ss_cold,ff_hot --samples 10 -j 2
 
 # TYPICAL STEP RUN
-sim: cosim layout
+sim: cosim reduced
 	signoff sim $(CONFIG) step_core --corner tt
 	$(PYTHON) doc/plot_rails.py build/signoff/cendual.sim.step_core/spec/step_core/tt/waves.txt doc/step_core_tt.png
 
@@ -41,7 +46,7 @@ sim: cosim layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim layout
+signoff: cosim reduced
 	signoff run $(TIMER)
 	signoff run $(CONFIG)
 

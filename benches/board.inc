@@ -14,13 +14,16 @@ lsup_a sa1 sa2 1n
 vmavin sa2 avin 0
 
 * INDUCTOR AND OUTPUT CAPACITORS
+* Each VC starts above its rail by the starting load across lsense's 0.25 Ohm, so the
+* error amplifiers do not wind up on a dip that only the preset made.
+.param vc1_preset={1.2 + 0.25*iload1_preset} vc2_preset={1.8 + 0.25*iload2_preset}
 * dcr = 80m on the board, open for the production tester
 lind lx lmid 2.2u ic={i_preset}
 rdcr lmid y {dcr}
-cvc1 vc1 c1a 4.7u ic=1.2
+cvc1 vc1 c1a 4.7u ic={vc1_preset}
 rc1 c1a c1b 5m
 lc1 c1b 0 0.5n
-cvc2 vc2 c2a 4.7u ic=1.8
+cvc2 vc2 c2a 4.7u ic={vc2_preset}
 rc2 c2a c2b 5m
 lc2 c2b 0 0.5n
 cvo1 vo1 0 100n

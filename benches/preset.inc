@@ -1,7 +1,8 @@
 * Rails, reference filters and compensation nodes near their working levels
-* A cap_cmim holds its charge on its inner node 1, so that node is preset too, except in
-* the drawn timer, whose extracted netlist has no such node.
-.ic v(vc1)=1.2 v(vo1)=1.2 v(vc2)=1.8 v(vo2)=1.8
+* A cap_cmim holds its charge on its inner node 1, so that node is preset too. The drawn
+* timer's capacitors carry the extraction's instance names, so they start empty and the
+* timer's reference loop starts from zero in every run.
+.ic v(vc1)={vc1_preset} v(vo1)=1.2 v(vc2)={vc2_preset} v(vo2)=1.8
 .ic v(xdut.xea1.vref_f)=0.6 v(xdut.xea1.xcf.1)=0.6
 .ic v(xdut.xea2.vref_f)=0.6 v(xdut.xea2.xcf.1)=0.6
 .ic v(xdut.xtimer.vref_f)=0.6
