@@ -182,22 +182,34 @@ def drop_dummies(devices, others, ports):
 # A merged instance draws its mismatch once. The kit scales the MOS threshold and mobility draws
 # with m, but not the 3 nm width and length draws or the MIM area draw, so mismatch runs belong
 # on the full netlist.
-def merge_mos(devices):
-    groups = {}
+def groups(devices, key):
+    """Lists of devices that share a key, in the order of their first member."""
+    found = {}
     for device in devices:
-        drain, gate, source, bulk = device.nets
-        rest = tuple(sorted((k, v) for k, v in device.params.items()
-                            if k not in ("m", "w", "l", *JUNCTIONS)))
-        present = tuple(key in device.params for key in JUNCTIONS)
-        key = (device.model, frozenset((drain, source)), gate, bulk,
-               device.number("w"), device.number("l"), rest, present)
-        groups.setdefault(key, []).append(device)
+        found.setdefault(key(device), []).append(device)
+    return list(found.values())
 
-    merged = []
-    for members in groups.values():
+
+def merged(first, params, units):
+    params["m"] = format_number(units)
+    return Device(first.name, list(first.nets), first.model, params, first.order, first.line)
+
+
+def mos_key(device):
+    drain, gate, source, bulk = device.nets
+    rest = tuple(sorted((k, v) for k, v in device.params.items()
+                        if k not in ("m", "w", "l", *JUNCTIONS)))
+    present = tuple(key in device.params for key in JUNCTIONS)
+    return (device.model, frozenset((drain, source)), gate, bulk,
+            device.number("w"), device.number("l"), rest, present)
+
+
+def merge_mos(devices):
+    result = []
+    for members in groups(devices, mos_key):
         first = members[0]
         if len(members) == 1:
-            merged.append(first)
+            result.append(first)
             continue
         drain = first.nets[0]
         units = sum(device.count() for device in members)
@@ -210,27 +222,22 @@ def merge_mos(devices):
                 own = key if device.nets[0] == drain else swapped
                 total += device.count() * device.number(own)
             params[key] = format_number(total / units, "p" if key in ("ad", "as") else "u")
-        params["m"] = format_number(units)
-        merged.append(Device(first.name, list(first.nets), first.model, params, first.order, first.line))
-    return merged
+        result.append(merged(first, params, units))
+    return result
+
+
+def capacitor_key(device):
+    rest = tuple(sorted((k, v) for k, v in device.params.items() if k not in ("m", "w", "l")))
+    return (device.model, tuple(device.nets), device.number("w"), device.number("l"), rest)
 
 
 def merge_capacitors(devices):
-    groups = {}
-    for device in devices:
-        rest = tuple(sorted((k, v) for k, v in device.params.items() if k not in ("m", "w", "l")))
-        key = (device.model, tuple(device.nets), device.number("w"), device.number("l"), rest)
-        groups.setdefault(key, []).append(device)
-    merged = []
-    for members in groups.values():
+    result = []
+    for members in groups(devices, capacitor_key):
         first = members[0]
-        if len(members) == 1:
-            merged.append(first)
-            continue
-        params = dict(first.params)
-        params["m"] = format_number(sum(device.count() for device in members))
-        merged.append(Device(first.name, list(first.nets), first.model, params, first.order, first.line))
-    return merged
+        units = sum(device.count() for device in members)
+        result.append(first if len(members) == 1 else merged(first, dict(first.params), units))
+    return result
 
 
 # RESISTOR CHAINS
