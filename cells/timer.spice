@@ -93,8 +93,8 @@ XM2 d g2 avin avin sg13_hv_pmos w=23.6u l=4u ng=3                  ; I_REF copy
 * I_SEN is taken from d, above the gate-grounded cascode, so the lsense output stays
 * saturated while t starts from zero.
 XMcas t gnd d avin sg13_hv_pmos w=15.62u l=1u                  ; gm/ID 8
-XMdum dd ib avin avin sg13_hv_pmos w=33u l=2u ng=4               ; 12 uA, above I_SEN at 60 mA with the bias 20% low
-XMdc gnd gnd dd avin sg13_hv_pmos w=15.62u l=1u
+XMdum dd ib avin avin sg13_hv_pmos w=22u l=2u ng=3               ; 8 uA for the unselected output
+XMdc gnd gnd dd avin sg13_hv_pmos w=10.41u l=1u
 XSa1 d selb isen_a gnd sg13_hv_nmos w=0.42u l=0.45u
 XSa2 dd sel_a isen_a gnd sg13_hv_nmos w=0.42u l=0.45u
 XSb1 d sel_a isen_b gnd sg13_hv_nmos w=0.42u l=0.45u

@@ -42,7 +42,7 @@ R_FILTER = 500e3        # gate filter of the C_DC copy
 C_FILTER = 0.5e-12
 I_SIDE = 0.5e-6
 I_DRIVE = 0.6e-6        # I_REF / 20
-I_DUMMY = 12e-6         # holds the unselected sense output above I_SEN at full load, also at a bias 20% low
+I_DUMMY = 8e-6          # holds the unselected sense output, above I_SEN at full load
 
 # threshold comparator
 I_CMP_TAIL = 3e-6
