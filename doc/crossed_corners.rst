@@ -451,15 +451,25 @@ consumer's diode and not at AVIN.
 With the ideal 10 uA the ramp slope is 1.42, 1.31 and 1.53 V/us at tt, ss_cold
 and ff_hot, so the ramp itself moves by less than 10%. With the bias cell the
 slope follows the branch current. At ss_cold and ff_hot it is 0.68 and 1.53 times
-the tt figure with the old resistor, and 0.76 and 1.39 times with the new one. The
-converter has not been run with the new resistor, and the least slope (ss_cold)
-must still be checked against half of rail B's falling slope there.
+the tt figure with the old resistor, and 0.76 and 1.39 times with the new one. At
+ss_cold the slope (1.00 V/us) is 0.73 of half the sensed falling slope of rail B
+there, 0.818 A/us times 3.37 V/A over two, which the plan asks for. The bound that a
+slot ended by the clock needs at rail B's largest duty cycle (0.6 at 3.0 V) is
+(m2 - m1)/2 = 0.46 V/us, so the slope keeps a factor of 2.2 over it. A slot ended by
+the timer shrinks an error in its start current by ma/(m1 + ma) whatever the ramp,
+and a slot that returns passes it on unchanged. The row stays listed.
 
-The timer's t_D at 7.5 uA at ss_cold reads 313.8 ns with the old resistor and
+The timer's t_D at 7.5 uA at ss_cold read 313.8 ns with the old resistor and
 271.7 ns with the new one, against 205.8 ns with the ideal 10 uA, while I_REF
-moves by less than 1%. The bench reads it at 10 us, before the reference has
-settled at that corner (see Timer), and we have not yet found which part of the
-timer is that sensitive to its bias. Every other figure moves by less than 0.8 ns
+moved by less than 1% (timer with 15 twin units). The cause was the dummy source
+that holds the unselected sense input. It gave 0.8 times the bias branch, so
+6.29 uA at ss_cold, below the 7.5 uA on that input, whose ideal sink then pulled it
+to -0.59 V, and the two selection switches that were off took 1.21 uA from C_DC's
+node. With a 12 uA dummy blk_timer on the bias cell read 191.0 ns at ss_cold
+against 189.8 ns on the ideal source (20 us, schematic), but that cell stopped
+step_core at ff_hot in the sign-off run, so the dummy stays at 8 uA for now. In the
+converter the starved lsense output only falls to 0.10 V and recovers before the
+timer starts. Every other figure moves by less than 0.8 ns
 or 0.3 points.
 
 Output driver dead time

@@ -175,6 +175,20 @@ Timer and load sense
   stack. The tmr_a device moved to the bottom of the stack.
 - **Comparators 30 to 40 ns slow.** The threshold and return comparators used
   long devices at 1.5 to 2 uA. L = 1 um devices now respond in 7 to 10 ns.
+- **t_D at 60 mA 28% long at ss_cold on the bias cell.** The dummy source that holds
+  the unselected sense input gave 0.8 times the bias branch, so 6.29 uA from the
+  7.75 uA that the bias cell gives the timer at ss_cold, less than the 7.5 uA on that
+  input at 60 mA. The block bench's ideal sink then pulled the input to -0.59 V, and
+  the two selection switches that were off took 1.21 uA from C_DC's node, so
+  blk_timer read 243.4 ns against 189.8 ns with an ideal 10 uA (20 us, schematic). In
+  the converter the starved lsense output sits at 0.10 V and recovers within 14 to
+  26 ns of the slot edge, before the timer starts. A 12 uA dummy gave 191.0 ns on the
+  bias cell at ss_cold, 218.9 ns at tt and 267.1 ns at ff_hot, and over 20 seeds of the
+  timer bench on the schematic at tt the same seeds read t_D equal or up to 10 ns
+  shorter than with the 8 uA one. In the sign-off run, though, step_core at ff_hot
+  stopped with "timestep too small" at 11.45 us in the Y catch's diode, a run that
+  finishes with the 8 uA dummy, so the cell keeps 8 uA (``timer_td_bias`` in
+  ``signoff/pending``).
 
 Whole converter
 ---------------
@@ -302,6 +316,28 @@ Regulation loops and benches
   clock input at ff_hot. The bench drives AVIN as a ramp, stands a source in for the
   shifter on sel_a and runs ``method=gear reltol=1e-4``. The converter benches keep
   the shifter in place.
+- **Rails preset below their regulation point.** The converter benches preset VC1 and
+  VC2 at 1.2 and 1.8 V, but each loop regulates VO, which sits one load current times
+  lsense's 0.25 Ohm below VC. Every run therefore began with VO 2.5 to 7.5 mV low,
+  and the error amplifiers wound up on that dip. Each VC now starts above its rail by
+  the starting load times 0.25 Ohm. In scratch runs on the schematic with Magic's
+  netlist of the drawn timer, step_core then read 0.379 mV/mA at ss_cold against
+  0.510, 0.137 at tt against 0.124 and 0.099 at ff_hot against 0.049, and step_io at
+  ss_cold 0.285 against 0.260. VO2 still fell 6.8 mV/us over the 2 us before the step
+  at ss_cold, as it did before, so the preset moved the start-up path and did not
+  settle the rails before the step (``freewheel_level`` in ``signoff/pending``).
+- **More presets made the start worse (not kept).** The drawn timer's capacitors
+  start empty, because its extracted netlist names them by instance number. Its
+  filtered VREF starts at 7 mV and its reference loop output at 0.03 V, and the loop
+  needs several microseconds to settle (0.43 V of 0.91 V after 3 us at ss_cold). Each
+  error amplifier's tail also jumps by about 0.7 V when the bias cell starts, which
+  kicks its VREF filter 20 mV high at ss_cold for about 2 us. We tried presetting both
+  (the schematic timer with its capacitor nodes, the tails at 1.3 V and the mirror
+  nodes at 0.79 V). V_C1 and V_C2 then fell to 0.05 to 0.1 V within 1 us, the level
+  ran from -35 to 140 mA, VO2 rose 10 to 13 mV/us before the step, and step_core read
+  0.505 mV/mA at ss_cold and 0.367 at tt. The benches keep only the VC preset. Both
+  results show that the state before the step follows the preset, because the
+  freewheel level settles more slowly than the 10 us before the step.
 
 Timer layout
 ------------
@@ -328,3 +364,16 @@ Timer layout
 - **Shared PCell temporary files.** The kit's PCell library writes preprocessed files
   under fixed names in the temporary folder. ``layout/timer.py`` gives it a folder of
   its own and removes it afterwards.
+- **Merged timer netlist for the converter runs.** Magic's netlist of the drawn timer
+  holds every unit: 122 MOS, 100 rhigh segments and 84 MIM units against 52 MOS in the
+  schematic, and it cost 40% more per iteration than the schematic timer (2 us of dc at
+  tt). ``layout/reduce.py`` merges parallel MOS and MIM units into one instance with
+  ``m``, drops dummies and joins rhigh segments. Joining the 1.84 mm leak resistor in
+  one piece lengthened t_D at 60 mA by 4% (238.7 against 230.4 ns) and stopped 2 us of
+  dc at 1.61 us, because the kit model puts half of an instance's body capacitance on
+  each end, about 88 fF on the switched-capacitor node where the drawn segments spread
+  it. Chains are joined in pieces of at most 100 um, which leaves t_D within 0.16 ns.
+  The merged netlist saves 14% of a 25 us dc run at tt (1408 against 1634 s, same
+  figures to 0.1 mV and 0.03 uA). The timer's own bench stopped on it at 4.75 us at
+  tt (node vref, at a sel_a edge), and a merged MIM draws its area mismatch once, so
+  ``signoff/timer.toml`` stays on Magic's netlist.

@@ -21,7 +21,8 @@ some light slots still do, see Known limits). We follow
 Every analog block is transistors on the kit's high-voltage devices. The channel
 sequencer is SystemVerilog, run in ngspice through d_cosim with Verilator. The
 mode-control timer is drawn (`layout/timer.py`) and signed off on its extracted
-netlist, which the converter benches also use.
+netlist. The converter benches use that netlist with its parallel units merged and
+its resistor segments joined (`layout/reduce.py`), which saves 14% of a run.
 
 ## Block diagram
 
@@ -78,44 +79,53 @@ AVIN, both added when the simulator stopped on a bond-wire event
 ## Results
 
 All converter figures come from the schematic with the drawn timer's extracted
-netlist in place, from the sign-off run `signoff run signoff/cendual.toml` of
-`.ci/run` on a clean clone of commit 5d3d839 (whose cells and benches are the
-submitted ones), at the corner named. The `.ci/run` of 6374fe1, with the same cells
-and benches, printed the same figures to the last digit. All fifteen converter runs of that sign-off run
-finished their 25 us. `signoff/pending` lists every row that is not met, with its
-reason. The efficiency row is taken at 3.3 V at every corner, and the freewheel row at
-the corner's own supply.
+netlist in place (merged by `layout/reduce.py`), from the sign-off run
+`signoff run signoff/cendual.toml` of `.ci/run` on a clean clone of commit df854a8,
+at the corner named. Its cells and benches are the submitted ones, and the later
+commits change only the documents and the code layout of `layout/reduce.py`, whose
+output is the same byte for byte. All fifteen converter runs finished their 25 us.
+`signoff/pending` lists every row that is not met, with its reason. The efficiency row
+is taken at 3.3 V at every corner, and the freewheel row at the corner's own supply.
 
 | Row | Limit | tt | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 105 C) |
 |---|---|---|---|---|
-| Cross regulation of VO2 over the VO1 step (step_core.xreg_mv_per_ma) | 0.5 mV/mA max | 0.124 | 0.510 (missed) | 0.049 |
-| Undershoot of VO1 (step_core.undershoot_mv) | 60 mV max | 31.6 | 41.4 | 31.2 |
-| Regulation after the VO1 step (step_core.reg_err_pct) | 3% max | 0.36 | 0.53 | 0.14 |
-| Cross regulation of VO1 over the VO2 step (step_io.xreg_mv_per_ma) | 0.5 mV/mA max | 0.170 | 0.260 | 0.140 |
-| Regulation after the VO2 step (step_io.reg_err_pct) | 3% max | 0.37 | 0.44 | 0.33 |
-| VO1 at 30/30 mA (dc.vo1_v) | 1.164 to 1.236 V | 1.1998 | 1.1995 | 1.2000 |
-| VO2 at 30/30 mA (dc.vo2_v) | 1.746 to 1.854 V | 1.8000 | 1.8012 | 1.8001 |
+| Cross regulation of VO2 over the VO1 step (step_core.xreg_mv_per_ma) | 0.5 mV/mA max | 0.137 | 0.375 | 0.098 |
+| Undershoot of VO1 (step_core.undershoot_mv) | 60 mV max | 31.4 | 44.1 | 30.8 |
+| Regulation after the VO1 step (step_core.reg_err_pct) | 3% max | 0.37 | 0.60 | 0.14 |
+| Cross regulation of VO1 over the VO2 step (step_io.xreg_mv_per_ma) | 0.5 mV/mA max | 0.167 | 0.285 | 0.109 |
+| Regulation after the VO2 step (step_io.reg_err_pct) | 3% max | 0.36 | 0.38 | 0.33 |
+| VO1 at 30/30 mA (dc.vo1_v) | 1.164 to 1.236 V | 1.1998 | 1.1993 | 1.2000 |
+| VO2 at 30/30 mA (dc.vo2_v) | 1.746 to 1.854 V | 1.7999 | 1.8006 | 1.8001 |
 | Control current from AVIN (dc.ictrl_ma) | 0.8 mA max at tt | 0.499 | 0.419 | 0.622 |
-| Efficiency at 60/60 mA and 3.3 V (full.eff_pct) | 75% min | 88.8 | 91.0 | 87.9 |
-| Freewheel share at 60/60 mA (full.fw_pct) | 8% max | 0.79 | 2.62 | 1.56 |
-| Least loop phase margin (stab.pm_min_deg) | 45 deg min | 53.8 | 50.5 | 50.8 |
-| Start-up settling after AVIN reaches 2.9 V (startup.t_settle_us) | 20 us max | 9.08 | 12.24 | 5.05 |
+| Efficiency at 60/60 mA and 3.3 V (full.eff_pct) | 75% min | 88.4 | 89.0 | 87.8 |
+| Freewheel share at 60/60 mA (full.fw_pct) | 8% max | 1.00 | 2.38 | 1.48 |
+| Least loop phase margin (stab.pm_min_deg) | 45 deg min | 53.8 | 50.5 | 50.7 |
+| Start-up settling after AVIN reaches 2.9 V (startup.t_settle_us) | 20 us max | 9.06 | 12.18 | 5.03 |
 | Sense gain at code 16, untrimmed, 10 seeds (sense.gain_err_untrimmed_pct) | reported | -1.4 to +1.9 | +9.4 to +12.3 | -11.7 to -7.9 |
 | Step from trim code 16 to 17, 10 seeds (sense.gain_step_pct) | 1% target | 1.22 to 1.25 | 1.25 to 1.28 | 1.16 to 1.20 |
+
+Before the steps the rails are not settled at ss_cold: over 8 to 10 us VO2 falls
+6.8 mV/us in step_core and VO1 3.6 mV/us in step_io (1.5 mV/us or less at tt and
+ff_hot), and V_C1 falls to 0.13 V and V_C2 to 0.02 V there, below the comparator's
+0.2 V floor. The cross-regulation figures at ss_cold therefore depend on how the run
+starts. With VC preset at 1.2 and 1.8 V instead of above the sense resistor's drop,
+step_core at ss_cold read 0.510 mV/mA (`freewheel_level` in `signoff/pending`,
+`doc/failures.rst`).
 
 `doc/step_core_tt.png` shows both rails and both V_C in the step_core run at tt of
 that sign-off run.
 
-The step and full benches also print the rail slopes over the last 4 us, the least
+The step and full benches also print the rail slopes over the last 4 us (and the step
+benches over the 2 us before the step), the least
 V_C of each channel, the inductor current at each slot's start and end, the shortest
 CHARGE, the CHARGE pulses against the clock edges, the extremes of Y and LX and the
 peak drain-source and gate-drain voltage of each switch.
 
 All 96 clock edges gave one CHARGE in every run. The catch arrays hold Y at most
-2.51 V (full at ss_cold) and LX at least -0.69 V. MP sees up to 4.08 V drain to
-source at tt and 4.35 V at ff_hot for a few ns when LX falls below ground in the
-dead time after MP opens, and its gate-drain voltage reaches 4.30 V at ff_hot (R8).
-At ss_cold LX also rose to 4.00 V and Y fell to -0.93 V in step_core, in slots that
+2.43 V (step_io at ss_cold) and LX at least -0.63 V. MP sees up to 4.07 V drain to
+source at tt and 4.33 V at ff_hot for a few ns when LX falls below ground in the
+dead time after MP opens, and its gate-drain voltage reaches 4.27 V at ff_hot (R8).
+At ss_cold LX also rose to 4.01 V and Y fell to -0.94 V in step_core, in slots that
 ended with reverse current before the step (`freewheel_level` in `signoff/pending`).
 MB's gate-drain voltage reaches 3.98 V at ff_hot, from gb above PVIN while Y sits at
 its catch. Every other switch stays at or below the input.
@@ -124,9 +134,10 @@ its catch. Every other switch stays at or below the input.
 
 `signoff run signoff/timer.toml` signs the timer off on its own: zero DRC errors in
 the kit's KLayout deck, an LVS match, and t_D at the 60 mA sense current (7.5 uA) of
-208.1 to 242.2 ns over five mismatch seeds at tt on the extracted layout, against the
-134 ns floor (the `.ci/run` above). The cell is 111 x 380 um with 1.41 pF of extracted
-wiring. A 5 MOhm rhigh serpentine from the switched-capacitor node to ground gives
+208.1 to 242.2 ns over five mismatch seeds at tt on Magic's extracted netlist, against
+the 134 ns floor (the `.ci/run` above), and 208.1 to 256.8 ns over 20 seeds (a
+development run of the same bench). The cell is 111 x 380 um with 1.41 pF of
+extracted wiring. A 5 MOhm rhigh serpentine from the switched-capacitor node to ground gives
 that node a DC path, so every operating point converges. Its bench
 feeds the timer from the bias cell and the sequencer's level shifters, which the deck
 includes as schematic fixtures. C_SC, its twin and C_DC sit in one 9 x 9
@@ -205,23 +216,28 @@ has the comparison and the figures of both settings).
   pedestal (53), the timer (52) and the return detector with its zero-current stage
   (43) keep it over.
 - CPU time of the converter runs, from ngspice's own transient time in the `.ci/run`
-  of 6374fe1, with eight runs sharing eight cores (the run of 5d3d839 took 1308 to
-  1719 s a run and 381 CPU-minutes in all, on the same points):
+  of df854a8, with eight to twelve runs sharing eight cores (other scratch runs were
+  going at the same time, which lengthens each run by about 10% against the run of
+  6374fe1 on the same points):
 
   | Bench | Corner | CPU (s) | Accepted points | Rejected points |
   |---|---|---|---|---|
-  | step_core | tt / ss_cold / ff_hot | 1417 / 1499 / 1389 | 60,603 / 62,123 / 60,566 | 24,762 / 26,032 / 24,751 |
-  | step_io | tt / ss_cold / ff_hot | 1453 / 1484 / 1461 | 61,709 / 62,159 / 61,893 | 25,497 / 25,871 / 25,632 |
-  | dc | tt / ss_cold / ff_hot | 1537 / 1512 / 1637 | 64,584 / 63,335 / 64,185 | 26,837 / 26,482 / 26,511 |
-  | full | tt / ss_cold / ff_hot | 1482 / 1584 / 1496 | 56,956 / 60,023 / 58,256 | 22,776 / 24,843 / 23,310 |
-  | full at 3.3 V | tt / ss_cold / ff_hot | 1495 / 1579 / 1481 | 56,956 / 60,257 / 55,859 | 22,776 / 24,855 / 22,364 |
+  | step_core | tt / ss_cold / ff_hot | 1581 / 1640 / 1576 | 59,833 / 62,135 / 60,179 | 24,397 / 26,046 / 24,564 |
+  | step_io | tt / ss_cold / ff_hot | 1558 / 1648 / 1591 | 61,393 / 62,578 / 61,987 | 25,358 / 25,919 / 25,542 |
+  | dc | tt / ss_cold / ff_hot | 1652 / 1623 / 1724 | 64,196 / 63,421 / 64,172 | 26,767 / 26,483 / 26,392 |
+  | full | tt / ss_cold / ff_hot | 1525 / 1602 / 1563 | 55,667 / 59,769 / 58,131 | 22,304 / 24,853 / 23,210 |
+  | full at 3.3 V | tt / ss_cold / ff_hot | 1532 / 1727 / 1489 | 55,667 / 60,303 / 55,135 | 22,304 / 24,802 / 21,920 |
 
-  The plan allows 6 minutes a run at tt. The fifteen converter runs took 375
-  CPU-minutes, and the whole `.ci/run` 421 CPU-minutes (user time) and 59 minutes of
-  wall time on eight cores, against 180 CPU-minutes for the sign-off run, so CI does
-  not fit 120 minutes on a two-core machine (`signoff/pending`). The load of the PSP
-  models takes about 83% of a run, at about 2 ms an iteration on an idle core. KLU, a
-  looser chgtol or reltol and `xtrtol=1` each stopped converter runs
+  The plan allows 6 minutes a run at tt. The fifteen converter runs took 400
+  CPU-minutes, and the whole `.ci/run` 59 minutes of wall time on eight cores, against
+  180 CPU-minutes for the sign-off run, so CI does not fit 120 minutes on a two-core
+  machine (`signoff/pending`). Run at the same time on the same machine, the merged
+  timer netlist took 1408 s for dc at tt against 1634 s for Magic's netlist, on the
+  same points and figures. A switching event (clock edge, trip, end of DISCHARGE) costs
+  about 200 accepted points at 10 to 60 ps, six of them a 500 ns pair of slots, against
+  about 80 points for the rest of the pair, and each point about 3.8 iterations. The
+  load of the PSP models takes about 83% of a run, at about 2 ms an iteration on an idle
+  core. KLU, a looser chgtol or reltol and `xtrtol=1` each stopped converter runs
   (`doc/failures.rst`).
 - AVIN current at 30/30 mA: 0.499 mA at tt (dc), against the 0.8 mA limit; 0.419 mA at ss_cold and
   0.622 mA at ff_hot.
@@ -232,15 +248,19 @@ has the comparison and the figures of both settings).
   Every transient here starts with the rails preset.
 - The dead-time excursions of LX stress MP up to 4.34 V drain to source for a few ns
   at ff_hot (R8).
-- The freewheel level is not regulated, which leaves step_core's cross regulation at
-  ss_cold 2% over its row and lets V_C reach the comparator's floor before the steps
-  at ss_cold (`signoff/pending`).
+- The freewheel level is not regulated. It settles more slowly than the 10 us before
+  the steps, so at ss_cold the rails still drift before the step, V_C reaches the
+  comparator's floor, and the cross-regulation figures follow the bench's presets
+  (`doc/failures.rst`, `signoff/pending`).
 - The converter runs finish, but they stand close to "timestep too small": with the
   timer as a schematic, or with KLU, dc or step_core at tt stopped (`doc/failures.rst`).
 - The crossed corners moved the bias core to rppd with rsil, shortened the Y dead
   time and gave the timer's switched-capacitor node a DC path. The LX dead time
-  reaches 4.97 ns at ss_wcs_hot_low, and the ramp slope and the timer's t_D at ss_cold
-  follow the bias current (`doc/crossed_corners.rst`, `signoff/pending`).
+  reaches 4.97 ns at ss_wcs_hot_low, and the ramp slope follows the bias current, so
+  at ss_cold it is 0.73 of half rail B's sensed falling slope (`doc/crossed_corners.rst`,
+  `signoff/pending`). The timer's dummy source for the unselected sense input gives
+  0.8 times the bias branch, too little when the bias cell runs 20% low at ss_cold,
+  and a 12 uA one stopped a converter run (`doc/failures.rst`).
 - The return detector's zero-current stage fires up to 12 ns before the zero crossing
   at ff_hot, at 6 to 8 mA, and 4 ns after it at ss_cold for the I/O slot, at -3.4 mA
   (`benches/blk_retdet.sp`).
