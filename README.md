@@ -246,14 +246,15 @@ has the comparison and the figures of both settings).
 
 - VDDL is tied to VO1, so a cold start needs VDDL from an always-on 1.2 V source.
   Every transient here starts with the rails preset.
-- The dead-time excursions of LX stress MP up to 4.34 V drain to source for a few ns
+- The dead-time excursions of LX stress MP up to 4.33 V drain to source for a few ns
   at ff_hot (R8).
 - The freewheel level is not regulated. It settles more slowly than the 10 us before
   the steps, so at ss_cold the rails still drift before the step, V_C reaches the
   comparator's floor, and the cross-regulation figures follow the bench's presets
   (`doc/failures.rst`, `signoff/pending`).
 - The converter runs finish, but they stand close to "timestep too small": with the
-  timer as a schematic, or with KLU, dc or step_core at tt stopped (`doc/failures.rst`).
+  timer as a schematic, or with KLU, dc or step_core at tt stopped, and the timer with
+  a 12 uA dummy stopped step_core at ff_hot (`doc/failures.rst`).
 - The crossed corners moved the bias core to rppd with rsil, shortened the Y dead
   time and gave the timer's switched-capacitor node a DC path. The LX dead time
   reaches 4.97 ns at ss_wcs_hot_low, and the ramp slope follows the bias current, so
