@@ -81,7 +81,8 @@ AVIN, both added when the simulator stopped on a bond-wire event
 All converter figures come from the schematic with the drawn timer's extracted
 netlist in place (merged by `layout/reduce.py`), from the sign-off run
 `signoff run signoff/cendual.toml` of `.ci/run` on a clean clone of commit df854a8,
-at the corner named. Its cells and benches are the submitted ones, and the later
+at the corner named, and the `.ci/run` of d0b1b52 repeated every figure to the last
+digit. Its cells and benches are the submitted ones, and the later
 commits change only the documents and the code layout of `layout/reduce.py`, whose
 output is the same byte for byte. All fifteen converter runs finished their 25 us.
 `signoff/pending` lists every row that is not met, with its reason. The efficiency row
@@ -216,28 +217,28 @@ has the comparison and the figures of both settings).
   pedestal (53), the timer (52) and the return detector with its zero-current stage
   (43) keep it over.
 - CPU time of the converter runs, from ngspice's own transient time in the `.ci/run`
-  of df854a8, with eight to twelve runs sharing eight cores (other scratch runs were
-  going at the same time, which lengthens each run by about 10% against the run of
-  6374fe1 on the same points):
+  of d0b1b52 (the same cells and benches as df854a8, and the same figures to the last
+  digit), with up to eight runs sharing eight cores and nothing else running:
 
   | Bench | Corner | CPU (s) | Accepted points | Rejected points |
   |---|---|---|---|---|
-  | step_core | tt / ss_cold / ff_hot | 1581 / 1640 / 1576 | 59,833 / 62,135 / 60,179 | 24,397 / 26,046 / 24,564 |
-  | step_io | tt / ss_cold / ff_hot | 1558 / 1648 / 1591 | 61,393 / 62,578 / 61,987 | 25,358 / 25,919 / 25,542 |
-  | dc | tt / ss_cold / ff_hot | 1652 / 1623 / 1724 | 64,196 / 63,421 / 64,172 | 26,767 / 26,483 / 26,392 |
-  | full | tt / ss_cold / ff_hot | 1525 / 1602 / 1563 | 55,667 / 59,769 / 58,131 | 22,304 / 24,853 / 23,210 |
-  | full at 3.3 V | tt / ss_cold / ff_hot | 1532 / 1727 / 1489 | 55,667 / 60,303 / 55,135 | 22,304 / 24,802 / 21,920 |
+  | step_core | tt / ss_cold / ff_hot | 951 / 1011 / 941 | 59,833 / 62,135 / 60,179 | 24,397 / 26,046 / 24,564 |
+  | step_io | tt / ss_cold / ff_hot | 995 / 1019 / 968 | 61,393 / 62,578 / 61,987 | 25,358 / 25,919 / 25,542 |
+  | dc | tt / ss_cold / ff_hot | 1045 / 1022 / 1068 | 64,196 / 63,421 / 64,172 | 26,767 / 26,483 / 26,392 |
+  | full | tt / ss_cold / ff_hot | 964 / 1042 / 982 | 55,667 / 59,769 / 58,131 | 22,304 / 24,853 / 23,210 |
+  | full at 3.3 V | tt / ss_cold / ff_hot | 966 / 1046 / 925 | 55,667 / 60,303 / 55,135 | 22,304 / 24,802 / 21,920 |
 
-  The plan allows 6 minutes a run at tt. The fifteen converter runs took 400
-  CPU-minutes, and the whole `.ci/run` 59 minutes of wall time on eight cores, against
-  180 CPU-minutes for the sign-off run, so CI does not fit 120 minutes on a two-core
-  machine (`signoff/pending`). Run at the same time on the same machine, the merged
-  timer netlist took 1408 s for dc at tt against 1634 s for Magic's netlist, on the
-  same points and figures. A switching event (clock edge, trip, end of DISCHARGE) costs
-  about 200 accepted points at 10 to 60 ps, six of them a 500 ns pair of slots, against
-  about 80 points for the rest of the pair, and each point about 3.8 iterations. The
-  load of the PSP models takes about 83% of a run, at about 2 ms an iteration on an idle
-  core. KLU, a looser chgtol or reltol and `xtrtol=1` each stopped converter runs
+  The plan allows 6 minutes a run at tt. The fifteen converter runs took 249
+  CPU-minutes, and the whole `.ci/run` 275 CPU-minutes (user time) and 37 minutes of
+  wall time on eight cores, against 180 CPU-minutes for the sign-off run, so CI does
+  not fit 120 minutes on a two-core machine (`signoff/pending`). The same runs took
+  1525 to 1727 s each in the `.ci/run` of df854a8, when scratch runs shared the machine
+  too. Run side by side, the merged timer netlist took 1408 s for dc at tt against
+  1634 s for Magic's netlist, on the same points and figures. A switching event (clock
+  edge, trip, end of DISCHARGE) costs about 200 accepted points at 10 to 60 ps, six of
+  them a 500 ns pair of slots, against about 80 points for the rest of the pair, and
+  each point about 3.8 iterations. The load of the PSP models takes about 83% of a
+  run. KLU, a looser chgtol or reltol and `xtrtol=1` each stopped converter runs
   (`doc/failures.rst`).
 - AVIN current at 30/30 mA: 0.499 mA at tt (dc), against the 0.8 mA limit; 0.419 mA at ss_cold and
   0.622 mA at ff_hot.
