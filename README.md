@@ -82,7 +82,7 @@ All converter figures come from the schematic with the drawn timer's extracted
 netlist in place (merged by `layout/reduce.py`), from the sign-off run
 `signoff run signoff/cendual.toml` of `.ci/run` on a clean clone of commit df854a8,
 at the corner named, and the `.ci/run` of d0b1b52 repeated every figure to the last
-digit. Its cells and benches are the submitted ones, and the later
+digit. The cells and benches of df854a8 are the submitted ones, and the later
 commits change only the documents and the code layout of `layout/reduce.py`, whose
 output is the same byte for byte. All fifteen converter runs finished their 25 us.
 `signoff/pending` lists every row that is not met, with its reason. The efficiency row
