@@ -12,6 +12,7 @@ FATAL = re.compile(
     r"timestep too small|simulation\(s\) aborted|interrupted due to error|^\s*(error|fatal)\b"
     r"|no such command|unable to open|^\s*undefined parameter|too (few|many) parameters",
     re.I | re.M)
+INCLUDE = re.compile(r"^(\.include\s+)(?![/$])(\S+)", re.I | re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
 
@@ -46,11 +47,13 @@ class Setup:
 def deck_text(title, body, setup, includes=()):
     """A deck with signoff's header and netlist first, then project files, then the body.
 
-    $ROOT in the body becomes the project's root, as signoff does for plain decks.
+    $ROOT in the body becomes the project's root, as signoff does for plain decks, and a
+    relative .include is taken from the root, because the deck runs in its own folder.
     """
     lines = [f"* {title}", f".include {setup.header}", f".include {setup.netlist}"]
     lines += [f".include {ROOT / name}" for name in includes]
-    lines += [body.replace("$ROOT", str(ROOT)).rstrip(), ".end", ""]
+    body = INCLUDE.sub(lambda match: f"{match[1]}{ROOT / match[2]}", body.replace("$ROOT", str(ROOT)))
+    lines += [body.rstrip(), ".end", ""]
     return "\n".join(lines)
 
 

@@ -53,6 +53,7 @@ class Params:
     r_ma: float = 0.35
     r_mb: float = 0.45
     r_mf: float = 0.25
+    control_current: float = 0.5e-3    # A from AVIN, the dc bench's figure at tt
     dead_time_lx: float = 1.5e-9   # s
     dead_time_y: float = 2e-9      # s
     catch_lx: float = 0.6          # V, LX below ground in its dead time
@@ -196,6 +197,7 @@ class Slot:
     charge: float                 # C into the slot's own rail
     catch_charge: float           # C through the Y catch into VC2
     ended_by: str                 # clock, timer, return or floor
+    drawn: float = 0.0            # C from PVIN through MP
 
     @property
     def i_min(self):
@@ -230,7 +232,7 @@ def run_slot(p, channel, i_start, v_control, v_rail, v_io, i_sense, forced_charg
     _, _, _, r_switch, _, _, return_delay, zero_delay = p.rail(channel)
     L, T = p.inductance, p.period
     t, i = 0.0, i_start
-    charge = catch = 0.0
+    charge = catch = drawn = 0.0
 
     # EDGE DEAD TIMES: LX on its catch until MP is on, Y on its catch until the channel switch is on
     first, second = sorted((p.dead_time_lx, p.dead_time_y))
@@ -239,6 +241,7 @@ def run_slot(p, channel, i_start, v_control, v_rail, v_io, i_sense, forced_charg
     if p.dead_time_lx < p.dead_time_y:
         i, q = segment(i, p.vin - v_io - p.catch_y, p.r_mp + p.dcr, second - first, L)
         catch += q
+        drawn += q
     else:
         i, q = segment(i, -p.catch_lx - v_rail, r_switch + p.dcr, second - first, L)
         charge += q
@@ -255,10 +258,11 @@ def run_slot(p, channel, i_start, v_control, v_rail, v_io, i_sense, forced_charg
     t_charge = min(t_charge, T - t)
     i, q = segment(i, drive, resistance, t_charge, L)
     charge += q
+    drawn += q
     t += t_charge
     i_peak = i
     if t >= T:
-        return Slot(channel, i_start, t_charge, 0.0, 0.0, i_peak, i, charge, catch, "clock")
+        return Slot(channel, i_start, t_charge, 0.0, 0.0, i_peak, i, charge, catch, "clock", drawn)
 
     # CHARGE TO DISCHARGE: LX on its catch until MN is on
     dead = min(p.dead_time_lx, T - t)
@@ -281,7 +285,7 @@ def run_slot(p, channel, i_start, v_control, v_rail, v_io, i_sense, forced_charg
     charge += q
     t += t_discharge
     if ended_by == "clock":
-        return Slot(channel, i_start, t_charge, t_discharge, 0.0, i_peak, i, charge, catch, ended_by)
+        return Slot(channel, i_start, t_charge, t_discharge, 0.0, i_peak, i, charge, catch, ended_by, drawn)
 
     # DISCHARGE TO FREEWHEEL: Y on its catch until MF is on
     dead = min(p.dead_time_y, T - t)
@@ -292,7 +296,8 @@ def run_slot(p, channel, i_start, v_control, v_rail, v_io, i_sense, forced_charg
     # FREEWHEEL
     t_freewheel = T - t
     i, _ = segment(i, 0.0, p.r_mn + p.r_mf + p.dcr, t_freewheel, L)
-    return Slot(channel, i_start, t_charge, t_discharge, t_freewheel, i_peak, i, charge, catch, ended_by)
+    return Slot(channel, i_start, t_charge, t_discharge, t_freewheel, i_peak, i, charge, catch, ended_by,
+                drawn)
 
 
 # ---------------------------------------------------------------------------------------
@@ -455,7 +460,7 @@ class SteadyState:
     converter: Converter
     slots: list                   # the last pair: core, io
     vo: tuple                     # mean VO1, VO2 over the last microseconds
-    drift: float                  # largest change of the level over the last pairs, A
+    drift: float                  # largest spread of either channel's start current over the last pairs, A
     notes: list = field(default_factory=list)
 
     @property
@@ -477,6 +482,14 @@ class SteadyState:
         return min(s.i_min for s in self.slots)
 
     @property
+    def efficiency(self):
+        """Rail power over PVIN and AVIN power; gate drive and switching losses are not modelled."""
+        p = self.params
+        power_out = self.vo[0] * self.load_core + self.vo[1] * self.load_io
+        power_in = p.vin * (sum(s.drawn for s in self.slots) / (2 * p.period) + p.control_current)
+        return power_out / power_in
+
+    @property
     def shortest_ratio(self):
         return min(s.t_charge for s in self.slots) / self.params.shortest_charge
 
@@ -487,10 +500,9 @@ def steady_state(p, load_core, load_io, duration=200e-6, average=20e-6):
         raise ModelError("loads must not be negative")
     converter = Converter.preset(p, load_core, load_io)
     slots, vo = simulate(p, lambda t: (load_core, load_io), duration, converter)
-    tail = int(round(average / p.period))
-    levels = [s.i_start for s in slots[-tail:]]
-    return SteadyState(p, load_core, load_io, converter, slots[-2:],
-                       tuple(vo[-tail:].mean(axis=0)), max(levels) - min(levels))
+    tail = 2 * int(round(average / p.period / 2))
+    drift = max(np.ptp([s.i_start for s in slots[-tail:] if s.channel == k]) for k in (CORE, IO))
+    return SteadyState(p, load_core, load_io, converter, slots[-2:], tuple(vo[-tail:].mean(axis=0)), drift)
 
 
 # ---------------------------------------------------------------------------------------
@@ -611,6 +623,44 @@ def figures(p):
 
 
 # ---------------------------------------------------------------------------------------
+# RECORDS BEYOND CI
+
+PLANE = [10, 20, 30, 40, 50, 60]
+
+
+def load_plane(p, plane=PLANE):
+    """Steady state at every pair of loads, in mA."""
+    rows = []
+    for core in plane:
+        for io in plane:
+            state = steady_state(p, core * 1e-3, io * 1e-3)
+            rows.append({"core_ma": core, "io_ma": io, "vo1_v": state.vo[0], "vo2_v": state.vo[1],
+                         "eff_pct": state.efficiency * 100, "fw_pct": state.freewheel_share * 100,
+                         "level_ma": state.converter.level * 1e3, "drift_ma": state.drift * 1e3,
+                         "shortest_ratio": state.shortest_ratio, "clamped": state.clamped,
+                         "ended": "/".join(s.ended_by for s in state.slots)})
+    return rows
+
+
+def line_step(p, low=3.0, high=3.6, load=30e-3, settle=150e-6, hold=20e-6, edge=1e-6):
+    """Peak deviation of each VO from its level before, in mV, over an input step up and back down."""
+    def constant(t):
+        return load, load
+
+    converter = Converter.preset(replace(p, vin=low), load, load)
+    _, vo = simulate(converter.p, constant, settle, converter)
+    reference = vo[-8:].mean(axis=0)
+    deviation = np.zeros(2)
+    for start, target in ((low, high), (high, low)):
+        for n in range(int(round(hold / p.period))):
+            share = min(n * p.period / edge, 1.0)
+            converter.p = replace(p, vin=start + (target - start) * share)
+            _, vo = simulate(converter.p, constant, p.period, converter)
+            deviation = np.maximum(deviation, np.abs(vo[0] - reference) * 1e3)
+    return list(deviation)
+
+
+# ---------------------------------------------------------------------------------------
 # MARGIN TABLE
 
 def light_rail_margin(state):
@@ -667,17 +717,32 @@ def format_rows(rows):
     return "\n".join(lines)
 
 
+def print_records(p):
+    print(f"load plane at {p.vin:.1f} V (model; efficiency without gate drive and switching losses)")
+    print("core_mA io_mA  VO1_V    VO2_V    eff_%  fw_%   level_mA  CHG/min  ends")
+    for r in load_plane(p):
+        print(f"{r['core_ma']:7d} {r['io_ma']:5d}  {r['vo1_v']:.4f}  {r['vo2_v']:.4f}  {r['eff_pct']:5.1f}  "
+              f"{r['fw_pct']:5.1f}  {r['level_ma']:8.1f}  {r['shortest_ratio']:7.2f}  {r['ended']}"
+              f"{'  CLAMPED' if r['clamped'] else ''}")
+    core, io = line_step(p)
+    print(f"line step 3.0 to 3.6 V and back in 1 us at 30/30 mA: VO1 {core:.2f} mV, VO2 {io:.2f} mV peak")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="cendual cycle-by-cycle model")
     parser.add_argument("--params", help="JSON file of parameters, as the model bench writes them")
     parser.add_argument("--listed", action="store_true", help="also print the listed pairs 60/10 and 10/60")
     parser.add_argument("--figures", action="store_true", help="print the loop and step figures only")
+    parser.add_argument("--records", action="store_true", help="print the load plane and the line steps")
     args = parser.parse_args(argv)
     try:
         base = load_params(args.params) if args.params else Params()
         if args.figures:
             for name, value in figures(base).items():
                 print(f"{name} = {value:.6g}")
+            return 0
+        if args.records:
+            print_records(base)
             return 0
         k, i_ref = base.timer_law()
         print(f"shortest CHARGE {base.shortest_charge / NS:.1f} ns, I_REF {i_ref * 1e6:.2f} uA, "

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from ngspice_run import Setup, SimulationError, deck_text, require, run, values  # noqa: E402
+from ngspice_run import ROOT, Setup, SimulationError, deck_text, require, run, values  # noqa: E402
 
 DIVIDER = """* divider
 v1 a 0 1
@@ -37,10 +37,12 @@ def test_environment_must_come_from_signoff():
                                     "SIGNOFF_CORNER": "ss_cold", "SIGNOFF_VDD": "3.0",
                                     "SIGNOFF_TEMP": "-40", "SIGNOFF_SEED": "7"})
     assert (setup.vdd, setup.temp, setup.seed) == (3.0, -40.0, 7)
-    text = deck_text("t", "x $ROOT/y", setup, ["cells/ea.spice"])
+    text = deck_text("t", "x $ROOT/y\n.include benches/board.inc\n.include /abs/file", setup, ["cells/ea.spice"])
     lines = text.splitlines()
     assert lines[1:3] == [".include h", ".include n"]
     assert lines[3].endswith("cells/ea.spice") and "$ROOT" not in text
+    assert lines[5] == f".include {ROOT / 'benches/board.inc'}"
+    assert lines[6] == ".include /abs/file"
 
 
 def test_run_gives_a_known_answer(tmp_path):

@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""Model bench: block simulations at the corner, then the cycle-by-cycle model on their parameters."""
+import json
+import math
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import blocks  # noqa: E402
+from cendual_model import ModelError, figures, params_from  # noqa: E402
+from ngspice_run import Setup, SimulationError  # noqa: E402
+
+
+def corner_params(setup):
+    """The model's parameters from this corner's block simulations, at the corner's supply."""
+    measured = blocks.measure(setup)
+    (setup.folder / "params.json").write_text(json.dumps(measured, indent=1, sort_keys=True) + "\n")
+    return replace(params_from(measured, "block simulations"), vin=setup.vdd), measured
+
+
+def main():
+    try:
+        setup = Setup.from_environment()
+        params, measured = corner_params(setup)
+        results = figures(params)
+    except (ModelError, SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in {**measured, **results}.items():
+        if not math.isfinite(value):
+            print(f"error: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
