@@ -17,6 +17,7 @@ module cendual_seq (
   output logic sns_en
 );
 
+  logic reset;
   logic started;
   logic phase;              // 0: channel A owns the period
   logic clear_a, clear_b;
@@ -31,8 +32,14 @@ module cendual_seq (
   logic run;
 
   // PERIOD
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  // The clears come from always_comb, which runs once at time zero after the flip-flops'
+  // processes have started. A reset held low from time zero, as d_cosim holds it, then still
+  // gives the clears an edge, where a plain assign or rst_n itself would leave every
+  // flip-flop in its start state until the first clock edge.
+  always_comb reset = ~rst_n;
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
       started <= 1'b0;
       phase   <= 1'b0;
     end else begin
@@ -43,8 +50,8 @@ module cendual_seq (
   // Each channel's event flags are held clear for the whole of the other channel's
   // period, so the toggle of phase at the clock edge clears them with no pulse and
   // an event that coincides with the edge is lost rather than carried into the new period.
-  assign clear_a = ~rst_n | phase;
-  assign clear_b = ~rst_n | ~phase;
+  always_comb clear_a = reset | phase;
+  always_comb clear_b = reset | ~phase;
 
   // ARMED AND EARLY TRIP
   always_ff @(posedge armed or posedge clear_a)
@@ -84,8 +91,11 @@ module cendual_seq (
     else if (discharge) done_b <= 1'b1;
 
   // STATE
-  assign charge_end = phase ? (early_b | tripped_b) : (early_a | tripped_a);
-  assign discharge_end = phase ? done_b : done_a;
+  // The two channels' flags are ORed, not selected by phase. The other channel's flags are
+  // held clear all period, so the result is the same, and a CHARGE that runs on across the
+  // edge cannot glitch. A phase mux synthesised with a static hazard there.
+  assign charge_end = early_a | tripped_a | early_b | tripped_b;
+  assign discharge_end = done_a | done_b;
 
   assign charge    = started & ~charge_end;
   assign discharge = started & charge_end & ~discharge_end;
