@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/cendual.toml
 TIMER := signoff/timer.toml
 
-.PHONY: all cosim logic layout reduced layout-plot tables model mismatch sim test unit signoff clean
+.PHONY: all cosim logic flow layout reduced layout-plot tables model mismatch sim test unit signoff clean
 
 all: cosim
 
@@ -13,6 +13,9 @@ cosim:
 
 logic:
 	$(MAKE) -C logic test
+
+flow:
+	$(MAKE) -C logic flow
 
 # TIMER LAYOUT
 layout:
