@@ -30,3 +30,6 @@ export CTS_BUF_DISTANCE = 100
 # FILL
 # Decap cells placed as filler break the routing rules.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Metal fill from the platform's fill.json, so that the block meets the density rules on its own
+export USE_FILL = 1
