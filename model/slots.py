@@ -97,6 +97,17 @@ def compare(p, slots):
     return result
 
 
+def by_ending(p, slots):
+    """The model's error in the level change over one slot, grouped by channel and by how the
+    model ends the slot."""
+    groups = {}
+    for slot in slots:
+        model = predict(p, slot)
+        error = (model.i_end - slot.i_start) - (slot.i_end - slot.i_start)
+        groups.setdefault((slot.channel, model.ended_by), []).append(error)
+    return groups
+
+
 def replay(p, slots):
     """The level carried by the model alone from the first slot, with each slot's V_C, rails and
     load taken from the transistors: (time, transistor level, model level) at each slot start."""
@@ -121,6 +132,11 @@ def main(argv=None):
         for name, value in compare(p, slots).items():
             print(f"{name} = {value:.6g}")
         if args.table:
+            print("channel  model_end  slots  bias_mA  rms_mA")
+            for (channel, ended), errors in sorted(by_ending(p, slots).items()):
+                errors = np.array(errors) * 1e3
+                print(f"{'core' if channel == CORE else 'io':7s}  {ended:9s}  {len(errors):5d}  "
+                      f"{errors.mean():7.2f}  {np.sqrt((errors ** 2).mean()):6.2f}")
             print("time_us  level_transistor_ma  level_model_ma")
             shown = -1
             for t, tran, model in replay(p, slots):
