@@ -45,7 +45,7 @@ Cw_armed armed_l 0 30f
 .option method=gear reltol=1e-4
 .control
 save v(avin) v(sel_a) v(armed) v(trip) v(trip_l) v(armed_l) v(vsense) v(vc1) v(vc2)
-tran 0.2n 560n
+tran 0.5n 560n
 let half = v(avin)[0] / 2
 meas tran sel_rise when v(sel_a)=$&half rise=1
 meas tran sel_fall when v(sel_a)=$&half fall=1
