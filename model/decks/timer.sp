@@ -54,7 +54,8 @@ Cw_tdone tdone_l 0 30f
 * The reference loop starts where the extracted layout settles at the start of a channel A
 * slot, read from 10 us runs at each corner, which are told apart by their supply. t_D is read
 * in the first window after the read time. Without a sense current it is settled to 0.1 ns
-* after 1.5 us, and at 7.5 uA it still drifts by about 2 ns a microsecond at 4 us.
+* after 1.5 us. At 7.5 uA it still rises by about 2.4 ns a microsecond at 4.5 us (tt), where
+* benches/timer.sp reads it too.
 .param o_start = {vdd < 3.15 ? 1.154 : (vdd < 3.45 ? 0.886 : 0.632)}
 .param drop_gy = {vdd < 3.15 ? 1.137 : (vdd < 3.45 ? 1.038 : 0.917)}
 .param drop_g2 = {vdd < 3.15 ? 1.134 : (vdd < 3.45 ? 1.031 : 0.912)}
@@ -67,8 +68,8 @@ save v(avin) v(tmr_a) v(tdone) i(vmeter_a)
 tran 2n $stop
 let half = v(avin)[0] / 2
 meas tran tmr_rise when v(tmr_a)=$&half rise=1 td=$read
-meas tran tmr_fall when v(tmr_a)=$&half fall=1 td=$read
-meas tran tdone_rise when v(tdone)=$&half rise=1 td=$read
+meas tran tmr_fall when v(tmr_a)=$&half fall=1 td=$&tmr_rise
+meas tran tdone_rise when v(tdone)=$&half rise=1 td=$&tmr_rise
 meas tran isen_reached avg i(vmeter_a) from=$&tmr_rise to=$&tmr_fall
 echo "tmr_rise = $&tmr_rise"
 echo "tmr_fall = $&tmr_fall"
