@@ -1,4 +1,3 @@
-"""Block simulations that give the cycle-by-cycle model its parameters at one corner."""
 import math
 import resource
 import string
