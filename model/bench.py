@@ -2,6 +2,7 @@
 """Model bench: block simulations at the corner, then the cycle-by-cycle model on their parameters."""
 import json
 import math
+import resource
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -33,6 +34,8 @@ def main():
             print(f"error: {name} is not finite", file=sys.stderr)
             return 1
         print(f"{name} = {value:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"block_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 
