@@ -37,6 +37,19 @@ model:
 mismatch:
 	signoff sim $(CONFIG) mismatch --corner tt,ss_cold,ff_hot --samples 10 -j 2
 
+# SENSE TRIM
+SENSE_RUNS := build/signoff/cendual.sim.sense
+.PHONY: trim-clock trim-plot
+
+# Seed 1 at tt, trimmed by the bench with CLK stopped and again with CLK running
+trim-clock:
+	signoff sim $(CONFIG) sense --corner tt --samples 2 -j 2
+	$(PYTHON) tester/clock_check.py $(SENSE_RUNS)/spec/sense/tt_sample_1 build/trim_clock --spiceinit $(SENSE_RUNS)/spice
+
+trim-plot:
+	signoff sim $(CONFIG) sense --corner tt,ss_cold,ff_hot --samples 10 -j 2
+	$(PYTHON) doc/plot_trim.py $(SENSE_RUNS)/spec/sense doc/trim_codes.png
+
 # TYPICAL STEP RUN
 sim: cosim reduced
 	signoff sim $(CONFIG) step_core --corner tt

@@ -16,8 +16,8 @@ PROMPT = re.compile(r"^ngspice \d+ -> ")
 # FORCED CURRENT PROGRAM
 START = 0.2e-6      # no current while the macro starts from its preset
 EDGE = 0.1e-6
-SETTLE = 0.35e-6
-WINDOW = 0.25e-6    # one clock period, read in two halves
+SETTLE = 0.25e-6
+WINDOW = 0.15e-6    # read in two halves
 CLOCK_HIGH = 1.2    # VDDL level of a running CLK
 
 

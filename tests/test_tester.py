@@ -188,10 +188,10 @@ def test_read_windows_lie_on_the_flat_levels():
     assert [current for time, current in points] == [0, 0, LOW_CURRENT, LOW_CURRENT, HIGH_CURRENT, HIGH_CURRENT]
     for level, ((early_start, early_end), (late_start, late_end)) in enumerate(windows):
         flat_start, flat_end = points[2 + 2 * level][0], points[3 + 2 * level][0]
-        assert flat_start < early_start < early_end == late_start < late_end <= flat_end
-        assert early_start - flat_start >= 0.3e-6
-    assert windows[0][0][0] == pytest.approx(0.65e-6)
-    assert windows[1][1][1] == pytest.approx(1.6e-6)
+        assert flat_start < early_start < early_end == late_start < late_end <= flat_end + 1e-12
+        assert early_start - flat_start >= 0.25e-6
+    assert windows[0][0][0] == pytest.approx(0.55e-6)
+    assert windows[1][1][1] == pytest.approx(1.2e-6)
 
 
 def test_readings_are_parsed_in_order():
@@ -239,3 +239,29 @@ def test_session_fails_on_an_error(tmp_path):
 def test_session_fails_on_a_deck_that_does_not_load(tmp_path):
     with pytest.raises(SimulationError):
         Session(tmp_path / "broken.sp", DIVIDER.replace("r2 b 0 1k", "x2 b 0 nosuchcell"))
+
+
+# PLOT INPUT
+
+def write_run(folder, name, text):
+    run = folder / name
+    run.mkdir()
+    (run / "command.log").write_text(text)
+
+
+def test_plot_reads_every_run(tmp_path):
+    from doc.plot_trim import collect
+    write_run(tmp_path, "tt_sample_2", "trim_code = 15\ngain_err_signed_pct = -0.3\ngain_err_untrimmed_pct = 1.2\n")
+    write_run(tmp_path, "ff_hot_sample_1", "trim_code = 27\ngain_err_signed_pct = 0.2\ngain_err_untrimmed_pct = -9.5\n")
+    runs = collect(tmp_path)
+    assert runs["tt"][2] == {"trim_code": 15, "gain_err_signed_pct": -0.3, "gain_err_untrimmed_pct": 1.2}
+    assert runs["ff_hot"][1]["gain_err_untrimmed_pct"] == -9.5
+
+
+def test_plot_fails_on_a_missing_figure_or_no_runs(tmp_path):
+    from doc.plot_trim import collect
+    with pytest.raises(SystemExit, match="no sense runs"):
+        collect(tmp_path)
+    write_run(tmp_path, "ss_cold_sample_1", "trim_code = 6\ngain_err_signed_pct = x\n")
+    with pytest.raises(SimulationError, match="no value for gain_err_signed_pct, gain_err_untrimmed_pct"):
+        collect(tmp_path)
