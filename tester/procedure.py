@@ -97,6 +97,6 @@ def trim(instrument):
         result.gains[neighbour] = measure_gain(instrument, neighbour)
 
     # The closest code measured wins. The carry from code 15 to 16 does not follow the law
-    # (code 15 reads above code 16), so the default code is kept among the candidates.
+    # (on the schematic at tt code 15 reads above code 16), so the default code stays a candidate.
     result.code = min(result.gains, key=lambda measured: (abs(result.gains[measured] - TARGET_GAIN), measured))
     return result
