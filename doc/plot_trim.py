@@ -19,20 +19,25 @@ RUN = re.compile(r"^(?P<corner>\w+?)_sample_(?P<seed>\d+)$")
 
 
 def collect(folder):
-    """Figures by corner and seed, from the command log of every run of the sense bench."""
-    runs = {}
+    """Figures by corner and seed from every run's command log, and the runs that printed none."""
+    runs, failed = {}, []
     for log in sorted(Path(folder).glob("*_sample_*/command.log")):
         match = RUN.match(log.parent.name)
         if not match or match["corner"] not in CORNERS:
             continue
-        found = require(values(log.read_text()), FIGURES, str(log))
+        text = log.read_text()
+        found = values(text)
+        if not any(name in found for name in FIGURES) and text.startswith("sense: "):
+            failed.append((match["corner"], int(match["seed"]), text.strip().splitlines()[0]))
+            continue
+        found = require(found, FIGURES, str(log))
         runs.setdefault(match["corner"], {})[int(match["seed"])] = dict(zip(FIGURES, found))
     if not runs:
         raise SystemExit(f"plot_trim: no sense runs under {folder}")
-    return runs
+    return runs, failed
 
 
-def plot(runs, output):
+def plot(runs, failed, output):
     figure, (codes, errors) = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True)
     for corner in CORNERS:
         if corner not in runs:
@@ -43,8 +48,11 @@ def plot(runs, output):
         errors.plot(seeds, [runs[corner][s]["gain_err_untrimmed_pct"] for s in seeds], "o", mfc="none",
                     color=color, ms=5)
         errors.plot(seeds, [runs[corner][s]["gain_err_signed_pct"] for s in seeds], "o", color=color, ms=4)
-    codes.set_ylabel("trim code")
-    codes.legend(fontsize=7, ncol=3, loc="best")
+    # A failed run is marked on the code axis, so that it is not read as a missing seed
+    for corner, seed, reason in failed:
+        codes.plot([seed], [0], "x", color=COLORS[corner], ms=7)
+    codes.set_ylabel("trim code (x: failed run)")
+    figure.legend(*codes.get_legend_handles_labels(), fontsize=7, ncol=3, loc="upper center", frameon=False)
     for limit in (-3, 3):
         errors.axhline(limit, color="gray", lw=0.8, ls="--")
     errors.set_ylabel("gain error (%)")
@@ -52,7 +60,7 @@ def plot(runs, output):
     for axes in (codes, errors):
         axes.grid(alpha=0.3)
         axes.tick_params(labelsize=7)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0, 1, 0.95))
     figure.savefig(output)
 
 
@@ -61,14 +69,16 @@ def main(argv=None):
     parser.add_argument("runs", nargs="?", default="build/signoff/cendual.sim.sense/spec/sense")
     parser.add_argument("output", nargs="?", default="doc/trim_codes.png")
     args = parser.parse_args(argv)
-    runs = collect(args.runs)
-    plot(runs, args.output)
+    runs, failed = collect(args.runs)
+    plot(runs, failed, args.output)
     for corner in CORNERS:
         if corner in runs:
             seeds = runs[corner].values()
             print(f"{corner}: {len(runs[corner])} seeds, codes {min(r['trim_code'] for r in seeds):g} to "
                   f"{max(r['trim_code'] for r in seeds):g}, trimmed error at most "
                   f"{max(abs(r['gain_err_signed_pct']) for r in seeds):.2f}%")
+    for corner, seed, reason in failed:
+        print(f"{corner} seed {seed} failed (marked x at code 0): {reason}")
 
 
 if __name__ == "__main__":

@@ -96,7 +96,8 @@ def trim(instrument):
     if 0 <= neighbour <= LAST_CODE and neighbour not in result.gains:
         result.gains[neighbour] = measure_gain(instrument, neighbour)
 
-    # The closest code measured wins. The carry from code 15 to 16 does not follow the law
-    # (on the schematic at tt code 15 reads above code 16), so the default code stays a candidate.
+    # The closest code measured wins. The carry from code 15 to 16 does not follow the law (on the
+    # schematic at tt code 15 reads within 0.25% of code 16, at times above it), so the default
+    # code stays a candidate.
     result.code = min(result.gains, key=lambda measured: (abs(result.gains[measured] - TARGET_GAIN), measured))
     return result

@@ -253,7 +253,9 @@ def test_plot_reads_every_run(tmp_path):
     from doc.plot_trim import collect
     write_run(tmp_path, "tt_sample_2", "trim_code = 15\ngain_err_signed_pct = -0.3\ngain_err_untrimmed_pct = 1.2\n")
     write_run(tmp_path, "ff_hot_sample_1", "trim_code = 27\ngain_err_signed_pct = 0.2\ngain_err_untrimmed_pct = -9.5\n")
-    runs = collect(tmp_path)
+    write_run(tmp_path, "tt_sample_4", "sense: sense.sp: doAnalyses: TRAN:  Timestep too small\n")
+    runs, failed = collect(tmp_path)
+    assert failed == [("tt", 4, "sense: sense.sp: doAnalyses: TRAN:  Timestep too small")]
     assert runs["tt"][2] == {"trim_code": 15, "gain_err_signed_pct": -0.3, "gain_err_untrimmed_pct": 1.2}
     assert runs["ff_hot"][1]["gain_err_untrimmed_pct"] == -9.5
 
