@@ -46,9 +46,10 @@ trim-clock:
 	signoff sim $(CONFIG) sense --corner tt --samples 2 -j 2
 	$(PYTHON) tester/clock_check.py $(SENSE_RUNS)/spec/sense/tt_sample_1 build/trim_clock --spiceinit $(SENSE_RUNS)/spice
 
+# The plot marks failed runs, so it is drawn before the run's own status is returned
 trim-plot:
-	signoff sim $(CONFIG) sense --corner tt,ss_cold,ff_hot --samples 10 -j 2
-	$(PYTHON) doc/plot_trim.py $(SENSE_RUNS)/spec/sense doc/trim_codes.png
+	signoff sim $(CONFIG) sense --corner tt,ss_cold,ff_hot --samples 10 -j 2; status=$$?; \
+	$(PYTHON) doc/plot_trim.py $(SENSE_RUNS)/spec/sense doc/trim_codes.png && exit $$status
 
 # TYPICAL STEP RUN
 sim: cosim reduced
