@@ -40,6 +40,20 @@ model:
 mismatch:
 	signoff sim $(CONFIG) mismatch --corner tt,ss_cold,ff_hot --samples 10 -j 2
 
+# SENSE TRIM
+SENSE_RUNS := build/signoff/cendual.sim.sense
+.PHONY: trim-clock trim-plot
+
+# Seed 1 at tt, trimmed by the bench with CLK stopped and again with CLK running
+trim-clock:
+	signoff sim $(CONFIG) sense --corner tt --samples 2 -j 2
+	$(PYTHON) tester/clock_check.py $(SENSE_RUNS)/spec/sense/tt_sample_1 build/trim_clock --spiceinit $(SENSE_RUNS)/spice
+
+# The plot marks failed runs, so it is drawn before the run's own status is returned
+trim-plot:
+	signoff sim $(CONFIG) sense --corner tt,ss_cold,ff_hot --samples 10 -j 2; status=$$?; \
+	$(PYTHON) doc/plot_trim.py $(SENSE_RUNS)/spec/sense doc/trim_codes.png && exit $$status
+
 # TYPICAL STEP RUN
 sim: cosim reduced
 	signoff sim $(CONFIG) step_core --corner tt
