@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/cendual.toml
 TIMER := signoff/timer.toml
 
-.PHONY: all cosim logic flow layout reduced layout-plot tables model mismatch sim test unit signoff clean
+.PHONY: all cosim logic flow layout reduced layout-plot tables model model-params model-records model-slots mismatch sim test unit signoff clean
 
 all: cosim
 
@@ -35,6 +35,24 @@ tables:
 
 model:
 	$(PYTHON) model/cendual_model.py --listed
+
+# The model on the block simulations of each corner: load plane, line steps, long load
+# steps and the datasheet's model curves
+MODEL_RUNS := build/signoff/cendual.sim.model/spec/model
+model-params: reduced
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3
+
+model-records: model-params
+	for corner in tt ss_cold ff_hot; do \
+		echo "=== $$corner"; \
+		$(PYTHON) model/cendual_model.py --records --params $(MODEL_RUNS)/$$corner/params.json || exit 1; \
+	done
+	$(PYTHON) doc/plot_model.py $(MODEL_RUNS) doc
+
+# The model slot by slot against a converter run: make model-slots WAVES=... CORNER=tt
+CORNER ?= tt
+model-slots:
+	$(PYTHON) model/slots.py $(WAVES) --params $(MODEL_RUNS)/$(CORNER)/params.json --table
 
 # MISMATCH RECORD
 mismatch:

@@ -4,6 +4,11 @@
 .param iload1_preset=10m iload2_preset=10m
 .option xtrtol=7 gmin=1e-10
 
+* Y PARKED
+* MA, MB and MF are all off in test mode, so Y would float on the catch arrays' junctions.
+* The tester parks it at ground through 1 kOhm.
+rpark y 0 1k
+
 * RAIL LOADS
 iload1 vo1 0 {iload1_preset}
 iload2 vo2 0 {iload2_preset}

@@ -575,8 +575,11 @@ STEP_EDGE = 100e-9
 STEP_LOW, STEP_HIGH, OTHER_LOAD = 10e-3, 60e-3, 30e-3
 
 
-def cross_regulation(p, stepped, settle=150e-6, after=15e-6, width=500e-9):
-    """Peak deviation of the other rail's VO (500 ns average) over a 10 to 60 mA step, in mV/mA."""
+def load_step(p, stepped, after, settle=150e-6):
+    """A 10 to 60 mA step on one rail with the other at 30 mA, from a settled start.
+
+    Returns the converter after the run and both VO per slot, the step at STEP_AT.
+    """
     loads = [OTHER_LOAD, OTHER_LOAD]
     loads[stepped] = STEP_LOW
     converter = Converter.preset(p, *loads)
@@ -590,6 +593,12 @@ def cross_regulation(p, stepped, settle=150e-6, after=15e-6, width=500e-9):
         return tuple(now)
 
     _, vo = simulate(p, load_at, STEP_AT + after, converter)
+    return converter, vo
+
+
+def cross_regulation(p, stepped, after=15e-6, width=500e-9):
+    """Peak deviation of the other rail's VO (500 ns average) over a 10 to 60 mA step, in mV/mA."""
+    _, vo = load_step(p, stepped, after)
     other = vo[:, 1 - stepped]
     per = int(round(width / p.period))
     smooth = np.convolve(other, np.ones(per) / per, mode="valid")
@@ -726,6 +735,14 @@ def print_records(p):
               f"{'  CLAMPED' if r['clamped'] else ''}")
     core, io = line_step(p)
     print(f"line step 3.0 to 3.6 V and back in 1 us at 30/30 mA: VO1 {core:.2f} mV, VO2 {io:.2f} mV peak")
+    print("100 us after each 10 to 60 mA step: worst rail error over the last 10 us, and the clamps")
+    for vin in (3.0, 3.3):
+        for stepped, name in ((CORE, "VO1"), (IO, "VO2")):
+            converter, vo = load_step(replace(p, vin=vin), stepped, 100e-6)
+            tail = vo[-int(round(10e-6 / p.period)):]
+            error = max(abs(tail[:, k].mean() - p.nominal(k)) / p.nominal(k) * 100 for k in (CORE, IO))
+            clamped = any(x[5] <= p.ea_out_low + 0.05 or x[5] <= p.sense_offset for x in converter.rails)
+            print(f"  {vin:.1f} V, {name} stepped: {error:.3f} %{'  CLAMPED' if clamped else ''}")
 
 
 def main(argv=None):
