@@ -2,12 +2,7 @@
 .model seq_core d_cosim simulation="$ROOT/build/logic/cendual_seq_cosim.so" delay=0.1n
 .param dcr=1g clk_high=0 test_level=1.2 trim0_at=1 i_preset=0 vc_preset1=0.7 vc_preset2=0.75
 .param iload1_preset=10m iload2_preset=10m
-.option xtrtol=7 gmin=1e-10
-
-* Y PARKED
-* MA, MB and MF are all off in test mode, so Y would float on the catch arrays' junctions.
-* The tester parks it at ground through 1 kOhm.
-rpark y 0 1k
+.option xtrtol=2 gmin=1e-10
 
 * RAIL LOADS
 iload1 vo1 0 {iload1_preset}
