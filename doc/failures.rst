@@ -77,6 +77,17 @@ Sequencer
   used instead.
 - **``before`` as a signal name.** It is a SystemVerilog keyword, and Icarus
   refused it. The signal was renamed.
+- **Unknown flip-flops after a reset held from time zero.** With EN low from time zero
+  and released before the first clock edge, ``started`` and ``phase`` stayed X in
+  Icarus, because an asynchronous clear that never falls is not an edge. The clears
+  are now driven from ``always_comb``, which runs once at time zero. Verilator starts
+  its flip-flops at zero, so the converter runs did not show it, and a d_cosim run of
+  ``blk_seq.sp`` gave the same figures before and after.
+- **hs_on glitched in the synthesised netlist.** When a CHARGE ran on across the edge
+  from channel B to A, the gate that picked the owning channel's flags had a static
+  hazard, and hs_on fell and rose once (116 extra pulses in the logic bench). Both
+  channels' flags are now ORed, which is the same function because the other
+  channel's flags are held clear all period.
 
 Current sense and PWM
 ---------------------
@@ -377,3 +388,31 @@ Timer layout
   figures to 0.1 mV and 0.03 uA). The timer's own bench stopped on it at 4.75 us at
   tt (node vref, at a sel_a edge), and a merged MIM draws its area mismatch once, so
   ``signoff/timer.toml`` stays on Magic's netlist.
+
+Model and production trim
+-------------------------
+
+- **Regulation loops with 20 to 31 degrees of phase margin.** The first model on
+  block simulations read 26.8 / 20.1 / 31.3 deg at tt / ss_cold / ff_hot (the I/O
+  loop, 56 to 69 kHz), and the step_core run at ss_cold of the corners sign-off rang
+  the same way (VO1 in a 500 ns average: -29.6 mV at 3.5 us after the step, then
+  -8.2 mV at 13.5 us; the model gave -25.3 and -8.5 mV at about the same times). Two
+  causes. The error amplifier's gain-bandwidth of about 6 MHz was close to the
+  type-II network's noise gain at the crossover (55 on the 1.2 V rail, 82 on the
+  1.8 V rail, about 5 MHz), so the amplifier added its own lag there. Rz was rhigh,
+  1.35 MOhm at tt against the 1.15 MOhm the sizing meant (its sheet figure is low),
+  1.97 MOhm at ss_cold and 0.85 MOhm at ff_hot, which moved the crossover with
+  temperature. The tail of each amplifier went from 10 to 40 uA (about 24 MHz),
+  Rz is rppd at 1.14 MOhm, and Cz went from 7 to 10.8 pF, chosen on the model
+  (sweeps of gain-bandwidth, Rz and Cz). The model then reads 49.9 to 55.8 deg at 76
+  to 102 kHz, the amplifiers' own loops in the stab bench keep 91 to 93 deg, and AVIN
+  carries 60 uA more.
+- **Sense bench stopped in the catch arrays.** In test mode the inductor is open and
+  MA, MB and MF are off, so Y floats on the catch arrays' junctions. With the
+  truncation tolerance of 7 that the earlier sense deck used, 2 of 30 samples stopped
+  with "timestep too small" (tt seed 4 in the GND-to-LX array, ss_cold seed 10 in the
+  Y-to-VC2 array). Parking Y at ground through 1 kOhm stopped tt seed 3 instead. With
+  ``xtrtol=2``, as in the converter decks, tt seeds 1 to 4 finish, and seeds 1 to 3
+  read the same codes and gains as with 7 (trimmed error within 0.001%, untrimmed
+  within 0.0007%, step 16 to 17 within 0.0001%), at about 1.6 times the CPU.
+
