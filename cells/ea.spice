@@ -7,13 +7,13 @@ XCf vref_f gnd cap_cmim w=57.74u l=57.74u                 ; 5 pF, 1 us against s
 
 * BIAS
 XMbias ib ib avin avin sg13_hv_pmos w=27.5u l=2u ng=3      ; 10 uA at gm/ID 8
-XMtail tail ib avin avin sg13_hv_pmos w=110u l=2u ng=11     ; 40 uA tail, 24 MHz with Cc
+XMtail tail ib avin avin sg13_hv_pmos w=27.5u l=2u ng=3    ; 10 uA tail
 
 * INPUT STAGE
-XM1 d1 inn tail tail sg13_hv_pmos w=311.01u l=2u ng=32    ; gm/ID 15, 620 um2, under 0.5 mV offset sigma
-XM2 d2 vref_f tail tail sg13_hv_pmos w=311.01u l=2u ng=32
-XM3 d1 d1 gnd gnd sg13_hv_nmos w=34.72u l=4u ng=4          ; gm/ID 8 mirror load, long for offset
-XM4 d2 d1 gnd gnd sg13_hv_nmos w=34.72u l=4u ng=4
+XM1 d1 inn tail tail sg13_hv_pmos w=77.75u l=2u ng=8      ; gm/ID 15, 155 um2 for 0.5 mV offset sigma
+XM2 d2 vref_f tail tail sg13_hv_pmos w=77.75u l=2u ng=8
+XM3 d1 d1 gnd gnd sg13_hv_nmos w=8.68u l=4u                ; gm/ID 8 mirror load, long for offset
+XM4 d2 d1 gnd gnd sg13_hv_nmos w=8.68u l=4u
 
 * OUTPUT STAGE
 XM5 out d2 gnd gnd sg13_hv_nmos w=52.08u l=4u ng=6         ; load current density at 30 uA

@@ -12,7 +12,7 @@ XRtop2 mt inn gnd rppd w=2u l=193.19u
 XRdum2 gnd gnd gnd rppd w=2u l=193.19u         ; dummy, tied to gnd
 
 * TYPE-II NETWORK
-XRz out nz gnd rppd w=0.5u l=2236.39u         ; 1.14 MOhm, 100 kHz crossover from the model's 0.13 A/V, low TC
-XCz nz inn cap_cmim w=84.77u l=84.77u         ; 10.8 pF, zero at 13 kHz for phase at the crossover
+XRz out nz gnd rhigh w=0.5u l=417.58u         ; 1.15 MOhm, 100 kHz crossover from the model's 0.13 A/V
+XCz nz inn cap_cmim w=68.34u l=68.34u         ; 7 pF, zero at 20 kHz
 XCp out inn cap_cmim w=9.67u l=9.67u          ; 0.14 pF, pole at 1 MHz
 .ends fb_core

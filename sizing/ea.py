@@ -3,7 +3,7 @@ from sizing.gmid import Device, with_fingers
 from sizing.loop import cmim, rhigh
 
 I_BIAS = 10e-6          # A from the bias cell
-I_TAIL = 40e-6          # gain-bandwidth of about 24 MHz, well above the type-II noise gain at the crossover
+I_TAIL = 10e-6
 I_OUT = 30e-6           # second stage
 GM_ID_INPUT = 15.0      # moderate inversion for gm and offset
 GM_ID_MIRROR = 8.0

@@ -7,7 +7,7 @@ VREF = 0.6
 C_OUT = 4.7e-6          # F on VCk
 PLANT_GM = 0.13         # A/V, rail current per volt of V_C, from the cycle-by-cycle model
 CROSSOVER = 100e3       # Hz
-ZERO_SHARE = 0.13       # Cz zero at this share of the crossover
+ZERO_SHARE = 0.2        # Cz zero at this share of the crossover
 POLE = 1e6              # Hz, Cp pole, half the 2 MHz refresh
 R_TOP = 50e3            # ohm, divider leg from the rail
 SHEET_RHIGH = 1360.0    # ohm/sq
@@ -31,7 +31,7 @@ def network(rail):
     c_zero = 1 / (2 * math.pi * ZERO_SHARE * CROSSOVER * r_zero)
     c_pole = 1 / (2 * math.pi * POLE * r_zero)
     return {
-        "XRtop": rhigh(R_TOP), "XRbot": rhigh(r_bottom), "XRz": rppd(r_zero, WIDTH_ZERO),
+        "XRtop": rhigh(R_TOP), "XRbot": rhigh(r_bottom), "XRz": rhigh(r_zero),
         "XCz": cmim(c_zero), "XCp": cmim(c_pole),
     }
 
@@ -42,8 +42,6 @@ def network(rail):
 R_UNIT = 25e3           # ohm, every divider unit
 WIDTH_UNIT = 2.0        # um, about 0.09% sigma a unit in the kit's mismatch model
 SHEET_RPPD = 260.0      # ohm/sq
-# Rz is rppd, because rhigh moves the crossover by -37% and +46% at the hot and cold corners.
-WIDTH_ZERO = 0.5        # um
 # The kit model draws rppd 12 nm wider than given and adds 35 ohm um at each head,
 # which a DC sweep of 25 kOhm units from 1 to 4 um wide reproduces within 2 ohm.
 RPPD_WIDTH_GAIN = 0.012
