@@ -48,19 +48,24 @@ keeps each finding, its severity, the fix, and the test or run that covers it. A
      - In test mode the running ramp made both tester readings equal.
      - High
      - Ramp held in reset while sns_en is high; the tester stops CLK.
-     - Not built: the production tester and its sense bench.
+     - ``tester/`` in the sense bench (test mode, CLK stopped, every corner, 10 seeds);
+       ``make trim-clock`` picked code 14 with CLK stopped and with CLK running (tt,
+       seed 1, schematic).
    * - R6
      - A 1% trim step cannot be drawn at K near 1000.
      - Medium
      - K = 400 with 0.34 um trim fingers; R_SENSE is rppd with an rhigh segment.
-     - ``benches/blk_isense.sp`` (gain at code 16); the step between codes 16 and 17
-       is not yet printed.
+     - The sense bench prints gain_step_pct (1.16 to 1.28% over three corners and 10
+       seeds, against 1%) and the gain at codes 0 and 31 against code 16 (about -16%
+       and +16%); the trimmed error stays under 3% at every corner.
    * - R7
      - 15 converter runs did not fit the CI budget on two cores.
      - Medium
      - TRIM at AVIN levels, a device budget and a timed run.
-     - README records each converter run's CPU time; the budget is not met yet
-       (see ``signoff/pending``).
+     - The sense bench runs each sample in one ngspice session with ``alterparam``
+       for the codes, the temperature and the supply; the README records each
+       converter run's points and CPU time, and the run budget is still open in
+       ``signoff/pending``.
    * - R8
      - Dead times stress MP to about 4.1 V at ff_hot.
      - Medium
@@ -89,7 +94,9 @@ keeps each finding, its severity, the fix, and the test or run that covers it. A
      - DISCHARGE also ends when the inductor current is back at its start value,
        found by a volt-second integrator in the timer.
      - ``make model`` (every pair settles, CHARGE at least 1.3 times the shortest);
-       ``benches/blk_timer.sp`` (tret_ns).
+       ``make model-records`` (the model on each corner's block simulations, 100 us
+       after each load step at 3.0 and 3.3 V, with the clamps); ``benches/blk_retdet.sp``
+       (return times).
    * - R13
      - A rail whose loop has lost control can still pass reg_err_pct.
      - High
@@ -153,4 +160,13 @@ keeps each finding, its severity, the fix, and the test or run that covers it. A
      - Integrators fed from lx_k and y_k through matched rppd dividers.
      - ``benches/blk_retdet.sp`` (return time against the ideal for each slot);
        step benches print il_start and il_end of each channel.
-
+   * - R23
+     - A model cannot be judged on 25 us of an unregulated freewheel level; a per-slot
+       bias of 0.28 mA builds to 15 mA.
+     - High
+     - The model takes its parameters from block simulations at each corner, including
+       the return detector's and the zero-current floor's timing, and is compared with
+       transistor slots one by one.
+     - ``model/slots.py`` (``make model-slots``) and the dc bench, which prints the
+       model's error in the level change over one slot for each channel against the
+       transistor run at the same corner.

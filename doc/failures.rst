@@ -402,11 +402,20 @@ Model and production trim
   1.8 V rail, about 5 MHz), so the amplifier added its own lag there. Rz was rhigh,
   1.35 MOhm at tt against the 1.15 MOhm the sizing meant (its sheet figure is low),
   1.97 MOhm at ss_cold and 0.85 MOhm at ff_hot, which moved the crossover with
-  temperature. The tail of each amplifier went from 10 to 40 uA (about 24 MHz),
-  Rz is rppd at 1.14 MOhm, and Cz went from 7 to 10.8 pF, chosen on the model
-  (sweeps of gain-bandwidth, Rz and Cz). The model then reads 49.9 to 55.8 deg at 76
-  to 102 kHz, the amplifiers' own loops in the stab bench keep 91 to 93 deg, and AVIN
-  carries 60 uA more.
+  temperature. A first repair was chosen on the model (sweeps of gain-bandwidth, Rz
+  and Cz): the tail of each amplifier from 10 to 40 uA (about 24 MHz), Rz in rppd at
+  1.14 MOhm and Cz from 7 to 10.8 pF. The model then read 49.9 to 55.8 deg at 76 to
+  102 kHz, and the amplifiers' own loops in the stab bench kept 91 to 93 deg. The
+  converter runs did not hold. From the bench presets, which suit the 10 uA
+  amplifier, V_C fell to 0.02 V while AVIN came up and then overshot to 1.2 to 1.5 V
+  at tt and 2.3 to 2.9 V at ss_cold, the freewheel level reached 470 mA, and the rest
+  of each run was recovery: step_core at ss_cold read 1.24 mV/mA (0.375 before),
+  step_core at tt stopped with "timestep too small" in the Y catch at 16.96 us, and
+  full at tt missed one CHARGE in 96 edges (step_io improved at every corner, 0.061 /
+  0.291 / 0.042 mV/mA). The repair was taken back. A faster amplifier changes the
+  start of every converter run, and the freewheel level, which is not regulated yet,
+  carries that start through the whole run, so the loops are compensated again once
+  the level has its own law. The row stays open with this as its first attempt.
 - **Sense bench stopped in the catch arrays.** In test mode the inductor is open and
   MA, MB and MF are off, so Y floats on the catch arrays' junctions. With the
   truncation tolerance of 7 that the earlier sense deck used, 2 of 30 samples stopped
