@@ -8,12 +8,27 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 from bench import corner_params  # noqa: E402
 from cendual_model import ModelError, steady_state  # noqa: E402
-from ngspice_run import ROOT, Setup, SimulationError, deck_text, run, values  # noqa: E402
+from ngspice_run import ROOT, Setup, SimulationError, deck_text, run  # noqa: E402
 from slots import compare, transistor_slots  # noqa: E402
 from waves import WaveError, dc_figures, read_waves  # noqa: E402
 
 LOAD = 30e-3
-RUN_COUNTS = ("accept", "rejected", "tranpoints", "traniter", "trantime")
+# ngspice's rusage lines, by the figure names printed for them
+RUN_COUNTS = {"Accepted timepoints": "accepted_points", "Rejected timepoints": "rejected_points",
+              "Transient iterations": "iterations", "Transient analysis time": "tran_cpu_s"}
+
+
+def run_counts(log):
+    """The transient's points, iterations and CPU seconds from ngspice's rusage lines."""
+    found = {}
+    for line in log.splitlines():
+        label, _, value = line.partition("=")
+        if label.strip() in RUN_COUNTS:
+            found[RUN_COUNTS[label.strip()]] = float(value)
+    missing = [name for name in RUN_COUNTS.values() if name not in found]
+    if missing:
+        raise SimulationError(f"dc.sp: no rusage line for {', '.join(missing)}")
+    return found
 
 
 def main():
@@ -24,8 +39,7 @@ def main():
         log = run(setup.folder / "dc.sp", deck_text(title.lstrip("* "), body, setup))
         waves = read_waves(setup.folder / "waves.txt")
         result = dc_figures(waves)
-        counts = values(log)
-        result.update({name: counts[name] for name in RUN_COUNTS if name in counts})
+        result.update(run_counts(log))
 
         params, _ = corner_params(setup)
         model = steady_state(params, LOAD, LOAD)

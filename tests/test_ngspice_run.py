@@ -53,3 +53,14 @@ def test_run_gives_a_known_answer(tmp_path):
 def test_run_fails_on_a_broken_deck(tmp_path):
     with pytest.raises(SimulationError):
         run(tmp_path / "broken.sp", DIVIDER.replace("r2 b 0 1k", "x2 b 0 nosuchcell"))
+
+
+def test_dc_bench_reads_the_run_counts():
+    sys.path.insert(0, str(ROOT / "model"))
+    from dc import run_counts
+    log = ("Accepted timepoints = 15076\n\nRejected timepoints = 6235\nTransient timepoints = 21349\n"
+           "Transient iterations = 79645\nTransient analysis time = 494.878\n")
+    assert run_counts(log) == {"accepted_points": 15076, "rejected_points": 6235, "iterations": 79645,
+                               "tran_cpu_s": 494.878}
+    with pytest.raises(SimulationError, match="rejected_points"):
+        run_counts(log.replace("Rejected", "Refused"))
