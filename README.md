@@ -19,10 +19,13 @@ some light slots still do, see Known limits). We follow
 (Lee, Wang, Wang), Sections II-A to II-C, for the timer and the two current sensors.
 
 Every analog block is transistors on the kit's high-voltage devices. The channel
-sequencer is SystemVerilog, run in ngspice through d_cosim with Verilator. The
-mode-control timer is drawn (`layout/timer.py`) and signed off on its extracted
-netlist. The converter benches use that netlist with its parallel units merged and
-its resistor segments joined (`layout/reduce.py`), which saves 14% of a run.
+sequencer is SystemVerilog, run in ngspice through d_cosim with Verilator, and goes
+through the kit's stock OpenROAD flow. The mode-control timer is drawn
+(`layout/timer.py`) and signed off on its extracted netlist. The converter benches use
+that netlist with its parallel units merged and its resistor segments joined
+(`layout/reduce.py`), which saves 14% of a run. A production tester trims the sense
+gain (`tester/`), and a cycle-by-cycle model of both loops takes its parameters from
+block simulations at each corner (`model/`). The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -80,13 +83,14 @@ AVIN, both added when the simulator stopped on a bond-wire event
 
 All converter figures come from the schematic with the drawn timer's extracted
 netlist in place (merged by `layout/reduce.py`), from the sign-off run
-`signoff run signoff/cendual.toml` of `.ci/run` on a clean clone of commit df854a8,
-at the corner named, and the `.ci/run` of d0b1b52 repeated every figure to the last
-digit. The cells and benches of df854a8 are the submitted ones, and the later
-commits change only the documents and the code layout of `layout/reduce.py`, whose
-output is the same byte for byte. All fifteen converter runs finished their 25 us.
-`signoff/pending` lists every row that is not met, with its reason. The efficiency row
-is taken at 3.3 V at every corner, and the freewheel row at the corner's own supply.
+`signoff run signoff/cendual.toml` of `.ci/run` on a clean clone of commit 19fb11b, at
+the corner named. Later commits change only the documents and the plots of the model.
+Model figures come from the model bench of the same run, on that corner's block
+simulations. All fourteen converter runs finished their 25 us, with the same accepted
+and rejected points as the sign-off run of the corners landing, and every converter
+figure repeated that run's. `signoff/pending` lists every row that is not met, with its
+reason. The efficiency row is taken at 3.3 V at every corner, and the freewheel row at
+the corner's own supply.
 
 | Row | Limit | tt | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 105 C) |
 |---|---|---|---|---|
@@ -100,10 +104,24 @@ is taken at 3.3 V at every corner, and the freewheel row at the corner's own sup
 | Control current from AVIN (dc.ictrl_ma) | 0.8 mA max at tt | 0.499 | 0.419 | 0.622 |
 | Efficiency at 60/60 mA and 3.3 V (full.eff_pct) | 75% min | 88.4 | 89.0 | 87.8 |
 | Freewheel share at 60/60 mA (full.fw_pct) | 8% max | 1.00 | 2.38 | 1.48 |
-| Least loop phase margin (stab.pm_min_deg) | 45 deg min | 53.8 | 50.5 | 50.7 |
+| Sense gain error after trim, 10 seeds (sense.gain_err_pct) | 3% max | 0.57 | 1.09 | 0.45 |
+| Least phase margin of the amplifiers' own loops (stab.pm_min_deg) | 45 deg min | 53.8 | 50.5 | 50.7 |
+| Least phase margin of the regulation loops (model.pm_min_deg, model) | 45 deg min | **26.8** | **20.1** | **31.3** |
 | Start-up settling after AVIN reaches 2.9 V (startup.t_settle_us) | 20 us max | 9.06 | 12.18 | 5.03 |
+| Model against transistors, rail DC at 30/30 mA (dc.model_diff_mv) | 10 mV max | 0.18 | 0.67 | 0.09 |
+| Sequencer bench failures, RTL and netlist (logic.failures) | 0 | 0 | | |
+| Routed sequencer, setup and hold slack at slow and fast with 5% derate (flow) | 0 ns min | 0.789 and 0.178 | | |
+| Routed sequencer, routing and DRC violations (flow.violations) | 0 | 0 | | |
+| Cross regulation, worse rail (model.xreg_mv_per_ma, model, stretch) | 0.15 mV/mA | 0.204 | 0.243 | 0.149 |
 | Sense gain at code 16, untrimmed, 10 seeds (sense.gain_err_untrimmed_pct) | reported | -1.4 to +1.9 | +9.4 to +12.3 | -11.7 to -7.9 |
-| Step from trim code 16 to 17, 10 seeds (sense.gain_step_pct) | 1% target | 1.22 to 1.25 | 1.25 to 1.28 | 1.16 to 1.20 |
+| Step from trim code 16 to 17, 10 seeds (sense.gain_step_pct) | 1% target | 1.22 to 1.26 | 1.25 to 1.28 | 1.16 to 1.20 |
+
+The regulation loops' phase margin is the one row that is not met (bold). The model
+shows why, and the transistor step responses agree with it (see Model and
+`doc/failures.rst`). The logic and flow rows have no process corner; the flow times its
+own slow and fast corners. The 13 markers of the kit's whole-chip density rules on the
+routed sequencer are printed apart as flow.density_markers and listed in
+`signoff/pending`.
 
 Before the steps the rails are not settled at ss_cold: over 8 to 10 us VO2 falls
 6.8 mV/us in step_core and VO1 3.6 mV/us in step_io (1.5 mV/us or less at tt and
@@ -147,6 +165,12 @@ is interdigitated with a dummy at each end (`doc/timer_layout.png`). Two planted
 faults are caught: the copy mirror drawn at 32 fingers against 20 (timer row,
 t_D near 83 ns) and every MIM drawn with its plates swapped (LVS).
 
+The timer law t_D = (C_DC/C_SC)·T/(1 − I_SEN/I_REF) was settled on the first, lossless
+form of the model: C_SC = 5 pF, C_DC = 1.6 pF (t_D(0) = 80 ns) and 7.5 uA of I_SEN at
+60 mA, 213 ns nominal. The drawn C_DC is 17 unit capacitors, 1.408 pF, because the
+threshold comparator's delay and the node's own capacitance add to the plain law
+(`sizing/timer.py`). C_SC and its twin are 16 units each in the same array.
+
 ### Stability, start-up and mismatch
 
 The stab bench breaks each feedback amplifier's loop in place: the two error
@@ -179,26 +203,132 @@ sign-off run, whose stretch row rail_mismatch takes the tt seeds), 0.19 and 0.23
 ss_cold and 0.21 and 0.25% at ff_hot (a development run of `make mismatch`). The
 amplifier offsets are 1.1 to 1.4 mV sigma against 1.8 mV (schematic).
 
-## Timer law
+## Model
 
-`model/cendual_model.py` is a lossless cycle-by-cycle model of both channels with the
-timer law t_D = (C_DC/C_SC)·T/(1 − I_SEN/I_REF), the peak-current trip with its ramp,
-the return rule and a shortest CHARGE of 18 ns. Only the freewheel keeps a loss
-(L/R = 4 us), so that the start current can fall again. `make model` prints, for the
-load pairs 10/30, 30/10, 30/30, 60/30, 30/60 and 60/60 mA at 3.0, 3.3 and 3.6 V with
-C_SC and the load-sense gain each moved by 10%, the light rail's charge at the
-shortest CHARGE against its load, the least inductor current and the freewheel
-share. From it we chose C_SC = 5 pF, C_DC = 1.6 pF (t_D(0) = 80 ns) and 7.5 uA of
-I_SEN at 60 mA, which gives t_D(60 mA) = 213 ns nominal and at least 149 ns across
-the spread. Every pair settles with margin (the light rail's charge at the shortest
-CHARGE is at most 0.43 of its load), and the freewheel at 60/60 mA is at most 1.6%.
-The pairs 60/10 and 10/60 (`--listed`) also settle in the model but stay a listed
-limit until pulse skipping exists. The model takes a 0.3 V pedestal under V_SENSE,
-which `isense` now has.
+`model/cendual_model.py` is a cycle-by-cycle model of both channels and both regulation
+loops. Each slot is a chain of inductor segments, L di/dt = V - R i, with the switch,
+route and DCR resistance of the path that is on:
 
-The drawn C_DC is 17 unit capacitors, 1.408 pF, because the threshold comparator's
-delay and the node's own capacitance add to the plain law (`sizing/timer.py`). C_SC
-and its twin are 16 units each in the same common-centroid array.
+- the dead times at the clock edge, LX on its catch until MP is on and Y on its catch
+  (into VC2) until the channel's switch is on;
+- CHARGE until G0 i + V_PED + S t reaches V_C, after the blanking and the comparator
+  delay, plus the path to MP's gate (lvl_dn, the sequencer, lvl_up, the driver);
+- DISCHARGE until the timer, t_D = K / (I_REF - I_SEN), the return to the current at the
+  start of CHARGE (or zero), each late by its measured delay, or the clock edge;
+- the Y dead time into VC2, then FREEWHEEL through MN and MF.
+
+Each rail is a linear network stepped exactly over a period (matrix exponential): the
+4.7 uF with its ESR, R_SEN, the 100 nF at VO, the divider, the type-II network and a
+two-pole error amplifier with its clamps. I_SEN comes from the current in R_SEN through the
+load-sense gain. The loop gain of each channel is taken from the pair map linearised about
+the steady state, with that channel's comparator fed from outside; the other loop stays
+closed, so both loops and the freewheel level are in it.
+
+Every parameter comes from block simulations at the corner (`model/blocks.py`, decks in
+`model/decks/`), run by the model bench through the signoff header and netlist: the sense
+gain and pedestal (isense with MP), the ramp slope, blanking and comparator delay
+(pwm_cmp), the lvl_dn, lvl_up and driver delays, the error amplifier's gain, poles, offset
+and swing, the dividers and the type-II network, t_D of the drawn timer at 0 and 7.5 uA on
+the bias cell, the five switch resistances, R_SEN and the load-sense gain, and the return
+detector's timing at its start current and at zero.
+
+| Parameter (block simulation) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Sense gain and pedestal | 2.99 V/A, 0.345 V | 3.31 V/A, 0.308 V | 2.69 V/A, 0.401 V |
+| Ramp slope at the comparator | 1.32 V/us | 1.19 V/us | 1.71 V/us |
+| Blanking, comparator delay | 10.4, 6.4 ns | 12.2, 7.0 ns | 8.9, 5.7 ns |
+| lvl_dn, lvl_up, MP off | 0.19, 0.84, 2.23 ns | 0.22, 0.92, 2.20 ns | 0.16, 0.80, 2.38 ns |
+| Error amplifier: gain, poles | 109 k, 51 Hz, 7.2 MHz | 129 k, 41 Hz, 6.7 MHz | 84 k, 73 Hz, 7.6 MHz |
+| Rz, Cz, Cp | 1.35 MOhm, 7.0 pF, 0.16 pF | 1.97 MOhm, 7.7 pF, 0.18 pF | 0.85 MOhm, 6.3 pF, 0.15 pF |
+| t_D at 0 and at the 60 mA current (drawn timer) | 84.5, 230.5 ns | 82.7, 204.9 ns | 85.7, 286.7 ns |
+| MP, MN, MA, MB, MF with route | 0.36, 0.24, 0.32, 0.44, 0.46 Ohm | 0.45, 0.22, 0.37, 0.46, 0.41 Ohm | 0.32, 0.27, 0.32, 0.43, 0.52 Ohm |
+| Return detector late by (core, I/O) | 1.1, 2.9 ns | 1.2, 2.5 ns | 0.9, 2.9 ns |
+| Zero-current floor late by (core, I/O) | -6.9, -3.1 ns | -0.8, +6.7 ns | -15.1, -12.3 ns |
+| Loop margin, core and I/O (model) | 32.7 deg at 82 kHz, 26.8 deg at 66 kHz | 25.5 deg at 85 kHz, 20.1 deg at 69 kHz | 36.2 deg at 76 kHz, 31.3 deg at 56 kHz |
+
+The block simulations take 67 to 115 s of CPU a corner on this host, two thirds of it in
+the two timer runs.
+
+The regulation loops have 20 to 36 degrees of phase margin, below the 45 of their row.
+The error amplifier's gain-bandwidth of about 6 MHz is close to the type-II network's
+noise gain at the crossover (55 on the 1.2 V rail, 82 on the 1.8 V rail), and the rhigh Rz
+spreads from 0.85 to 1.97 MOhm over the corners. The transistor runs ring the same way:
+in step_core at ss_cold VO1 (500 ns average) falls 29.6 mV 3.5 us after the step and
+dips again by 8.2 mV 10 us later, where the model gives 25.3 and 8.5 mV at about the same
+times. A faster amplifier with an rppd Rz gave 50 to 56 degrees in the model, but from the
+bench presets it upset every converter run and was taken back (`doc/failures.rst`).
+
+The model bench prints the least phase margin (loop_stability) and the cross regulation
+over both load steps (the stretch row). The dc bench runs the transistor deck, the same
+block simulations and the model at 30/30 mA, and prints model_diff_mv and, slot by slot
+against the transistor run, the model's error in the change of the inductor current over
+one slot (`model/slots.py`, also `make model-slots`).
+
+Slot by slot at 30/30 mA the model's change of the inductor current over one slot has
+a mean error of +2.5 / -1.5 / +1.8 mA on the core slot and -0.6 / -3.6 / -0.9 mA on
+the I/O slot at tt / ss_cold / ff_hot, 2.2 to 7.3 mA RMS, and its CHARGE is 4.8 to 11 ns
+shorter than hs_on in the transistor run (dc bench). Slots that return agree best. In
+step_core at ss_cold (`make model-slots`), the returned slots are within -0.2 mA (core)
+and -2.0 mA (I/O) on average, 3 mA RMS, while the few slots that the timer or the clock
+ends are off by 18 to 69 mA. Carried slot by slot by the model alone from the first slot,
+with V_C, the rails and the loads of the transistor run, the level follows the run from
+110 mA down to zero and up to 187 mA after the step within about 20 mA, but it does not
+run negative as the transistors do (-36 mA at 9 us), because the model floors each slot at
+zero with a fixed delay and the circuit's floor does not arm once a slot starts below what
+the shortest CHARGE lifts. The freewheel level's law needs the per-slot error below about
+0.3 mA (R23), so this comparison is where the next model work starts.
+
+Records that CI cannot afford come from the model on the block simulations of each corner
+(`make model-records`): the load plane from 10/10 to 60/60 mA at 3.3 V with the rails,
+efficiency, freewheel share and how each slot ends; a 3.0 to 3.6 V line step and back in
+1 us (at most 2.2 mV on VO1 and 3.0 mV on VO2, at ff_hot); and 100 us after each load step at 3.0 and 3.3 V, where every rail is
+within 0.002% of nominal with both amplifiers off their clamps. The model's efficiency
+leaves out gate drive and switching (91.8% at 60/60 mA at tt against 88.4% from the full
+bench), so its curve is a bound. `make model` still prints the margin table of the load pairs over supply and a
+10% spread of the timer and the load-sense gain on the model's own design values.
+
+## Production trim
+
+`tester/` holds the trim procedure as a production tester runs it. With TEST high and CLK
+stopped, MP is on and SNS carries V_SENSE. 50 and 250 mA are drawn from LX and SNS is
+read at each, so the gain is the difference over 0.2 A. The code follows from the gain at
+code 16 and the ratio law (gain proportional to 84 + code), and that code and its
+neighbour toward 3.0 V/A are measured; the measured code nearest to 3.0 V/A is kept, code
+16 among the candidates, because the carry from 15 to 16 does not follow the law. A
+missing, garbled, unsettled or swapped reading stops the trim. `tester/procedure.py` works
+on readings only and has its own tests; `tester/instrument.py` drives one ngspice session
+for each sample, with `alterparam` and `reset` for the codes and the supply and
+`option temp` for the temperature. The sense bench trims at 27 C and 3.3 V and then
+measures at the corner's own temperature and supply.
+
+In the sign-off run the trimmed error is at most 0.57% at tt (codes 14 to 17), 1.09% at
+ss_cold (codes 5 to 8) and 0.45% at ff_hot (codes 24 to 28) over ten seeds, from
+untrimmed errors of -1.4 to +1.9%, +9.4 to +12.3% and -11.7 to -7.9%. Codes 0 and 31 move
+the gain by -16.6 to -16.0% and +16.0 to +16.5%. A sample takes 104 to 210 s of CPU, 4 to
+8 readings of about 1.2 us each. `make trim-clock` picked code 14 with CLK stopped and
+with CLK running (tt, seed 1, every reading within 0.1 uV), because the ramp is held in
+reset in test mode (R5). `doc/trim_codes.png` plots the sign-off run's samples
+(`doc/plot_trim.py`, which `make trim-plot` runs after the bench).
+
+## Sequencer
+
+`logic/tb_cendual_seq.sv` runs the RTL and the netlist from the flow's own synthesis step
+on the kit's cell models against `logic/cendual_seq_model.sv`, a reference model written
+from the sequencer's rules, 20 ps after every input change. It holds the R4 cases (a trip
+held across the edge and through a period gives one minimum-width CHARGE; tdone from 2 ns
+before to 2 ns after the edge; no trip; no tdone), test mode, a reset in mid-period, a reset
+held from time zero, and three seeded random runs of 200 us, and counts every mismatch, any
+X or Z output and any extra hs_on pulse. `logic/flow.py` runs the stock
+OpenROAD-flow-scripts on ihp-sg13g2 with CORNERS = slow fast, 5% derates and the platform's
+metal fill, with `logic/cendual_seq.sdc` declaring clk, trip, armed and tdone as 4 MHz
+clocks and bounding the paths between them to 2 ns.
+
+In the sign-off run the bench counts no failure, and the routed block (170 x 170 um)
+has 0.789 ns of setup slack (tripped_b to sw_b, slow corner), 0.178 ns of hold slack
+(early_b, fast corner) and no routing, antenna, placement or DRC violation. The flow takes
+about 3 minutes on 8 cores and 2.5 minutes pinned to 2. The bench found two faults in the
+sequencer, now mended (`doc/failures.rst`), and catches the planted one that drops the
+armed gate from the trip path.
 
 ## Simulation settings
 
@@ -207,7 +337,8 @@ ngspice drops trtol to 1 when XSPICE devices are present. Restoring 7 halved the
 points, but on a set of twelve 5 us runs it let four of them stop with "timestep too
 small" at dead-time and clock-edge events, where `xtrtol=2` and `xtrtol=1` stopped
 none; gear with loose tolerances was cheaper and still stopped (`doc/failures.rst`
-has the comparison and the figures of both settings).
+has the comparison and the figures of both settings). The sense bench runs with
+`xtrtol=2` too: with 7, two of its thirty samples stopped in the catch arrays.
 
 ## Budgets
 
@@ -216,30 +347,28 @@ has the comparison and the figures of both settings).
   break-before-make logic (76), the sense amplifier with its trim switches and
   pedestal (53), the timer (52) and the return detector with its zero-current stage
   (43) keep it over.
-- CPU time of the converter runs, from ngspice's own transient time in the `.ci/run`
-  of d0b1b52 (the same cells and benches as df854a8, and the same figures to the last
-  digit), with up to eight runs sharing eight cores and nothing else running:
+- Time points and CPU of the converter runs, from ngspice's own counts in the sign-off
+  run of 19fb11b on this host (eight cores, up to eight runs at once), where `.ci/run`
+  took 94.7 minutes of wall time. The points are those of the corners landing to the
+  last digit; the CPU is 2.3 to 2.8 times that landing's host:
 
   | Bench | Corner | CPU (s) | Accepted points | Rejected points |
   |---|---|---|---|---|
-  | step_core | tt / ss_cold / ff_hot | 951 / 1011 / 941 | 59,833 / 62,135 / 60,179 | 24,397 / 26,046 / 24,564 |
-  | step_io | tt / ss_cold / ff_hot | 995 / 1019 / 968 | 61,393 / 62,578 / 61,987 | 25,358 / 25,919 / 25,542 |
-  | dc | tt / ss_cold / ff_hot | 1045 / 1022 / 1068 | 64,196 / 63,421 / 64,172 | 26,767 / 26,483 / 26,392 |
-  | full | tt / ss_cold / ff_hot | 964 / 1042 / 982 | 55,667 / 59,769 / 58,131 | 22,304 / 24,853 / 23,210 |
-  | full at 3.3 V | tt / ss_cold / ff_hot | 966 / 1046 / 925 | 55,667 / 60,303 / 55,135 | 22,304 / 24,802 / 21,920 |
+  | step_core | tt / ss_cold / ff_hot | 2652 / 2781 / 2607 | 59,833 / 62,135 / 60,179 | 24,397 / 26,046 / 24,564 |
+  | step_io | tt / ss_cold / ff_hot | 2703 / 2775 / 2690 | 61,393 / 62,578 / 61,987 | 25,358 / 25,919 / 25,542 |
+  | dc | tt / ss_cold / ff_hot | 2830 / 2806 / 2472 | 64,196 / 63,421 / 64,172 | 26,767 / 26,483 / 26,392 |
+  | full | tt / ss_cold / ff_hot | 2218 / 2352 / 2240 | 55,667 / 59,769 / 58,131 | 22,304 / 24,853 / 23,210 |
+  | full at 3.3 V | ss_cold / ff_hot | 2353 / 2226 | 60,303 / 55,135 | 24,802 / 21,920 |
 
-  The plan allows 6 minutes a run at tt. The fifteen converter runs took 249
-  CPU-minutes, and the whole `.ci/run` 275 CPU-minutes (user time) and 37 minutes of
-  wall time on eight cores, against 180 CPU-minutes for the sign-off run, so CI does
-  not fit 120 minutes on a two-core machine (`signoff/pending`). The same runs took
-  1525 to 1727 s each in the `.ci/run` of df854a8, when scratch runs shared the machine
-  too. Run side by side, the merged timer netlist took 1408 s for dc at tt against
-  1634 s for Magic's netlist, on the same points and figures. A switching event (clock
-  edge, trip, end of DISCHARGE) costs about 200 accepted points at 10 to 60 ps, six of
-  them a 500 ns pair of slots, against about 80 points for the rest of the pair, and
-  each point about 3.8 iterations. The load of the PSP models takes about 83% of a
-  run. KLU, a looser chgtol or reltol and `xtrtol=1` each stopped converter runs
-  (`doc/failures.rst`).
+  Each run takes 77,971 to 90,963 points against the 40,000 of the budget. The
+  fourteen converter runs took 595 CPU-minutes, the sense bench's thirty samples 104 to
+  210 s each, and the model's block simulations 67 to 115 s a corner (in the model and
+  dc benches). CI does not fit 120 minutes on a two-core machine (`signoff/pending`). A
+  switching event (clock edge, trip, end of DISCHARGE) costs about 200 accepted points
+  at 10 to 60 ps, six of them a 500 ns pair of slots, against about 80 points for the
+  rest of the pair, and each point about 3.8 iterations. The load of the PSP models
+  takes about 83% of a run. KLU, a looser chgtol or reltol and `xtrtol=1` each stopped
+  converter runs (`doc/failures.rst`).
 - AVIN current at 30/30 mA: 0.499 mA at tt (dc), against the 0.8 mA limit; 0.419 mA at ss_cold and
   0.622 mA at ff_hot.
 
@@ -264,11 +393,21 @@ has the comparison and the figures of both settings).
   0.8 times the bias branch, too little when the bias cell runs 20% low at ss_cold,
   and a 12 uA one stopped a converter run (`doc/failures.rst`).
 - The return detector's zero-current stage fires up to 12 ns before the zero crossing
-  at ff_hot, at 6 to 8 mA, and 4 ns after it at ss_cold for the I/O slot, at -3.4 mA
-  (`benches/blk_retdet.sp`).
-- The sense-gain trim step from code 16 to 17 is 1.16 to 1.29% over the three corners
-  and ten seeds of the sense bench, against a target of 1%. The untrimmed gain
-  follows the rppd corner, inside the +-16% trim range.
+  at ff_hot and 4 ns after it at ss_cold for the I/O slot on ideal bias
+  (`benches/blk_retdet.sp`), and 15.1 ns before and 6.7 ns after on the bias cell (the
+  model bench).
+- t_D at the 60 mA sense current on the bias cell is 286.7 ns at ff_hot, longer than
+  the period, so only the return or the clock ends a 60 mA slot there (model bench).
+- The regulation loops have 20 to 36 degrees of phase margin (model), and the step
+  responses ring accordingly (`signoff/pending`).
+- The model reproduces returned slots within a few mA but not the circuit's floor at
+  zero current, so it does not yet reproduce the level running negative at ss_cold.
+- The sense-gain trim step from code 16 to 17 is 1.16 to 1.28% over the three corners
+  and ten seeds of the sense bench, against a target of 1%, and the carry from code 15
+  to 16 is smaller than the ratio law. The untrimmed gain follows the rppd corner,
+  inside the +-16% trim range.
+- The routed sequencer alone does not meet the kit's whole-chip density rules (13
+  markers), which the macro's fill must meet.
 
 ## Use
 
@@ -276,15 +415,22 @@ On a fresh machine (after `.ci/run`, or `pip install pytest numpy matplotlib` fo
 `python3` and `pip install gdstk` for the Python that has the klayout module, named by
 `PYTHON_EXE`):
 
-    make sim       # the typical-corner step_core run, its figures and doc/step_core_tt.png
-    make layout    # build/layout/timer.gds from layout/timer.py (make layout-plot: the PNG)
-    make mismatch  # dividers and error amplifiers over 10 seeds at each corner
-    make model     # the cycle-by-cycle model's margin table
-    make test      # what CI runs
+    make sim            # the typical-corner step_core run, its figures and doc/step_core_tt.png
+    make layout         # build/layout/timer.gds from layout/timer.py (make layout-plot: the PNG)
+    make mismatch       # dividers and error amplifiers over 10 seeds at each corner
+    make model          # the model's margin table on its own design values
+    make model-records  # the model on each corner's block simulations: load plane, line
+                        # and long load steps, doc/efficiency_model.png, doc/timer_law.png
+    make model-slots WAVES=.../waves.txt CORNER=ss_cold   # the model slot by slot against a run
+    make trim-clock     # the trim code with CLK stopped and running, tt, seed 1
+    make trim-plot      # the sense bench at three corners over 10 seeds, doc/trim_codes.png
+    make flow           # the sequencer through OpenROAD-flow-scripts
+    make test           # what CI runs
 
-`make test` builds the sequencer's shared object from source, runs the Icarus bench
-of the sequencer and the unit tests, draws the timer, and then runs
-`signoff run signoff/timer.toml` and `signoff run signoff/cendual.toml`.
+`make test` builds the sequencer's shared object from source, runs the sequencer's
+bench (the RTL and the flow's synthesised netlist against the reference model) and the
+unit tests, draws the timer, and then runs `signoff run signoff/timer.toml` and
+`signoff run signoff/cendual.toml`.
 
 `signoff` is a tool that this project needs and does not contain. Its last line
 decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
