@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """dc bench: the converter at 30/30 mA on transistors, then the model at the same corner."""
-import math
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 from bench import corner_params  # noqa: E402
 from cendual_model import ModelError, steady_state  # noqa: E402
-from ngspice_run import ROOT, Setup, SimulationError, deck_text, run  # noqa: E402
+from ngspice_run import ROOT, Setup, SimulationError, deck_text, print_figures, run  # noqa: E402
 from slots import compare, transistor_slots  # noqa: E402
 from waves import WaveError, dc_figures, read_waves  # noqa: E402
 
@@ -50,12 +49,7 @@ def main():
     except (ModelError, SimulationError, WaveError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(result)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 """Decks and ngspice runs for the command benches, on the files that signoff hands them."""
+import math
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -91,3 +93,13 @@ def require(found, names, where):
     if missing:
         raise SimulationError(f"{where}: no value for {', '.join(missing)}")
     return [found[name] for name in names]
+
+
+def print_figures(figures):
+    """Print each figure as "name = value"; a non-finite one stops the list and returns 1."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"error: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -5,13 +5,13 @@ Usage: python3 benches/waves.py BENCH [DATAFILE]
 BENCH is step_core, step_io, full or dc. DATAFILE defaults to waves.txt in $SIGNOFF_DIR
 (or the current folder). Every figure is printed as "name = value".
 """
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from ngspice_run import print_figures
 from wrdata import read_table
 
 NOMINAL = {"vo1": 1.2, "vo2": 1.8}
@@ -263,12 +263,7 @@ def main(argv):
     except (WaveError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: block simulations at the corner, then the cycle-by-cycle model on their parameters."""
 import json
-import math
 import resource
 import sys
 from dataclasses import replace
@@ -11,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import blocks  # noqa: E402
 from cendual_model import ModelError, figures, params_from  # noqa: E402
-from ngspice_run import Setup, SimulationError  # noqa: E402
+from ngspice_run import Setup, SimulationError, print_figures  # noqa: E402
 
 
 def corner_params(setup):
@@ -29,11 +28,8 @@ def main():
     except (ModelError, SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in {**measured, **results}.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
+    if print_figures({**measured, **results}):
+        return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"block_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0

@@ -64,3 +64,11 @@ def test_dc_bench_reads_the_run_counts():
                                "tran_cpu_s": 494.878}
     with pytest.raises(SimulationError, match="rejected_points"):
         run_counts(log.replace("Rejected", "Refused"))
+
+
+def test_figures_are_printed_and_a_non_finite_one_fails(capsys):
+    from ngspice_run import print_figures
+    assert print_figures({"gain": 3.05, "code": 14.0}) == 0
+    assert capsys.readouterr().out == "gain = 3.05\ncode = 14\n"
+    assert print_figures({"gain": float("nan")}) == 1
+    assert "gain is not finite" in capsys.readouterr().err

@@ -84,7 +84,9 @@ AVIN, both added when the simulator stopped on a bond-wire event
 All converter figures come from the schematic with the drawn timer's extracted
 netlist in place (merged by `layout/reduce.py`), from the sign-off run
 `signoff run signoff/cendual.toml` of `.ci/run` on a clean clone of commit 19fb11b, at
-the corner named. Later commits change only the documents and the plots of the model.
+the corner named. Later commits change the documents and the plots, and move the
+printing of figures in `benches/waves.py`, `benches/dc.py` and `model/bench.py` into one
+helper, which printed the same lines for the run's own dc and model results.
 Model figures come from the model bench of the same run, on that corner's block
 simulations. All fourteen converter runs finished their 25 us, with the same accepted
 and rejected points as the sign-off run of the corners landing, and every converter
