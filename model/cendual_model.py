@@ -308,13 +308,18 @@ def run_slot(p, channel, i_start, v_control, v_rail, v_io, i_sense, forced_charg
 STATES = ("v_cap", "v_o", "v_cz", "v_cp", "a1", "v_c")
 
 
+def vc_node(p, r_sen, v_cap, v_o, i_in=0.0):
+    """VC, between the output capacitor's ESR and R_SEN, with i_in flowing into it."""
+    return (v_cap + p.esr_out * (i_in + v_o / r_sen)) / (1 + p.esr_out / r_sen)
+
+
 def rail_derivative(p, channel, x, u):
     rtop, rbot, r_sen = p.rail(channel)[:3]
     v_cap, v_o, v_cz, v_cp, a1, v_c = x
     i_in, i_load, one = u
 
     # output capacitor with its ESR, R_SEN to VO
-    v_vc = (v_cap + p.esr_out * (i_in + v_o / r_sen)) / (1 + p.esr_out / r_sen)
+    v_vc = vc_node(p, r_sen, v_cap, v_o, i_in)
     i_sen = (v_vc - v_o) / r_sen
     v_inn = v_c - v_cp
     i_top = (v_o - v_inn) / rtop
@@ -371,8 +376,7 @@ class RailNetwork:
         return x
 
     def vc_node(self, x):
-        r_sen = self.p.rail(self.channel)[2]
-        return (x[0] + self.p.esr_out * x[1] / r_sen) / (1 + self.p.esr_out / r_sen)
+        return vc_node(self.p, self.p.rail(self.channel)[2], x[0], x[1])
 
     def sense_current(self, x):
         """I_SEN at the timer, from the current through R_SEN."""
@@ -381,7 +385,7 @@ class RailNetwork:
 
     def preset(self, load, v_control):
         """VO at nominal, VC above it by the sense drop, the network at V_C."""
-        rtop, rbot, r_sen = self.p.rail(self.channel)[:3]
+        r_sen = self.p.rail(self.channel)[2]
         v_o = self.p.nominal(self.channel)
         v_inn = self.p.vref
         return np.array([v_o + load * r_sen, v_o, v_control - v_inn, v_control - v_inn, v_control, v_control])
