@@ -86,7 +86,8 @@ netlist in place (merged by `layout/reduce.py`), from the sign-off run
 `signoff run signoff/cendual.toml` of `.ci/run` on a clean clone of commit 19fb11b, at
 the corner named. Later commits change the documents and the plots, and move the
 printing of figures in `benches/waves.py`, `benches/dc.py` and `model/bench.py` into one
-helper, which printed the same lines for the run's own dc and model results.
+helper, which printed the same lines for the run's own dc and model results, and share
+one VC expression in the model, which gave the same model figures at tt.
 Model figures come from the model bench of the same run, on that corner's block
 simulations. All fourteen converter runs finished their 25 us, with the same accepted
 and rejected points as the sign-off run of the corners landing, and every converter
