@@ -72,6 +72,8 @@ class Params:
     return_delay_io: float = 2e-9
     zero_delay_core: float = 0.0       # s, at the zero-current floor
     zero_delay_io: float = 0.0
+    return_leak: float = 0.0           # LX integrator's gain over the Y integrator's, less one
+    return_shift: float = 0.151        # input-referred shift of both integrators, per volt of AVIN
 
     # ERROR AMPLIFIERS AND TYPE-II NETWORKS
     ea_gain: float = 3000.0        # V/V
@@ -225,6 +227,24 @@ def trip_time(p, i0, v_control, drive, resistance):
     return high
 
 
+def return_time(p, i, i_charge, t_before, t_charge, drive, resistance):
+    """DISCHARGE time to the return, from the peak current i.
+
+    The LX integrator runs (1 + leak) times the Y one from the slot's start, on V_LX plus the
+    shift and V_Y plus the shift, so the return comes leak * (VIN t_CHARGE + shift t_slot) / L
+    below the start current.
+    """
+    L = p.inductance
+    t_discharge = time_to(i, i_charge, drive, resistance, L)
+    shift = p.return_shift * p.vin
+    for _ in range(3):
+        if math.isinf(t_discharge):
+            break
+        below = p.return_leak * (p.vin * t_charge + shift * (t_before + t_discharge)) / L
+        t_discharge = time_to(i, i_charge - below, drive, resistance, L)
+    return t_discharge
+
+
 def run_slot(p, channel, i_start, v_control, v_rail, v_io, i_sense, forced_charge=None):
     """Dead times at the edge, CHARGE to the trip, DISCHARGE to the timer, the return or the edge,
     then FREEWHEEL. v_rail is the slot's own VC, v_io is VC2 for the Y catch, i_sense the timer's I_SEN.
@@ -270,15 +290,13 @@ def run_slot(p, channel, i_start, v_control, v_rail, v_io, i_sense, forced_charg
     charge += q
     t += dead
 
-    # DISCHARGE: the timer, the return to the CHARGE start current or the zero floor, or the edge
+    # DISCHARGE: the timer, the return below the CHARGE start current or the zero floor, or the edge
     drive, resistance = -v_rail, p.r_mn + r_switch + p.dcr
     t_timer = p.timer(i_sense) + p.event_path
-    if i_charge > 0:
-        t_return = time_to(i, i_charge, drive, resistance, L) + return_delay + p.event_path
-        returned = "return"
-    else:
-        t_return = time_to(i, 0.0, drive, resistance, L) + zero_delay + p.event_path
-        returned = "floor"
+    t_return = return_time(p, i, i_charge, t, t_charge, drive, resistance) + return_delay + p.event_path
+    t_floor = time_to(i, 0.0, drive, resistance, L) + zero_delay + p.event_path
+    returned = "return" if t_return <= t_floor else "floor"
+    t_return = min(t_return, t_floor)
     t_discharge = min(t_timer, t_return, T - t)
     ended_by = "clock" if t_discharge == T - t else ("timer" if t_timer <= t_return else returned)
     i, q = segment(i, drive, resistance, t_discharge, L)
