@@ -15,11 +15,12 @@ Iib ib 0 10u
 .param onza=50n onzb=60n onrc=130n onb1=50n ona0=40n onb2=18n
 .param hfza={tza+1n+onza} hfzb={tzb+1n+onzb} hfrc={trc+1n+onrc}
 .param hfb1={tb1+1n+onb1} hfa0={ta0+1n+ona0} hfb2={tb2+1n+onb2}
-* DISCHARGE stand-ins end some 10 ns after the lossy return, or well after the zero crossing
+* DISCHARGE stand-ins end some 10 ns after the leaky, lossy return, or well after the zero
+* crossing. The leak ends a returned slot about a tenth of VIN t_CHARGE / L below its start.
 .param deza={hfza+80n} dezb={hfzb+70n} derc={hfrc+30n}
-.param deb1={hfb1+17n+0.85*onb1*(vin-vc2)/vc2}
-.param dea0={hfa0+17n+0.85*ona0*(vin-vc1)/vc1}
-.param deb2={hfb2+17n+0.85*onb2*(vin-vc2)/vc2}
+.param deb1={hfb1+17n+0.85*onb1*(vin-vc2)/vc2+0.15*onb1*(vin+0.5)/vc2}
+.param dea0={hfa0+17n+0.85*ona0*(vin-vc1)/vc1+0.15*ona0*(vin+0.5)/vc1}
+.param deb2={hfb2+17n+0.85*onb2*(vin-vc2)/vc2+0.15*onb2*(vin+0.5)/vc2}
 .param tneg={0.02*lind/vc2}
 
 Vsel sels 0 pwl(0 {vdd} {tza} {vdd} {tza+1n} 0 {tzb} 0 {tzb+1n} {vdd} {trc} {vdd} {trc+1n} 0

@@ -28,7 +28,7 @@ XMvxb vox sx vtx avin sg13_hv_pmos w=6.51u l=0.6u
 XMvxc vax vax gnd gnd sg13_hv_nmos w=0.99u l=0.6u
 XMvxd vox vax gnd gnd sg13_hv_nmos w=0.99u l=0.6u
 XMfx mx vox sx gnd sg13_hv_nmos w=4.4u l=0.6u                    ; gm/ID 10 at 13.3 uA
-XRsx sx gnd gnd rppd w=1u l=289.92u                               ; 75 kOhm
+XRsx sx gnd gnd rppd w=1u l=263.54u                               ; 68.2 kOhm, 10% leak
 
 XMvty vty ib avin avin sg13_hv_pmos w=16.5u l=2u
 XMvya vay qy vty avin sg13_hv_pmos w=6.51u l=0.6u
@@ -36,9 +36,12 @@ XMvyb voy sy vty avin sg13_hv_pmos w=6.51u l=0.6u
 XMvyc vay vay gnd gnd sg13_hv_nmos w=0.99u l=0.6u
 XMvyd voy vay gnd gnd sg13_hv_nmos w=0.99u l=0.6u
 XMfy my voy sy gnd sg13_hv_nmos w=4.4u l=0.6u
-XRsy sy gnd gnd rppd w=1u l=289.92u
+XRsy sy gnd gnd rppd w=1u l=289.92u                               ; 75 kOhm
 
 * INTEGRATORS
+* The LX converter runs 10% above the Y one, so a returned slot ends about a tenth of
+* (PVIN t_CHARGE + 0.5 V t_slot) / L below its start current. The level then decays until the
+* timer, the clock or the zero floor holds it, instead of keeping what earlier slots left.
 * The comparator reads the follower drains, ahead of the lead resistor and the steering switch.
 * Their drop makes it see each integrator about 8 ns ahead, which cancels most of its delay.
 XRlx mx kx gnd rppd w=1u l=17.14u                                 ; 4.5 kOhm lead
@@ -72,8 +75,9 @@ XMrr ret hs_a gnd gnd sg13_hv_nmos w=0.28u l=0.45u
 * ZERO-CURRENT COMPARATOR
 * A common-gate stage from lx_k. It is autozeroed while hs_a is high, with its source on ground
 * and its drain on its gate, and then compares lx_k with ground by the stored gate voltage.
-XMz zo zg zs gnd sg13_hv_nmos w=5.4u l=0.6u                       ; gm/ID 12 at 10 uA
-XMzl zo ib avin avin sg13_hv_pmos w=13.02u l=1u
+* 30 uA brings zo back from its dead-time clamp before a crossing 25 ns after CHARGE.
+XMz zo zg zs gnd sg13_hv_nmos w=16.2u l=0.6u                      ; gm/ID 12 at 30 uA
+XMzl zo ib avin avin sg13_hv_pmos w=39.05u l=1u ng=4
 XSz1 zo hs_a zg gnd sg13_hv_nmos w=0.56u l=0.45u
 XSz0 zg hsb zg gnd sg13_hv_nmos w=0.28u l=0.45u                   ; dummy, half of XSz1
 XSz2 zs hs_a gnd gnd sg13_hv_nmos w=0.94u l=0.45u                 ; 1.5 kOhm, equal to XSz3

@@ -8,6 +8,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+from sizing.retdet import AVIN as RETDET_AVIN, LEAK, SHIFT, divider  # noqa: E402
 from ngspice_run import SimulationError, deck_text, require, run, values  # noqa: E402
 from wrdata import read_table  # noqa: E402
 
@@ -28,6 +30,7 @@ KEYS = {
     "ls_gain_core": "lsense", "ls_gain_io": "lsense", "ls_offset_core": "lsense", "ls_offset_io": "lsense",
     "return_delay_core": "retdet", "return_delay_io": "retdet",
     "zero_delay_core": "retdet", "zero_delay_io": "retdet",
+    "return_leak": "retdet", "return_shift": "retdet",
 }
 
 # Sense currents of the two timer runs, and when each run reads its window. The light run
@@ -115,13 +118,35 @@ def lsense(found):
     return result
 
 
-def retdet(found):
-    names = ["return_core_back", "return_core_ret", "return_io_back", "return_io_ret",
-             "zero_core_crossing", "zero_core_ret", "zero_io_crossing", "zero_io_ret"]
-    core_back, core_ret, io_back, io_ret, core_zero, core_zero_ret, io_zero, io_zero_ret = require(
-        found, names, "retdet")
-    return {"return_delay_core": core_ret - core_back, "return_delay_io": io_ret - io_back,
-            "zero_delay_core": core_zero_ret - core_zero, "zero_delay_io": io_zero_ret - io_zero}
+# Stand-in rails and inductor of the retdet deck
+RETDET_RAILS = {"core": 1.2, "io": 1.8}
+RETDET_INDUCTANCE = 2.2e-6
+
+
+def retdet_leak():
+    """The LX converter's gain over the Y one less one, and the input-referred shift of both per
+    volt of AVIN, from the cell's sizing (a resistor ratio and a divider)."""
+    gain = divider()[0]
+    return LEAK, SHIFT / gain / RETDET_AVIN
+
+
+def retdet(found, vin):
+    """Return delays after the leaky target, and zero-floor delays after the zero crossing.
+
+    The target is the start current less leak * (VIN t_CHARGE + shift * VIN t_slot) / L, as in the
+    model. A delay is the current left above the target when ret rises, over the falling slope.
+    """
+    leak, shift = retdet_leak()
+    result = {"return_leak": leak, "return_shift": shift}
+    for rail, vc in RETDET_RAILS.items():
+        keys = ["start_current", "ret", "ret_current", "slot_start", "charge_start", "charge_end"]
+        start_current, ret, ret_current, slot_start, charge_start, charge_end = require(
+            found, [f"return_{rail}_{key}" for key in keys], "retdet")
+        below = leak * (vin * (charge_end - charge_start) + shift * vin * (ret - slot_start)) / RETDET_INDUCTANCE
+        result[f"return_delay_{rail}"] = (start_current - below - ret_current) / (vc / RETDET_INDUCTANCE)
+        crossing, fired = require(found, [f"zero_{rail}_crossing", f"zero_{rail}_ret"], "retdet")
+        result[f"zero_delay_{rail}"] = fired - crossing
+    return result
 
 
 def timer_delay(found, where):
@@ -281,7 +306,7 @@ def measure(setup):
     params.update(drive(simulate(setup, "drive")))
     params.update(lsense(simulate(setup, "lsense")))
     params.update(loops(simulate(setup, "loops"), setup.folder / "loops_ac.txt"))
-    params.update(retdet(simulate(setup, "retdet")))
+    params.update(retdet(simulate(setup, "retdet"), setup.vdd))
 
     template = string.Template((DECKS / "timer.sp").read_text())
     timer_found = {}

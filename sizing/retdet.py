@@ -6,7 +6,9 @@ AVIN = 3.3
 I_BIAS = 10e-6
 I_VI_TAIL = 6e-6
 I_CMP_TAIL = 6e-6
-I_ZERO = 10e-6          # zero-current stage, also its autozero current
+I_ZERO = 30e-6          # zero-current stage, also its autozero current
+# zo is clamped near -0.4 V in the dead time. At 10 uA it recovered too slowly at ss_cold, and a
+# zero crossing 25 ns after CHARGE fired 6.7 ns late, which let the level run below zero.
 I_FIRE = 5.5e-6         # fire device at the autozero gate voltage, near the return comparator's tail
 V_TAIL = 1.8            # return comparator tail node with both integrators halfway down
 
@@ -15,6 +17,7 @@ R_TOP = 150e3
 R_BOTTOM = 50e3
 SHIFT = 0.12            # V at the divider output, keeps each follower on down to -0.5 V of input
 R_VI = 75e3
+LEAK = 0.10             # LX converter's gain over the Y one, less one: a returned slot ends below its start
 R_LEAD = 4.5e3          # with the steering switch, about 8 ns of lead against the comparator delay
 PVIN_MAX = 3.6
 C_INT = 1.5e-12         # 1.3 V of droop after 250 ns at the I/O rail
@@ -81,7 +84,7 @@ def sizes():
             f"XMv{tag}c": {"w": nmos.width(10.0, L_FAST, I_VI_TAIL / 2), "l": L_FAST},
             f"XMv{tag}d": {"w": nmos.width(10.0, L_FAST, I_VI_TAIL / 2), "l": L_FAST},
             f"XMf{tag}": {"w": nmos.width(10.0, L_FAST, i_max), "l": L_FAST},
-            f"XRs{tag}": rppd(R_VI), f"XRl{tag}": rppd(R_LEAD),
+            f"XRs{tag}": rppd(R_VI / (1 + LEAK) if tag == "x" else R_VI), f"XRl{tag}": rppd(R_LEAD),
         })
 
     # integrator steering and reset

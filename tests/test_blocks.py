@@ -130,16 +130,53 @@ def test_drive_delays_in_either_order():
         blocks.drive(found)
 
 
+def retdet_found(core_ret_current, io_ret_current):
+    return {"return_core_start_current": 23.3e-3, "return_core_ret": 1350.8 * NS,
+            "return_core_ret_current": core_ret_current, "return_core_slot_start": 1250.5 * NS,
+            "return_core_charge_start": 1251.5 * NS, "return_core_charge_end": 1291.5 * NS,
+            "return_io_start_current": 52.8e-3, "return_io_ret": 1091.9 * NS,
+            "return_io_ret_current": io_ret_current, "return_io_slot_start": 1000.5 * NS,
+            "return_io_charge_start": 1001.5 * NS, "return_io_charge_end": 1051.5 * NS,
+            "zero_core_crossing": 359.7 * NS, "zero_core_ret": 352.8 * NS,
+            "zero_io_crossing": 600.1 * NS, "zero_io_ret": 603.2 * NS}
+
+
+def leaky_target(start, vin, charge, slot):
+    leak, shift = blocks.retdet_leak()
+    return start - leak * (vin * charge + shift * vin * slot) / (2.2e-6)
+
+
+def test_return_detector_leak_from_the_sizing():
+    leak, shift = blocks.retdet_leak()
+    assert leak == pytest.approx(0.10)
+    assert shift == pytest.approx(0.151, abs=0.002)
+
+
 def test_return_detector_late_and_early_keep_their_sign():
-    found = {"return_core_back": 1349.5 * NS, "return_core_ret": 1350.7 * NS,
-             "return_io_back": 1089.6 * NS, "return_io_ret": 1086.7 * NS,
-             "zero_core_crossing": 359.7 * NS, "zero_core_ret": 352.8 * NS,
-             "zero_io_crossing": 600.1 * NS, "zero_io_ret": 603.2 * NS}
-    result = blocks.retdet(found)
+    core_target = leaky_target(23.3e-3, 3.0, 40 * NS, 100.3 * NS)
+    io_target = leaky_target(52.8e-3, 3.0, 50 * NS, 91.4 * NS)
+    # core 1.2 ns late, I/O 2.9 ns early, on the slopes of 1.2 V and 1.8 V across 2.2 uH
+    found = retdet_found(core_target - 1.2 * NS * 1.2 / 2.2e-6, io_target + 2.9 * NS * 1.8 / 2.2e-6)
+    result = blocks.retdet(found, 3.0)
     assert result["return_delay_core"] == pytest.approx(1.2 * NS)
     assert result["return_delay_io"] == pytest.approx(-2.9 * NS)
     assert result["zero_delay_core"] == pytest.approx(-6.9 * NS)
     assert result["zero_delay_io"] == pytest.approx(3.1 * NS)
+    assert result["return_leak"] == pytest.approx(0.10)
+
+
+def test_return_detector_target_follows_the_supply():
+    found = retdet_found(10e-3, 40e-3)
+    low, high = blocks.retdet(found, 3.0), blocks.retdet(found, 3.6)
+    # a higher VIN puts the target lower, so the same ret current reads less late
+    assert high["return_delay_core"] < low["return_delay_core"]
+
+
+def test_return_detector_fails_without_its_currents():
+    found = retdet_found(10e-3, 40e-3)
+    del found["return_io_ret_current"]
+    with pytest.raises(SimulationError, match="return_io_ret_current"):
+        blocks.retdet(found, 3.3)
 
 
 # TIMER

@@ -14,10 +14,11 @@ Xbias avin 0 avin avin avin avin avin avin avin avin ib bias
 .param onza=50n onzb=60n onrc=130n onb1=50n ona0=40n
 .param hfza={tza+1n+onza} hfzb={tzb+1n+onzb} hfrc={trc+1n+onrc}
 .param hfb1={tb1+1n+onb1} hfa0={ta0+1n+ona0}
-* DISCHARGE stand-ins end some 10 ns after the lossy return, or well after the zero crossing
+* DISCHARGE stand-ins end some 10 ns after the leaky, lossy return, or well after the zero
+* crossing. The leak ends a returned slot about a tenth of VIN t_CHARGE / L below its start.
 .param deza={hfza+80n} dezb={hfzb+70n} derc={hfrc+30n}
-.param deb1={hfb1+17n+0.85*onb1*(vin-vc2)/vc2}
-.param dea0={hfa0+17n+0.85*ona0*(vin-vc1)/vc1}
+.param deb1={hfb1+17n+0.85*onb1*(vin-vc2)/vc2+0.15*onb1*(vin+0.5)/vc2}
+.param dea0={hfa0+17n+0.85*ona0*(vin-vc1)/vc1+0.15*ona0*(vin+0.5)/vc1}
 .param tneg={0.02*lind/vc2}
 
 Vsel sels 0 pwl(0 {vdd} {tza} {vdd} {tza+1n} 0 {tzb} 0 {tzb+1n} {vdd} {trc} {vdd} {trc+1n} 0
@@ -101,16 +102,30 @@ meas tran i_b1 find i(Vil) when v(sel_a)=1.5 rise=1 td=990n
 meas tran hf_b1 when v(hs_a)=1.5 fall=1 td=1000n
 meas tran ti_b1 when i(Vil)=$&i_b1 fall=1 td=$&hf_b1
 meas tran tr_b1 when v(ret)=1.5 rise=1 td=$&hf_b1
+meas tran se_b1 when v(sel_a)=1.5 rise=1 td=990n
+meas tran hr_b1 when v(hs_a)=1.5 rise=1 td=1000n
+meas tran ir_b1 find i(Vil) at=$&tr_b1
 echo "return_io_start_current = $&i_b1"
 echo "return_io_back = $&ti_b1"
 echo "return_io_ret = $&tr_b1"
+echo "return_io_slot_start = $&se_b1"
+echo "return_io_charge_start = $&hr_b1"
+echo "return_io_charge_end = $&hf_b1"
+echo "return_io_ret_current = $&ir_b1"
 
 * core return
 meas tran i_a0 find i(Vil) when v(sel_a)=1.5 fall=1 td=1240n
 meas tran hf_a0 when v(hs_a)=1.5 fall=1 td=1250n
 meas tran ti_a0 when i(Vil)=$&i_a0 fall=1 td=$&hf_a0
 meas tran tr_a0 when v(ret)=1.5 rise=1 td=$&hf_a0
+meas tran se_a0 when v(sel_a)=1.5 fall=1 td=1240n
+meas tran hr_a0 when v(hs_a)=1.5 rise=1 td=1250n
+meas tran ir_a0 find i(Vil) at=$&tr_a0
 echo "return_core_start_current = $&i_a0"
 echo "return_core_back = $&ti_a0"
 echo "return_core_ret = $&tr_a0"
+echo "return_core_slot_start = $&se_a0"
+echo "return_core_charge_start = $&hr_a0"
+echo "return_core_charge_end = $&hf_a0"
+echo "return_core_ret_current = $&ir_a0"
 .endc
