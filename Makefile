@@ -33,12 +33,21 @@ layout-plot: layout
 tables:
 	$(PYTHON) sizing/characterize.py
 
-model:
+# The margin table on the model's own parameters, then the level's settling under the return
+# law on each corner's block simulations
+MODEL_RUNS := build/signoff/cendual.sim.model/spec/model
+model: $(MODEL_RUNS)/tt/params.json
 	$(PYTHON) model/cendual_model.py --listed
+	for corner in tt ss_cold ff_hot; do \
+		echo "=== $$corner"; \
+		$(PYTHON) model/level.py --params $(MODEL_RUNS)/$$corner/params.json || exit 1; \
+	done
+
+$(MODEL_RUNS)/tt/params.json:
+	$(MAKE) model-params
 
 # The model on the block simulations of each corner: load plane, line steps, long load
 # steps and the datasheet's model curves
-MODEL_RUNS := build/signoff/cendual.sim.model/spec/model
 model-params: reduced
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3
 
