@@ -31,11 +31,12 @@ let core_60 = -i(Vi1)
 let io_60 = -i(Vi2)
 
 * ERROR AGAINST I_LOAD x R_SEN / R_C
-* The 10 mA currents sit in the first operating point's plot (op1).
+* Each load is read from its own plot by name, so a second operating point that left no plot
+* stops the run here instead of repeating the 10 mA currents.
 let ls_core_err_10_pct = 100 * (op1.core_10 / 1.25u - 1)
-let ls_core_err_60_pct = 100 * (core_60 / 7.5u - 1)
+let ls_core_err_60_pct = 100 * (op2.core_60 / 7.5u - 1)
 let ls_io_err_10_pct = 100 * (op1.io_10 / 1.25u - 1)
-let ls_io_err_60_pct = 100 * (io_60 / 7.5u - 1)
+let ls_io_err_60_pct = 100 * (op2.io_60 / 7.5u - 1)
 let errors = vector(4)
 let errors[0] = ls_core_err_10_pct
 let errors[1] = ls_core_err_60_pct
