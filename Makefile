@@ -40,11 +40,14 @@ model: $(MODEL_RUNS)/tt/params.json
 	$(PYTHON) model/cendual_model.py --listed
 	for corner in tt ss_cold ff_hot; do \
 		echo "=== $$corner"; \
-		$(PYTHON) model/level.py --params $(MODEL_RUNS)/$$corner/params.json || exit 1; \
+		$(PYTHON) model/level.py --params $(MODEL_RUNS)/$$corner/params.json $(LS_SPREAD) || exit 1; \
 	done
 
 $(MODEL_RUNS)/tt/params.json:
 	$(MAKE) model-params
+
+# The plan's 10% for the load sensors, and the worst seed of the lsense_mismatch bench at 60 mA
+LS_SPREAD ?= --ls-spread 10 --ls-spread 11.9
 
 # The model on the block simulations of each corner: load plane, line steps, long load
 # steps and the datasheet's model curves

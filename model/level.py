@@ -102,6 +102,8 @@ def format_table(rows):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="freewheel level under the return law (model)")
     parser.add_argument("--params", help="JSON file of parameters, as the model bench writes them")
+    parser.add_argument("--ls-spread", type=float, action="append", default=None,
+                        help="load-sense gain error in %% for the freewheel check, repeatable (default 10)")
     args = parser.parse_args(argv)
     try:
         base = load_params(args.params) if args.params else Params()
@@ -112,7 +114,9 @@ def main(argv=None):
         missed = [r for r in rows if not r["met"]]
         print(f"pairs that miss 5 us, a level of 0 or V_C {COMPARATOR_FLOOR + VC_MARGIN:.1f} V: "
               f"{len(missed)} of {len(rows)}")
-        print(f"freewheel at 60/60 mA, 3.6 V, load-sense gain 10% high: {heavy_freewheel(base):.2f} %")
+        for spread in args.ls_spread or [10.0]:
+            print(f"freewheel at 60/60 mA, 3.6 V, load-sense gain {spread:.1f}% high: "
+                  f"{heavy_freewheel(base, 1 + spread / 100):.2f} %")
     except ModelError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
