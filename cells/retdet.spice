@@ -79,7 +79,7 @@ XMrr ret hs_a gnd gnd sg13_hv_nmos w=0.28u l=0.45u
 XMz zo zg zs gnd sg13_hv_nmos w=16.2u l=0.6u                      ; gm/ID 12 at 30 uA
 XMzl zo ib avin avin sg13_hv_pmos w=39.05u l=1u ng=4
 XSz1 zo hs_a zg gnd sg13_hv_nmos w=0.56u l=0.45u
-XSz0 zg hsb zg gnd sg13_hv_nmos w=0.28u l=0.45u                   ; dummy, half of XSz1
+XSz0 zg hsb zg gnd sg13_hv_nmos w=0.42u l=0.45u                   ; dummy, 3/4 of XSz1 for the least offset
 XSz2 zs hs_a gnd gnd sg13_hv_nmos w=0.94u l=0.45u                 ; 1.5 kOhm, equal to XSz3
 XSz3 zs hsb lx_k gnd sg13_hv_nmos w=0.94u l=0.45u
 XCz zg gnd cap_cmim w=14.14u l=14.14u                              ; 0.3 pF

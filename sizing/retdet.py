@@ -9,6 +9,8 @@ I_CMP_TAIL = 6e-6
 I_ZERO = 30e-6          # zero-current stage, also its autozero current
 # zo is clamped near -0.4 V in the dead time. At 10 uA it recovered too slowly at ss_cold, and a
 # zero crossing 25 ns after CHARGE fired 6.7 ns late, which let the level run below zero.
+# The autozero dummy is then three quarters of the switch, not half: with half, the larger
+# stage fired 11 to 26 ns early at tt and ff_hot (block bench).
 I_FIRE = 5.5e-6         # fire device at the autozero gate voltage, near the return comparator's tail
 V_TAIL = 1.8            # return comparator tail node with both integrators halfway down
 
@@ -107,7 +109,7 @@ def sizes():
         "XMz": {"w": nmos.width(12.0, L_FAST, I_ZERO), "l": L_FAST},
         "XMzl": {"w": pmos.width(8.0, 1.0, I_ZERO), "l": 1.0},
         "XSz1": {"w": 2 * logic_n, "l": L_NMIN},
-        "XSz0": {"w": logic_n, "l": L_NMIN},
+        "XSz0": {"w": 1.5 * logic_n, "l": L_NMIN},
         "XSz2": {"w": nmos.switch_width(1.5e3, AVIN, L_NMIN), "l": L_NMIN},
         "XSz3": {"w": nmos.switch_width(1.5e3, AVIN, L_NMIN), "l": L_NMIN},
         "XMzd": {"w": logic_n, "l": L_NMIN},
