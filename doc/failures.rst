@@ -425,3 +425,23 @@ Model and production trim
   read the same codes and gains as with 7 (trimmed error within 0.001%, untrimmed
   within 0.0007%, step 16 to 17 within 0.0001%), at about 1.6 times the CPU.
 
+
+Freewheel level
+---------------
+
+- **Zero-current floor late at ss_cold.** The return detector's zero stage is a
+  common-gate comparator on lx_k, autozeroed during CHARGE. In the dead time after
+  CHARGE its output zo is pulled to the Schottky clamp near -0.4 V, and at 10 uA it
+  climbed back at about 0.03 V/ns at ss_cold. A zero crossing 25 ns after CHARGE (the
+  I/O case of the retdet deck) found zo still 0.14 V under its autozero level and
+  fired 6.7 ns late, so each floored I/O slot left about -5.5 mA, and returned slots
+  carried that on. Three times the stage current (30 uA) brings zo back in time, but
+  with the half-size autozero dummy the larger stage fired 11 to 26 ns early at tt
+  and ff_hot, and step_io at tt then stopped with "timestep too small" at 0.32 us in
+  the Y catch diode (xdut.xpwr.xdy) as the floor ended the first I/O slot at
+  10.7 mA. A dummy of three quarters of the switch cancels most of the charge that
+  XSz1 leaves on zg: on the bias cell the floor now fires 6.4 / 3.7 ns early at tt,
+  4.3 ns early and 2.7 ns late (core / I/O) at ss_cold and 10.1 / 9.0 ns early at
+  ff_hot (model deck), against 6.9 / 3.1 early, 0.8 early / 6.7 late and 15.1 / 12.3
+  early before. A 45 or 60 uA stage, or a narrower XSz3, moved the I/O case at
+  ss_cold early only by moving every other case further early.
