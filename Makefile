@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/cendual.toml
 TIMER := signoff/timer.toml
 
-.PHONY: all cosim logic flow layout reduced layout-plot tables model model-params model-records model-slots mismatch sim test unit signoff clean
+.PHONY: all cosim logic flow layout reduced layout-plot tables model model-params model-records model-slots mismatch sim preset-spread test unit signoff clean
 
 all: cosim
 
@@ -76,6 +76,14 @@ trim-plot:
 sim: cosim reduced
 	signoff sim $(CONFIG) step_core --corner tt
 	$(PYTHON) doc/plot_rails.py build/signoff/cendual.sim.step_core/spec/step_core/tt/waves.txt doc/step_core_tt.png
+
+# PRESET SPREAD
+# step_core and step_io at ss_cold from VC at the rails and from 60 mA in the inductor, as four
+# 25 us runs, two at a time. PRESETS=inductor SPREAD_BENCHES=step_core runs one of them.
+PRESETS ?= rails,inductor
+SPREAD_BENCHES ?= step_core,step_io
+preset-spread: cosim reduced
+	$(PYTHON) benches/preset_spread.py --presets $(PRESETS) --benches $(SPREAD_BENCHES)
 
 # CI
 unit:

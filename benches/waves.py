@@ -25,6 +25,10 @@ SHORTEST_CHARGE = 20e-9   # s, a CHARGE this short means the loop has lost contr
 SETTLE = 1e-6             # s at the start that no figure reads
 LOGIC_HIGH = 0.6          # V, half of VDDL
 SEL_HIGH = 1.5            # V, half of AVIN at its lowest; sel high is the I/O slot
+EDGE_DELAY = 3.4e-9       # s, clock edge to the switches (sequencer, lvl_up, drv_hsls; model bench)
+LEVEL_SETTLE = 2e-6       # s at the start that the level figures do not read
+BEFORE = 2e-6             # s before the step that the drift figures read
+STEP_COLUMNS = ("vo1", "vo2", "vcomp1", "vcomp2", "clk", "hs_on", "fw_on", "sel", "i_l")
 
 
 class WaveError(RuntimeError):
@@ -149,6 +153,35 @@ def switching_figures(waves, charges_counts):
     return figures
 
 
+def edge_levels(waves, start, stop):
+    """Times and inductor currents of the freewheel level, at every rising clock edge in
+    [start, stop] moved to the switches."""
+    time = waves["time"]
+    edges = np.array([t + EDGE_DELAY for t in rising_edges(time, waves["clk"], start, stop)])
+    edges = edges[edges <= time[-1]]
+    if len(edges) < 2:
+        raise WaveError(f"fewer than two clock edges between {start * 1e6:g} and {stop * 1e6:g} us")
+    return edges, np.interp(edges, time, waves["i_l"])
+
+
+def level_figures(waves):
+    """Least freewheel level after LEVEL_SETTLE, its drift and the rails' drift before the step,
+    and the least V_C of either loop after LEVEL_SETTLE."""
+    time = waves["time"]
+    end = time[-1]
+    before = (T_STEP - BEFORE, T_STEP)
+    _, levels = edge_levels(waves, LEVEL_SETTLE, end)
+    edges, levels_before = edge_levels(waves, *before)
+    least_vc = min(window(time, waves[name], LEVEL_SETTLE, end)[1].min() for name in ("vcomp1", "vcomp2"))
+    return {
+        "level_min_ma": float(levels.min()) * 1e3,
+        "level_slope_ma_per_us": float(np.polyfit(edges, levels_before, 1)[0]) * 1e-3,
+        "vo1_slope_mv_per_us": slope(time, waves["vo1"], *before) * 1e-3,
+        "vo2_slope_mv_per_us": slope(time, waves["vo2"], *before) * 1e-3,
+        "vc_min_v": float(least_vc),
+    }
+
+
 def slot_currents(waves, start, stop):
     """Mean inductor current at the start and the end of each channel's slots, in mA.
 
@@ -184,10 +217,15 @@ def lost_control(waves, charges, start, stop):
 
 
 def step_figures(waves, bench):
+    missing = [name for name in STEP_COLUMNS if name not in waves]
+    if missing:
+        raise WaveError(f"waveforms lack {', '.join(missing)}")
     time = waves["time"]
     end = time[-1]
+    if end < T_STEP + 4e-6:
+        raise WaveError(f"waveforms end at {end * 1e6:.3g} us, before 4 us past the step at {T_STEP * 1e6:g} us")
     stepped, other = ("vo1", "vo2") if bench == "step_core" else ("vo2", "vo1")
-    before = (T_STEP - 2e-6, T_STEP)
+    before = (T_STEP - BEFORE, T_STEP)
     figures = {}
 
     reference = mean(time, waves[other], *before)
@@ -205,8 +243,7 @@ def step_figures(waves, bench):
     figures["rail_err_vo2_pct"] = errors[1]
     figures["slope_vo1_mv_per_us"] = slope(time, waves["vo1"], *last) * 1e-3
     figures["slope_vo2_mv_per_us"] = slope(time, waves["vo2"], *last) * 1e-3
-    figures["slope_before_vo1_mv_per_us"] = slope(time, waves["vo1"], *before) * 1e-3
-    figures["slope_before_vo2_mv_per_us"] = slope(time, waves["vo2"], *before) * 1e-3
+    figures.update(level_figures(waves))
     for name in ("vcomp1", "vcomp2"):
         _, values = window(time, waves[name], SETTLE, end)
         figures[f"{name}_min_v"] = float(values.min())

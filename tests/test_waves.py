@@ -178,8 +178,8 @@ def test_rail_slope_before_the_step():
     data["vo1"] = np.where(TIME <= 10e-6, 1.2 + 3e-3 * (TIME / 1e-6 - 9.0), 1.2)
     data["vo2"] = np.where(TIME <= 10e-6, 1.8 - 1e-3 * (TIME / 1e-6 - 9.0), 1.8)
     figures = waves.step_figures(data, "step_io")
-    assert figures["slope_before_vo1_mv_per_us"] == pytest.approx(3.0, rel=1e-3)
-    assert figures["slope_before_vo2_mv_per_us"] == pytest.approx(-1.0, rel=1e-3)
+    assert figures["vo1_slope_mv_per_us"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["vo2_slope_mv_per_us"] == pytest.approx(-1.0, rel=1e-3)
     assert figures["slope_vo1_mv_per_us"] == pytest.approx(0.0, abs=1e-9)
 
 
