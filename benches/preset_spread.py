@@ -102,7 +102,11 @@ def main(argv):
         folder = out / preset
         command = sim_command(preset, benches, folder)
         print(" ".join(command), flush=True)
-        status = subprocess.run(command, cwd=ROOT).returncode
+        try:
+            status = subprocess.run(command, cwd=ROOT).returncode
+        except FileNotFoundError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
         for bench in benches:
             try:
                 results[(preset, bench)] = figures(run_folder(folder, bench))

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -5,6 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import preset_spread  # noqa: E402
 import waves  # noqa: E402
 
 END = 25e-6
@@ -227,3 +229,181 @@ def test_node_extremes_and_least_control_voltage():
     assert figures["lx_max_v"] == pytest.approx(1.6)
     assert figures["vcomp2_min_v"] == pytest.approx(0.45)
     assert figures["vcomp1_min_v"] == pytest.approx(0.8)
+
+
+# FREEWHEEL LEVEL
+
+EDGES = 100e-9 + 250e-9 * np.arange(100)
+
+
+def level_at(edge, ramp):
+    """Level of the slot that starts at edge: low before 2 us, then 20 mA, the ramp in mA/us
+    from 8 to 10 us, held to 12 us, then 30 mA."""
+    if edge < 2e-6:
+        return -0.050
+    if edge < 12e-6:
+        return 0.020 + ramp * 1e3 * (min(max(edge, 8e-6), 10e-6) - 8e-6)
+    return 0.030
+
+
+def staircase(ramp, excursion=-0.1):
+    """Inductor current held at each slot's level near its clock edge, with a triangle of the
+    given height in the middle of the slot that no edge reading may see."""
+    index = np.clip(np.floor((TIME - 100e-9) / 250e-9).astype(int), 0, len(EDGES) - 1)
+    levels = np.array([level_at(edge, ramp) for edge in EDGES])[index]
+    phase = (TIME - 100e-9) % 250e-9
+    triangle = np.clip(1 - np.abs(phase - 125e-9) / 105e-9, 0, None)
+    return levels + excursion * triangle
+
+
+def test_level_at_the_clock_edges_falling():
+    data = base()
+    data["i_l"] = staircase(-8.0)
+    figures = waves.step_figures(data, "step_core")
+    assert figures["level_slope_ma_per_us"] == pytest.approx(-8.0, rel=1e-3)
+    # 20 - 8 * 2 mA from the edges after 10 us, and not the -50 mA before 2 us
+    assert figures["level_min_ma"] == pytest.approx(4.0, abs=1e-3)
+
+
+def test_level_at_the_clock_edges_rising():
+    data = base()
+    data["i_l"] = staircase(8.0)
+    figures = waves.step_figures(data, "step_io")
+    assert figures["level_slope_ma_per_us"] == pytest.approx(8.0, rel=1e-3)
+    assert figures["level_min_ma"] == pytest.approx(20.0, abs=1e-3)
+
+
+def test_level_is_read_after_the_switch_delay():
+    data = base()
+    data["i_l"] = staircase(0.0)
+    edges, levels = waves.edge_levels(data, 8e-6, 10e-6)
+    assert len(edges) == 8
+    assert np.all((edges - 100e-9) % 250e-9 < 5e-9)
+    assert levels == pytest.approx(0.020)
+
+
+def test_edge_levels_need_clock_edges():
+    data = base()
+    data["clk"] = np.zeros_like(TIME)
+    with pytest.raises(waves.WaveError, match="clock edges"):
+        waves.edge_levels(data, 8e-6, 10e-6)
+
+
+def test_least_control_voltage_in_both_orders():
+    early = (TIME > 1.2e-6) & (TIME < 1.5e-6)
+    low = (TIME > 15e-6) & (TIME < 15.5e-6)
+    higher = (TIME > 5e-6) & (TIME < 5.5e-6)
+    for first, second in (("vcomp1", "vcomp2"), ("vcomp2", "vcomp1")):
+        data = base()
+        data[first] = np.where(low, 0.25, np.where(early, 0.1, 0.8))
+        data[second] = np.where(higher, 0.35, 0.9)
+        # the 0.1 V before 2 us is outside the level figures' window
+        assert waves.step_figures(data, "step_core")["vc_min_v"] == pytest.approx(0.25)
+
+
+def test_short_run_fails(tmp_path, capsys):
+    data = {name: values[TIME <= 9e-6] for name, values in base().items()}
+    with pytest.raises(waves.WaveError, match="end at 9 us"):
+        waves.step_figures(data, "step_core")
+    path = tmp_path / "short.txt"
+    write(path, data)
+    assert waves.main(["waves.py", "step_io", str(path)]) == 1
+    assert "before 4 us past the step" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("column", ["i_l", "clk"])
+def test_missing_level_column_fails(tmp_path, capsys, column):
+    data = base()
+    del data[column]
+    with pytest.raises(waves.WaveError, match=f"lack {column}"):
+        waves.step_figures(data, "step_core")
+    path = tmp_path / "waves.txt"
+    write(path, data)
+    assert waves.main(["waves.py", "step_core", str(path)]) == 1
+    assert f"waveforms lack {column}" in capsys.readouterr().err
+
+
+# PRESET SPREAD
+
+POST_LOG = """xreg_mv_per_ma = 0.375346
+undershoot_mv = 44.1183
+level_min_ma = -40.3604
+level_slope_ma_per_us = 2.08162
+vo1_slope_mv_per_us = -2.70428
+vo2_slope_mv_per_us = -6.80248
+vc_min_v = 0.132003
+"""
+
+
+def run_with_log(out, bench, text, folder="ss_cold_i_preset_60m"):
+    run = out / "spec" / bench / folder
+    run.mkdir(parents=True)
+    (run / "post.log").write_text(text)
+    return run
+
+
+def test_spread_commands_set_the_presets():
+    rails = preset_spread.sim_command("rails", ["step_core", "step_io"], "out")
+    assert rails[:3] == ["signoff", "sim", "signoff/cendual.toml"]
+    assert rails[rails.index("--corner") + 1] == "ss_cold"
+    assert rails[rails.index("-j") + 1] == "2"
+    settings = [rails[k + 1] for k, word in enumerate(rails) if word == "--at"]
+    assert settings == ["vc1_preset=1.2", "vc2_preset=1.8"]
+    inductor = preset_spread.sim_command("inductor", ["step_core"], "out")
+    assert [inductor[k + 1] for k, word in enumerate(inductor) if word == "--at"] == ["i_preset=60m"]
+    assert inductor[inductor.index("-j") + 1] == "1"
+
+
+def test_spread_reads_the_post_log(tmp_path):
+    run = run_with_log(tmp_path, "step_core", POST_LOG)
+    assert preset_spread.run_folder(tmp_path, "step_core") == run
+    found = preset_spread.figures(run)
+    assert found["xreg_mv_per_ma"] == pytest.approx(0.375346)
+    assert found["level_min_ma"] == pytest.approx(-40.3604)
+    assert found["vc_min_v"] == pytest.approx(0.132003)
+    assert found["vo2_slope_mv_per_us"] == pytest.approx(-6.80248)
+
+
+def test_spread_fails_on_a_missing_or_failed_run(tmp_path):
+    with pytest.raises(preset_spread.SpreadError, match="0 ss_cold run folders"):
+        preset_spread.run_folder(tmp_path, "step_io")
+    run_with_log(tmp_path, "step_io", POST_LOG)
+    run_with_log(tmp_path, "step_io", POST_LOG, folder="ss_cold_i_preset_0")
+    with pytest.raises(preset_spread.SpreadError, match="2 ss_cold run folders"):
+        preset_spread.run_folder(tmp_path, "step_io")
+    with pytest.raises(preset_spread.SpreadError, match="missing"):
+        preset_spread.figures(tmp_path)
+    failed = run_with_log(tmp_path / "failed", "step_core", "error: waveforms end at 11.5 us\n")
+    with pytest.raises(preset_spread.SpreadError, match="waveforms end at 11.5 us"):
+        preset_spread.figures(failed)
+    short = run_with_log(tmp_path / "short", "step_core", POST_LOG.replace("vc_min_v = 0.132003", "vc_min_v = n/a"))
+    with pytest.raises(preset_spread.SpreadError, match="no value for vc_min_v"):
+        preset_spread.figures(short)
+
+
+def test_spread_record_and_table(tmp_path, monkeypatch, capsys):
+    def fake_signoff(command, cwd):
+        out = Path(command[command.index("--out") + 1])
+        text = POST_LOG if "i_preset=60m" in command else "error: timestep too small\n"
+        run_with_log(out, "step_core", text)
+        return subprocess.CompletedProcess(command, 0 if "i_preset=60m" in command else 1)
+
+    monkeypatch.setattr(preset_spread.subprocess, "run", fake_signoff)
+    status = preset_spread.main(["preset_spread.py", "--benches", "step_core", "--out", str(tmp_path)])
+    assert status == 1
+    record = (tmp_path / "figures.txt").read_text().splitlines()
+    assert "inductor.step_core.level_min_ma = -40.3604" in record
+    assert not any(line.startswith("rails.") for line in record)
+    table = capsys.readouterr().out.splitlines()
+    assert table[-4].split() == ["preset", "bench", "xreg_mv_per_ma", "level_min_ma", "vc_min_v"]
+    assert table[-3].split() == ["inductor", "step_core", "0.3753", "-40.36", "0.132"]
+    assert table[-2].startswith("rails  step_core  failed: ") and "timestep too small" in table[-2]
+
+
+def test_spread_without_signoff_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert preset_spread.main(["preset_spread.py", "--presets", "inductor", "--out", str(tmp_path)]) == 1
+    assert "signoff" in capsys.readouterr().err
+    with pytest.raises(SystemExit) as stop:
+        preset_spread.main(["preset_spread.py", "--presets", "nopreset"])
+    assert stop.value.code == 2
