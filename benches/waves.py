@@ -25,7 +25,7 @@ SHORTEST_CHARGE = 20e-9   # s, a CHARGE this short means the loop has lost contr
 SETTLE = 1e-6             # s at the start that no figure reads
 LOGIC_HIGH = 0.6          # V, half of VDDL
 SEL_HIGH = 1.5            # V, half of AVIN at its lowest; sel high is the I/O slot
-EDGE_DELAY = 3.4e-9       # s, clock edge to the switches (sequencer, lvl_up, drv_hsls; model bench)
+EDGE_DELAY = 3.4e-9       # s, clock edge to the switches in the model bench (sequencer, lvl_up, drv_hsls)
 LEVEL_SETTLE = 2e-6       # s at the start that the level figures do not read
 BEFORE = 2e-6             # s before the step that the drift figures read
 STEP_COLUMNS = ("vo1", "vo2", "vcomp1", "vcomp2", "clk", "hs_on", "fw_on", "sel", "i_l")
@@ -164,6 +164,19 @@ def edge_levels(waves, start, stop):
     return edges, np.interp(edges, time, waves["i_l"])
 
 
+def level_slope(edges, levels):
+    """Least-squares slope of the level in A/s, fitted with an offset between alternate slots.
+
+    The core and I/O slots usually leave the level a few mA apart, and over an even number of
+    edges a plain line would read that alternation as a drift of about 0.4 times its amplitude
+    per microsecond.
+    """
+    if len(edges) < 4:
+        raise WaveError(f"{len(edges)} clock edges are too few for the level's slope")
+    basis = np.column_stack([np.ones_like(edges), edges, np.arange(len(edges)) % 2])
+    return float(np.linalg.lstsq(basis, levels, rcond=None)[0][1])
+
+
 def level_figures(waves):
     """Least freewheel level after LEVEL_SETTLE, its drift and the rails' drift before the step,
     and the least V_C of either loop after LEVEL_SETTLE."""
@@ -175,7 +188,7 @@ def level_figures(waves):
     least_vc = min(window(time, waves[name], LEVEL_SETTLE, end)[1].min() for name in ("vcomp1", "vcomp2"))
     return {
         "level_min_ma": float(levels.min()) * 1e3,
-        "level_slope_ma_per_us": float(np.polyfit(edges, levels_before, 1)[0]) * 1e-3,
+        "level_slope_ma_per_us": level_slope(edges, levels_before) * 1e-3,
         "vo1_slope_mv_per_us": slope(time, waves["vo1"], *before) * 1e-3,
         "vo2_slope_mv_per_us": slope(time, waves["vo2"], *before) * 1e-3,
         "vc_min_v": float(least_vc),

@@ -407,3 +407,13 @@ def test_spread_without_signoff_fails(tmp_path, monkeypatch, capsys):
     with pytest.raises(SystemExit) as stop:
         preset_spread.main(["preset_spread.py", "--presets", "nopreset"])
     assert stop.value.code == 2
+
+
+def test_level_slope_ignores_alternate_slots_in_both_orders():
+    edges = 8.1e-6 + 250e-9 * np.arange(8)
+    trend = 0.020 + 4.0 * 1e3 * (edges - 8e-6)
+    for sign in (1, -1):
+        levels = trend + sign * 0.0035 * (np.arange(8) % 2 * 2 - 1)
+        assert waves.level_slope(edges, levels) * 1e-3 == pytest.approx(4.0, rel=1e-6)
+    with pytest.raises(waves.WaveError, match="too few"):
+        waves.level_slope(edges[:3], trend[:3])
