@@ -28,7 +28,7 @@ XMvxb vox sx vtx avin sg13_hv_pmos w=6.51u l=0.6u
 XMvxc vax vax gnd gnd sg13_hv_nmos w=0.99u l=0.6u
 XMvxd vox vax gnd gnd sg13_hv_nmos w=0.99u l=0.6u
 XMfx mx vox sx gnd sg13_hv_nmos w=4.4u l=0.6u                    ; gm/ID 10 at 13.3 uA
-XRsx sx gnd gnd rppd w=1u l=263.54u                               ; 68.2 kOhm, 10% leak
+XRsx sx gnd gnd rppd w=1u l=289.92u                               ; 75 kOhm
 
 XMvty vty ib avin avin sg13_hv_pmos w=16.5u l=2u
 XMvya vay qy vty avin sg13_hv_pmos w=6.51u l=0.6u
@@ -39,9 +39,6 @@ XMfy my voy sy gnd sg13_hv_nmos w=4.4u l=0.6u
 XRsy sy gnd gnd rppd w=1u l=289.92u                               ; 75 kOhm
 
 * INTEGRATORS
-* The LX converter runs 10% above the Y one, so a returned slot ends about a tenth of
-* (PVIN t_CHARGE + 0.5 V t_slot) / L below its start current. The level then decays until the
-* timer, the clock or the zero floor holds it, instead of keeping what earlier slots left.
 * The comparator reads the follower drains, ahead of the lead resistor and the steering switch.
 * Their drop makes it see each integrator about 8 ns ahead, which cancels most of its delay.
 XRlx mx kx gnd rppd w=1u l=17.14u                                 ; 4.5 kOhm lead

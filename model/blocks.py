@@ -130,13 +130,13 @@ def retdet_leak():
     return LEAK, SHIFT / gain / RETDET_AVIN
 
 
-def retdet(found, vin):
+def retdet(found, vin, leak_and_shift=None):
     """Return delays after the leaky target, and zero-floor delays after the zero crossing.
 
     The target is the start current less leak * (VIN t_CHARGE + shift * VIN t_slot) / L, as in the
     model. A delay is the current left above the target when ret rises, over the falling slope.
     """
-    leak, shift = retdet_leak()
+    leak, shift = leak_and_shift or retdet_leak()
     result = {"return_leak": leak, "return_shift": shift}
     for rail, vc in RETDET_RAILS.items():
         keys = ["start_current", "ret", "ret_current", "slot_start", "charge_start", "charge_end"]

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import blocks  # noqa: E402
 from blocks import ParameterError  # noqa: E402
 from ngspice_run import SimulationError, values  # noqa: E402
+from sizing import retdet as sizing_retdet  # noqa: E402
 
 NS = 1e-9
 
@@ -141,14 +142,17 @@ def retdet_found(core_ret_current, io_ret_current):
             "zero_io_crossing": 600.1 * NS, "zero_io_ret": 603.2 * NS}
 
 
+LEAK = (0.10, 0.151)
+
+
 def leaky_target(start, vin, charge, slot):
-    leak, shift = blocks.retdet_leak()
+    leak, shift = LEAK
     return start - leak * (vin * charge + shift * vin * slot) / (2.2e-6)
 
 
 def test_return_detector_leak_from_the_sizing():
     leak, shift = blocks.retdet_leak()
-    assert leak == pytest.approx(0.10)
+    assert leak == pytest.approx(sizing_retdet.LEAK)
     assert shift == pytest.approx(0.151, abs=0.002)
 
 
@@ -157,7 +161,7 @@ def test_return_detector_late_and_early_keep_their_sign():
     io_target = leaky_target(52.8e-3, 3.0, 50 * NS, 91.4 * NS)
     # core 1.2 ns late, I/O 2.9 ns early, on the slopes of 1.2 V and 1.8 V across 2.2 uH
     found = retdet_found(core_target - 1.2 * NS * 1.2 / 2.2e-6, io_target + 2.9 * NS * 1.8 / 2.2e-6)
-    result = blocks.retdet(found, 3.0)
+    result = blocks.retdet(found, 3.0, LEAK)
     assert result["return_delay_core"] == pytest.approx(1.2 * NS)
     assert result["return_delay_io"] == pytest.approx(-2.9 * NS)
     assert result["zero_delay_core"] == pytest.approx(-6.9 * NS)
@@ -167,7 +171,7 @@ def test_return_detector_late_and_early_keep_their_sign():
 
 def test_return_detector_target_follows_the_supply():
     found = retdet_found(10e-3, 40e-3)
-    low, high = blocks.retdet(found, 3.0), blocks.retdet(found, 3.6)
+    low, high = blocks.retdet(found, 3.0, LEAK), blocks.retdet(found, 3.6, LEAK)
     # a higher VIN puts the target lower, so the same ret current reads less late
     assert high["return_delay_core"] < low["return_delay_core"]
 
