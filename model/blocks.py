@@ -11,6 +11,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 from ngspice_run import SimulationError, deck_text, require, run, values  # noqa: E402
 from wrdata import read_table  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cendual_model import CORE, IO, ModelError, params_from, trip_after_edge  # noqa: E402
+
 DECKS = Path(__file__).resolve().parent / "decks"
 
 # key: block that measures it
@@ -28,6 +31,9 @@ KEYS = {
     "ls_gain_core": "lsense", "ls_gain_io": "lsense", "ls_offset_core": "lsense", "ls_offset_io": "lsense",
     "return_delay_core": "retdet", "return_delay_io": "retdet",
     "zero_delay_core": "retdet", "zero_delay_io": "retdet",
+    "trip_lag_current_low": "charge", "trip_lag_current_high": "charge",
+    "trip_lag_low_core": "charge", "trip_lag_high_core": "charge",
+    "trip_lag_low_io": "charge", "trip_lag_high_io": "charge",
 }
 
 # Sense currents of the two timer runs, and when each run reads its window. The light run
@@ -36,6 +42,13 @@ TIMER_RUNS = {"low": (0.0, 1.5e-6), "high": (7.5e-6, 4.5e-6)}
 TIMER_WINDOW_END = 0.5e-6        # s after the read time, one period of tmr_run
 
 NETWORK_FREQUENCIES = (1e4, 1e7)  # Hz, near the zero and well above it
+
+# Trip runs: the current held in the inductor before the edge, and V_C set from the sense law so
+# that the trip comes about CHARGE_TRIP into CHARGE, well after the blanking.
+CHARGE_CURRENTS = {"low": 10e-3, "high": 150e-3}
+CHARGE_RAILS = {CORE: 1.2, IO: 1.8}
+CHARGE_TRIP = 100e-9
+CHARGE_STOP = 60e-9 + CHARGE_TRIP + 60e-9
 
 
 class ParameterError(SimulationError):
@@ -142,6 +155,53 @@ def timer(low, high):
         raise ParameterError(f"timer: t_D {td_high:g} s at {isen_high:g} A is not above {td_low:g} s")
     return {"timer_isen_low": isen_low, "timer_td_low": td_low,
             "timer_isen_high": isen_high, "timer_td_high": td_high}
+
+
+def charge_control(params, channel, current):
+    """V_C that the sense law reaches CHARGE_TRIP into a CHARGE from current."""
+    p = params_from(params, "trip run")
+    slope = (p.vin - CHARGE_RAILS[channel]) / p.inductance
+    return p.sense_offset + p.gain_sense * (current + slope * CHARGE_TRIP) + p.ramp_slope * CHARGE_TRIP
+
+
+def charge_lag(found, params, channel, v_control, where):
+    """Current at the edge and how much later the trip came than the model's static law puts it."""
+    edge, armed, trip, current = require(
+        found, ["charge_edge", "charge_armed", "charge_trip", "charge_current"], where)
+    if not trip > armed:
+        raise ParameterError(f"{where}: the trip at {trip * 1e9:.1f} ns is not after armed at {armed * 1e9:.1f} ns")
+    try:
+        model = trip_after_edge(params_from(params, where), channel, current, v_control, CHARGE_RAILS[channel],
+                                CHARGE_RAILS[IO])
+    except ModelError as error:
+        raise ParameterError(str(error)) from None
+    if not math.isfinite(model):
+        raise ParameterError(f"{where}: the sense law never reaches {v_control:.3f} V")
+    return current, trip - edge - model
+
+
+def charge(runs, params):
+    """Trip lag of each channel at the low and the high edge current.
+
+    runs maps (channel, "low" or "high") to (found, V_C); params holds the sense, pwm, drive and
+    switch values and the supply.
+    """
+    result, currents = {}, {}
+    for (channel, level), (found, v_control) in sorted(runs.items()):
+        name = "core" if channel == CORE else "io"
+        where = f"trip run, {name} at the {level} current"
+        current, lag = charge_lag(found, params, channel, v_control, where)
+        result[f"trip_lag_{level}_{name}"] = lag
+        currents.setdefault(level, []).append(current)
+    for level in ("low", "high"):
+        if level not in currents:
+            raise ParameterError(f"trip runs: none at the {level} current")
+        if max(currents[level]) - min(currents[level]) > 1e-3:
+            raise ParameterError(f"trip runs: the {level} edge currents differ by more than 1 mA")
+        result[f"trip_lag_current_{level}"] = float(np.mean(currents[level]))
+    if not result["trip_lag_current_high"] > result["trip_lag_current_low"]:
+        raise ParameterError("trip runs: the high edge current is not above the low one")
+    return result
 
 
 def read_complex(path):
@@ -282,6 +342,19 @@ def measure(setup):
     params.update(lsense(simulate(setup, "lsense")))
     params.update(loops(simulate(setup, "loops"), setup.folder / "loops_ac.txt"))
     params.update(retdet(simulate(setup, "retdet")))
+
+    known = {**params, "vin": setup.vdd}
+    template = string.Template((DECKS / "charge.sp").read_text())
+    runs = {}
+    for channel, name in ((CORE, "core"), (IO, "io")):
+        for level, current in CHARGE_CURRENTS.items():
+            v_control = round(charge_control(known, channel, current), 4)
+            body = template.safe_substitute(chan=channel, i_edge=f"{current:g}", v_c=f"{v_control:.4f}",
+                                            stop=f"{CHARGE_STOP:g}")
+            found = simulate(setup, f"charge_{name}_{level}", body,
+                             f"model: trip of the {name} channel from {current * 1e3:g} mA")
+            runs[(channel, level)] = (found, v_control)
+    params.update(charge(runs, known))
 
     template = string.Template((DECKS / "timer.sp").read_text())
     timer_found = {}

@@ -40,6 +40,12 @@ class Params:
     sequencer_delay: float = 0.3e-9    # s, d_cosim bridges and the kit inverters
     level_up_delay: float = 1.5e-9     # s, lvl_up
     driver_off_delay: float = 2e-9     # s, drv_hsls to MP off
+    trip_lag_current_low: float = 0.0      # A, inductor current at the edge of the two trip runs
+    trip_lag_current_high: float = 0.1
+    trip_lag_low_core: float = 0.0         # s, trip later than the static law at those currents
+    trip_lag_high_core: float = 0.0
+    trip_lag_low_io: float = 0.0
+    trip_lag_high_io: float = 0.0
 
     # TIMER, t_D = K / (I_REF - I_SEN) through two measured points
     timer_isen_low: float = 0.0        # A
@@ -96,8 +102,33 @@ class Params:
         return self.level_down_delay + self.sequencer_delay + self.level_up_delay + self.driver_off_delay
 
     @property
+    def charge_start(self):
+        """Slot start to MP on, the longer of the two dead times at the edge."""
+        return max(self.dead_time_lx, self.dead_time_y)
+
+    @property
+    def armed_in_charge(self):
+        """CHARGE start to armed. Blanking runs from the sel_a edge, which comes with hs_a, a driver
+        delay ahead of the slot start."""
+        return max(self.blanking - self.driver_off_delay - self.charge_start, 0.0)
+
+    @property
     def shortest_charge(self):
-        return self.blanking + self.trip_path
+        return self.armed_in_charge + self.trip_path
+
+    def trip_lag(self, channel, i_charge):
+        """Trip later than G0 i + pedestal + S t = V_C and the comparator delay, by channel and
+        the inductor current at the clock edge, straight between the two measured currents and
+        held outside them."""
+        low, high = self.trip_lag_current_low, self.trip_lag_current_high
+        if not high > low:
+            raise ModelError("trip lag currents must rise")
+        if channel == CORE:
+            lag_low, lag_high = self.trip_lag_low_core, self.trip_lag_high_core
+        else:
+            lag_low, lag_high = self.trip_lag_low_io, self.trip_lag_high_io
+        share = min(max((i_charge - low) / (high - low), 0.0), 1.0)
+        return lag_low + (lag_high - lag_low) * share
 
     @property
     def event_path(self):
@@ -245,18 +276,16 @@ def return_time(p, i, i_charge, t_before, t_charge, drive, resistance):
     return t_discharge
 
 
-def run_slot(p, channel, i_start, v_control, v_rail, v_io, i_sense, forced_charge=None):
-    """Dead times at the edge, CHARGE to the trip, DISCHARGE to the timer, the return or the edge,
-    then FREEWHEEL. v_rail is the slot's own VC, v_io is VC2 for the Y catch, i_sense the timer's I_SEN.
-    """
-    _, _, _, r_switch, _, _, return_delay, zero_delay = p.rail(channel)
-    L, T = p.inductance, p.period
-    t, i = 0.0, i_start
-    charge = catch = drawn = 0.0
+def edge_dead_times(p, channel, i_start, v_rail, v_io):
+    """LX on its catch until MP is on, Y on its catch until the channel switch is on.
 
-    # EDGE DEAD TIMES: LX on its catch until MP is on, Y on its catch until the channel switch is on
+    Returns the current at the start of CHARGE and the charge into the rail, through the Y catch
+    and from PVIN.
+    """
+    r_switch, L = p.rail(channel)[3], p.inductance
+    charge = catch = drawn = 0.0
     first, second = sorted((p.dead_time_lx, p.dead_time_y))
-    i, q = segment(i, -p.catch_lx - v_io - p.catch_y, p.dcr, first, L)
+    i, q = segment(i_start, -p.catch_lx - v_io - p.catch_y, p.dcr, first, L)
     catch += q
     if p.dead_time_lx < p.dead_time_y:
         i, q = segment(i, p.vin - v_io - p.catch_y, p.r_mp + p.dcr, second - first, L)
@@ -265,16 +294,41 @@ def run_slot(p, channel, i_start, v_control, v_rail, v_io, i_sense, forced_charg
     else:
         i, q = segment(i, -p.catch_lx - v_rail, r_switch + p.dcr, second - first, L)
         charge += q
-    t = second
+    return i, charge, catch, drawn
+
+
+def charge_path(p, channel, v_rail):
+    return p.vin - v_rail, p.r_mp + p.rail(channel)[3] + p.dcr
+
+
+def trip_after_edge(p, channel, i_start, v_control, v_rail, v_io):
+    """hs_on rising to trip at the sequencer by the static law alone, without the trip lag."""
+    i, _, _, _ = edge_dead_times(p, channel, i_start, v_rail, v_io)
+    t_cross = trip_time(p, i, v_control, *charge_path(p, channel, v_rail))
+    return (p.level_up_delay + p.driver_off_delay + p.charge_start + t_cross + p.comparator_delay
+            + p.level_down_delay)
+
+
+def run_slot(p, channel, i_start, v_control, v_rail, v_io, i_sense, forced_charge=None):
+    """Dead times at the edge, CHARGE to the trip, DISCHARGE to the timer, the return or the edge,
+    then FREEWHEEL. v_rail is the slot's own VC, v_io is VC2 for the Y catch, i_sense the timer's I_SEN.
+    """
+    _, _, _, r_switch, _, _, return_delay, zero_delay = p.rail(channel)
+    L, T = p.inductance, p.period
+
+    # EDGE DEAD TIMES
+    i, charge, catch, drawn = edge_dead_times(p, channel, i_start, v_rail, v_io)
+    t = p.charge_start
     i_charge = i
 
     # CHARGE
-    drive, resistance = p.vin - v_rail, p.r_mp + r_switch + p.dcr
+    drive, resistance = charge_path(p, channel, v_rail)
     if forced_charge is not None:
         t_charge = forced_charge
     else:
         t_cross = trip_time(p, i, v_control, drive, resistance)
-        t_charge = max(t_cross + p.comparator_delay, p.blanking) + p.trip_path
+        t_trip = t_cross + p.comparator_delay + p.trip_lag(channel, i_start)
+        t_charge = max(t_trip, p.armed_in_charge) + p.trip_path
     t_charge = min(t_charge, T - t)
     i, q = segment(i, drive, resistance, t_charge, L)
     charge += q

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Slot-by-slot comparison of the model with a transistor run's waveforms.
 
-Usage: python3 model/slots.py WAVES [--params PARAMS.json] [--from US] [--table]
+Usage: python3 model/slots.py WAVES [--params PARAMS.json] [--start US] [--control edge|trip] [--table]
 """
 import argparse
 import math
@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from cendual_model import CORE, IO, ModelError, Params, load_params, run_slot  # noqa: E402
 from waves import LOGIC_HIGH, SEL_HIGH, WaveError, pulses, read_waves, rising_edges  # noqa: E402
 
-COLUMNS = ("clk", "sel", "hs_on", "fw_on", "i_l", "vcomp1", "vcomp2", "vc1", "vc2", "vo1", "vo2", "pvin")
+COLUMNS = ("clk", "sel", "hs_on", "fw_on", "i_l", "lx", "vcomp1", "vcomp2", "vc1", "vc2", "vo1", "vo2", "pvin")
 
 
 @dataclass
@@ -30,19 +30,27 @@ class TransistorSlot:
     v_io: float
     i_load: float                 # A through R_SEN, read as (VC - VO) / R_SEN
     vin: float
-    t_charge: float               # s, width of hs_on, nan if none began in the slot
+    t_charge: float               # s, LX above half of PVIN, nan if no such pulse began in the slot
     freewheel: bool
 
 
-def transistor_slots(waves, p, start=1e-6):
-    """Every whole slot after start, bounded by the clock edges moved to the switches."""
+def transistor_slots(waves, p, start=1e-6, control="edge"):
+    """Every whole slot after start, bounded by the clock edges moved to the switches.
+
+    V_C is read at the slot's start (control="edge"), as the model's converter takes it, or where
+    the comparator saw it (control="trip"), so that the slot itself is judged apart from how V_C
+    moves within it.
+    """
+    if control not in ("edge", "trip"):
+        raise WaveError(f"V_C is read at the edge or at the trip, not at {control!r}")
     missing = [name for name in COLUMNS if name not in waves]
     if missing:
         raise WaveError(f"waveforms lack {', '.join(missing)}")
     time = waves["time"]
     delay = p.sequencer_delay + p.level_up_delay + p.driver_off_delay
     edges = [t + delay for t in rising_edges(time, waves["clk"], start, time[-1])]
-    charges = pulses(time, waves["hs_on"], start, time[-1])
+    lx_high = waves["lx"] / np.maximum(waves["pvin"], 1.0)
+    charges = pulses(time, lx_high, start, time[-1], threshold=0.5)
     if len(edges) < 3:
         raise WaveError("fewer than two whole slots in the waveforms")
 
@@ -57,13 +65,18 @@ def transistor_slots(waves, p, start=1e-6):
         rail = "vc1" if channel == CORE else "vc2"
         r_sen = p.rail(channel)[2]
         vo = "vo1" if channel == CORE else "vo2"
-        widths = [w for t, w in charges if begin - delay <= t < end - delay]
+        # with reverse current LX flies high as MN opens, a little before the slot's start
+        inside = [(t, w) for t, w in charges if begin - p.driver_off_delay <= t < end - p.driver_off_delay]
+        read = begin
+        if control == "trip" and inside:
+            t, w = inside[0]
+            read = t + w - p.trip_path - p.comparator_delay
         fw = np.interp(np.linspace(begin, end, 64), time, waves["fw_on"]) > LOGIC_HIGH
         found.append(TransistorSlot(
             channel, begin, at("i_l", begin), at("i_l", end),
-            at("vcomp1" if channel == CORE else "vcomp2", begin), at(rail, begin), at("vc2", begin),
+            at("vcomp1" if channel == CORE else "vcomp2", read), at(rail, begin), at("vc2", begin),
             (at(rail, begin) - at(vo, begin)) / r_sen, at("pvin", begin),
-            widths[0] if widths else math.nan, bool(fw.any())))
+            inside[0][1] if inside else math.nan, bool(fw.any())))
     return found
 
 
@@ -124,11 +137,13 @@ def main(argv=None):
     parser.add_argument("waves", help="waves.txt of a converter bench")
     parser.add_argument("--params", help="model parameters (JSON), default: the model's own")
     parser.add_argument("--start", type=float, default=1.0, help="first time read, us")
+    parser.add_argument("--control", default="edge", choices=("edge", "trip"),
+                        help="read V_C at the slot's start (as the model does) or at the trip")
     parser.add_argument("--table", action="store_true", help="print the level replay every microsecond")
     args = parser.parse_args(argv)
     try:
         p = load_params(args.params) if args.params else Params()
-        slots = transistor_slots(read_waves(args.waves), p, args.start * 1e-6)
+        slots = transistor_slots(read_waves(args.waves), p, args.start * 1e-6, args.control)
         for name, value in compare(p, slots).items():
             print(f"{name} = {value:.6g}")
         if args.table:

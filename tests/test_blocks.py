@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import blocks  # noqa: E402
 from blocks import ParameterError  # noqa: E402
+from cendual_model import CORE, IO, params_from, trip_after_edge  # noqa: E402
 from ngspice_run import SimulationError, values  # noqa: E402
 
 NS = 1e-9
@@ -164,6 +165,68 @@ def test_timer_fails_on_swapped_runs():
 def test_timer_fails_when_tdone_belongs_to_a_later_window():
     with pytest.raises(ParameterError, match="after the window closed"):
         blocks.timer(timer_found(0.0, 84.5 * NS), timer_found(7.6e-6, 560 * NS))
+
+
+# TRIP RUNS
+
+CHARGE_KNOWN = {"vin": 3.3, "gain_sense": 3.0, "sense_offset": 0.3, "ramp_slope": 1.3e6, "comparator_delay": 6e-9,
+                "level_down_delay": 0.2e-9, "level_up_delay": 0.8e-9, "driver_off_delay": 2.2e-9,
+                "r_mp": 0.35, "r_ma": 0.32, "r_mb": 0.44}
+CHARGE_LAGS = {(CORE, "low"): 2.4 * NS, (CORE, "high"): 5.5 * NS, (IO, "low"): 1.9 * NS, (IO, "high"): 5.4 * NS}
+CHARGE_EDGE = {"low": 9.8e-3, "high": 147e-3}
+
+
+def charge_runs(lags=CHARGE_LAGS, edge=CHARGE_EDGE):
+    """Trip run readings whose trips come the given lags after the model's own law."""
+    p = params_from(CHARGE_KNOWN)
+    runs = {}
+    for (channel, level), lag in lags.items():
+        v_control = blocks.charge_control(CHARGE_KNOWN, channel, blocks.CHARGE_CURRENTS[level])
+        model = trip_after_edge(p, channel, edge[level], v_control, blocks.CHARGE_RAILS[channel], 1.8)
+        runs[(channel, level)] = ({"charge_edge": 60 * NS, "charge_armed": 71 * NS,
+                                   "charge_trip": 60 * NS + model + lag, "charge_current": edge[level]}, v_control)
+    return runs
+
+
+def test_charge_control_puts_the_crossing_100_ns_in():
+    # 3 V/A on 10 mA plus 2.1 V / 2.2 uH for 100 ns, 1.3 V/us of ramp, 0.3 V of pedestal
+    expected = 0.3 + 3.0 * (0.01 + 2.1 / 2.2e-6 * 100 * NS) + 1.3e6 * 100 * NS
+    assert blocks.charge_control(CHARGE_KNOWN, CORE, 0.01) == pytest.approx(expected)
+    assert blocks.charge_control(CHARGE_KNOWN, IO, 0.01) < expected
+
+
+def test_charge_recovers_each_lag_and_the_edge_currents():
+    result = blocks.charge(charge_runs(), CHARGE_KNOWN)
+    assert result["trip_lag_low_core"] == pytest.approx(2.4 * NS, abs=1e-12)
+    assert result["trip_lag_high_core"] == pytest.approx(5.5 * NS, abs=1e-12)
+    assert result["trip_lag_low_io"] == pytest.approx(1.9 * NS, abs=1e-12)
+    assert result["trip_lag_high_io"] == pytest.approx(5.4 * NS, abs=1e-12)
+    assert result["trip_lag_current_low"] == pytest.approx(9.8e-3)
+    assert result["trip_lag_current_high"] == pytest.approx(147e-3)
+    early = blocks.charge(charge_runs({**CHARGE_LAGS, (IO, "low"): -1.0 * NS}), CHARGE_KNOWN)
+    assert early["trip_lag_low_io"] == pytest.approx(-1.0 * NS, abs=1e-12)
+
+
+def test_charge_fails_on_a_blanked_trip_a_missing_run_or_swapped_currents():
+    runs = charge_runs()
+    found, v_control = runs[(CORE, "high")]
+    runs[(CORE, "high")] = ({**found, "charge_trip": 70 * NS}, v_control)
+    with pytest.raises(ParameterError, match="not after armed"):
+        blocks.charge(runs, CHARGE_KNOWN)
+    runs = charge_runs()
+    del runs[(IO, "high")][0]["charge_current"]
+    with pytest.raises(SimulationError, match="charge_current"):
+        blocks.charge(runs, CHARGE_KNOWN)
+    runs = charge_runs()
+    del runs[(CORE, "high")], runs[(IO, "high")]
+    with pytest.raises(ParameterError, match="high current"):
+        blocks.charge(runs, CHARGE_KNOWN)
+    with pytest.raises(ParameterError, match="not above"):
+        blocks.charge(charge_runs(edge={"low": 147e-3, "high": 9.8e-3}), CHARGE_KNOWN)
+    runs = charge_runs()
+    runs[(IO, "low")][0]["charge_current"] = 12e-3
+    with pytest.raises(ParameterError, match="differ"):
+        blocks.charge(runs, CHARGE_KNOWN)
 
 
 # AMPLIFIER AND NETWORK

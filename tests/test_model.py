@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 from cendual_model import (CORE, IO, ModelError, Params, RailNetwork, expm, light_rail_margin,  # noqa: E402
-                           load_params, loop_gain, run_slot, segment, steady_state, time_to)
+                           load_params, loop_gain, run_slot, segment, steady_state, time_to, trip_after_edge)
 
 L = 2.2e-6
 
@@ -93,10 +93,45 @@ def test_freewheel_decays_with_its_resistance():
 
 
 def test_shortest_charge_when_trip_is_already_high():
-    p = replace(HAND, comparator_delay=4e-9, driver_off_delay=3e-9)
+    # blanking runs from the sel_a edge, 3 ns of driver and 2 ns of dead time ahead of CHARGE
+    p = replace(HAND, comparator_delay=4e-9, driver_off_delay=3e-9, dead_time_y=2e-9)
     slot = run_slot(p, CORE, 0.0, 0.0, 1.2, 1.8, 0.0)
+    assert p.armed_in_charge == pytest.approx(5e-9)
     assert slot.t_charge == pytest.approx(p.shortest_charge)
-    assert p.shortest_charge == pytest.approx(13e-9)
+    assert p.shortest_charge == pytest.approx(8e-9)
+
+
+LAGGED = replace(HAND, trip_lag_current_low=0.01, trip_lag_current_high=0.15, trip_lag_low_core=2e-9,
+                 trip_lag_high_core=6e-9, trip_lag_low_io=1e-9, trip_lag_high_io=5e-9)
+
+
+def test_trip_lag_between_and_outside_its_currents():
+    assert LAGGED.trip_lag(CORE, 0.08) == pytest.approx(4e-9)
+    assert LAGGED.trip_lag(IO, 0.08) == pytest.approx(3e-9)
+    assert LAGGED.trip_lag(CORE, -0.05) == pytest.approx(2e-9)
+    assert LAGGED.trip_lag(IO, 0.3) == pytest.approx(5e-9)
+    with pytest.raises(ModelError, match="rise"):
+        replace(LAGGED, trip_lag_current_high=0.01).trip_lag(CORE, 0.05)
+
+
+def test_trip_lag_lengthens_charge_by_itself():
+    # from 80 mA the core lag is 4 ns, so CHARGE runs 4 ns past 100 mA
+    plain = run_slot(HAND, CORE, 0.08, 0.3, 1.2, 1.8, 0.0)
+    lagged = run_slot(LAGGED, CORE, 0.08, 0.3, 1.2, 1.8, 0.0)
+    assert plain.i_peak == pytest.approx(0.1)
+    assert lagged.t_charge - plain.t_charge == pytest.approx(4e-9)
+    assert lagged.i_peak == pytest.approx(0.1 + 2.1 / L * 4e-9)
+
+
+def test_trip_after_edge_adds_the_path_around_the_crossing():
+    p = replace(HAND, level_up_delay=1e-9, driver_off_delay=2e-9, dead_time_y=2e-9, comparator_delay=5e-9,
+                level_down_delay=0.5e-9)
+    # MP on with Y on its catch into VC2 for 2 ns from 50 mA, then 0.3 V at 3 V/A is reached at 100 mA
+    i = 0.05 + (3.3 - 1.8 - 0.5) / L * 2e-9
+    t_cross = (0.1 - i) / (2.1 / L)
+    assert trip_after_edge(p, CORE, 0.05, 0.3, 1.2, 1.8) == pytest.approx(
+        1e-9 + 2e-9 + 2e-9 + t_cross + 5e-9 + 0.5e-9)
+    assert trip_after_edge(LAGGED, CORE, 0.0, 0.3, 1.2, 1.8) == pytest.approx(0.1 / (2.1 / L))
 
 
 def test_expm_known_answers():

@@ -19,7 +19,7 @@ def synthetic(slots=12, v_control=0.45, level=0.05, extra_drop=0.0):
     """Waveforms of HAND slots drawn from the model itself, with an optional extra fall of the
     inductor current over each slot."""
     time = np.arange(0, (slots + 1) * T + STEP / 2, STEP)
-    columns = {name: np.zeros_like(time) for name in ("clk", "sel", "hs_on", "fw_on", "i_l")}
+    columns = {name: np.zeros_like(time) for name in ("clk", "sel", "hs_on", "fw_on", "lx", "i_l")}
     corners_t, corners_i = [], []
     start = 0.0
     for n in range(slots):
@@ -31,6 +31,7 @@ def synthetic(slots=12, v_control=0.45, level=0.05, extra_drop=0.0):
         columns["clk"][inside & (time < t0 + T / 2)] = 1.2
         columns["sel"][inside] = 3.3 if channel == IO else 0.0
         columns["hs_on"][inside & (time < t0 + slot.t_charge)] = 1.2
+        columns["lx"][inside & (time > t0 + STEP) & (time < t0 + slot.t_charge)] = 3.3
         fw_start = t0 + slot.t_charge + slot.t_discharge
         columns["fw_on"][inside & (time >= fw_start) & (slot.t_freewheel > 0)] = 1.2
         end = slot.i_end - extra_drop
@@ -66,10 +67,27 @@ def test_a_level_that_falls_faster_shows_a_positive_bias():
     assert result["slot_bias_io_ma"] == pytest.approx(1.0, abs=0.05)
 
 
+def test_control_voltage_read_at_the_edge_or_at_the_trip():
+    waves = synthetic()
+    # V_C climbs 1 V/us from the first edge; HAND has no trip path or comparator delay
+    waves["vcomp1"] = 0.45 + 1e6 * waves["time"]
+    first = transistor_slots(waves, HAND, start=0.0)[0]
+    at_trip = transistor_slots(waves, HAND, start=0.0, control="trip")[0]
+    assert first.v_control == pytest.approx(0.45, abs=1e-3)
+    assert at_trip.v_control == pytest.approx(0.45 + 1e6 * first.t_charge, abs=1e-3)
+    assert first.t_charge == pytest.approx(run_slot(HAND, CORE, 0.05, 0.45, 1.2, 1.8, 0.0).t_charge, abs=2 * STEP)
+    with pytest.raises(WaveError, match="middle"):
+        transistor_slots(waves, HAND, start=0.0, control="middle")
+
+
 def test_missing_or_short_waveforms_fail():
     waves = synthetic()
     del waves["vcomp2"]
     with pytest.raises(WaveError, match="vcomp2"):
+        transistor_slots(waves, HAND, start=0.0)
+    waves = synthetic()
+    del waves["lx"]
+    with pytest.raises(WaveError, match="lx"):
         transistor_slots(waves, HAND, start=0.0)
     short = {name: values[:400] for name, values in synthetic().items()}
     with pytest.raises(WaveError):
