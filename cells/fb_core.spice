@@ -12,7 +12,7 @@ XRtop2 mt inn gnd rppd w=2u l=193.19u
 XRdum2 gnd gnd gnd rppd w=2u l=193.19u         ; dummy, tied to gnd
 
 * TYPE-II NETWORK
-XRz out nz gnd rhigh w=0.5u l=417.58u         ; 1.15 MOhm, 100 kHz crossover from the model's 0.13 A/V
-XCz nz inn cap_cmim w=68.34u l=68.34u         ; 7 pF, zero at 20 kHz
-XCp out inn cap_cmim w=9.67u l=9.67u          ; 0.14 pF, pole at 1 MHz
+XRz out nz gnd rhigh w=0.5u l=167.03u         ; 0.45 MOhm, 40 kHz crossover from the model's 0.13 A/V
+XCz nz inn cap_cmim w=144.4u l=144.4u         ; 31 pF, zero at 11 kHz
+XCp out inn cap_cmim w=15.28u l=15.28u        ; 0.35 pF, pole at 1 MHz
 .ends fb_core

@@ -6,8 +6,11 @@ from sizing.gmid import snap
 VREF = 0.6
 C_OUT = 4.7e-6          # F on VCk
 PLANT_GM = 0.13         # A/V, rail current per volt of V_C, from the cycle-by-cycle model
-CROSSOVER = 100e3       # Hz
-ZERO_SHARE = 0.2        # Cz zero at this share of the crossover
+# At 100 kHz the amplifier's 6 MHz gain-bandwidth met the network's noise gain of 55 to 82 and
+# the loops kept 20 to 31 deg. The crossover and zero below were chosen on the cycle-by-cycle
+# model on each corner's block simulations.
+CROSSOVER = 40e3        # Hz
+ZERO_SHARE = 0.28       # Cz zero at this share of the crossover
 POLE = 1e6              # Hz, Cp pole, half the 2 MHz refresh
 R_TOP = 50e3            # ohm, divider leg from the rail
 SHEET_RHIGH = 1360.0    # ohm/sq
