@@ -445,3 +445,24 @@ Freewheel level
   ff_hot (model deck), against 6.9 / 3.1 early, 0.8 early / 6.7 late and 15.1 / 12.3
   early before. A 45 or 60 uA stage, or a narrower XSz3, moved the I/O case at
   ss_cold early only by moving every other case further early.
+- **A 10% leaky return ran the level to -110 mA at ss_cold.** The LX converter of the
+  return detector was made 10% stronger than the Y one (XRsx at 68.2 kOhm), so that a
+  returned slot ends about a tenth of (PVIN t_CHARGE + 0.5 V t_slot) / L below its
+  start and the level decays until the timer, the clock or the floor holds it. On the
+  model this settled most load pairs within 5 us, and in transistors the leak did take
+  the level from 153 mA at 1.4 us to 2 mA at 4.4 us in step_core at ss_cold. The bench
+  start had overfed both rails, though (V_C1 and V_C2 rose to 0.98 and 1.14 V in the
+  first microsecond from their 0.70 and 0.75 V presets), and the error amplifiers
+  then swung V_C1 down to 0.11 V, under the comparator's floor, so each core CHARGE
+  was the 13.7 ns minimum and peaked at a few mA. A crossing that soon after CHARGE
+  comes before the zero stage has recovered from the dead-time swing, so the floor did
+  not fire and the return ended the slot below zero. Below zero the leak no longer
+  stops anywhere: a slot whose current is still reverse at the end of CHARGE never
+  crosses zero, and each return took the level further down, to -110 mA at 9.1 us
+  (level_min_ma -110.2, vc_min_v 0.114). step_io at ss_cold stopped with "timestep too
+  small" in the Y catch diode at 21.36 us after V_C2 had sat at 0.03 V from 7 to 12 us
+  and the level had then risen to 222 mA. tt and ff_hot read as before (xreg 0.140 and
+  0.106 mV/mA on step_core). The leak was taken back to zero. A leak needs a floor that
+  fires for any crossing after CHARGE and for current that is already reverse, and
+  V_C kept above the comparator's floor; the sizing keeps the leak as a parameter and
+  the model deck measures it.
