@@ -5,7 +5,10 @@ The plan was reviewed before design work by reading and by arithmetic, with two
 small lossless period-by-period models. Nothing was simulated in that review. A
 second reading of the plan and the specification added cases S1 and S2. The first
 landed circuit was then reviewed from its netlists, finished waveforms, a CI run on
-a clean clone and short solver and device probes, which gave R14 to R19. The table
+a clean clone and short solver and device probes, which gave R14 to R19. The corners
+landing was read the same way, slot by slot, which gave R20 to R22, and a reading of the
+plan for R20 and R21 gave R23 to R27. R21 and R27, the run budget by count, are listed in
+``signoff/pending`` and have no row here yet. The table
 keeps each finding, its severity, the fix, and the test or run that covers it. A
 "covered by" entry that names a bench at a corner which has not run yet says so.
 
@@ -160,6 +163,26 @@ keeps each finding, its severity, the fix, and the test or run that covers it. A
      - Integrators fed from lx_k and y_k through matched rppd dividers.
      - ``benches/blk_retdet.sp`` (return time against the ideal for each slot);
        step benches print il_start and il_end of each channel.
+   * - R20
+     - The freewheel level had no steady state of its own: a returned slot hands on
+       exactly its start current, so at ss_cold the level ran from 134 to -31 to
+       180 mA within 25 us and both V_C fell under the comparator's floor.
+     - High
+     - Open. The zero floor was mended (next rows) and the loops were compensated
+       again at 40 kHz, which holds the level at tt and ff_hot and keeps it at or just
+       under zero at ss_cold; a 10% leaky return was tried and taken back
+       (``doc/failures.rst``). The level still has no law of its own.
+     - The step benches print level_min_ma, level_slope_ma_per_us, both rails'
+       slopes before the step and vc_min_v; ``make preset-spread`` reruns the steps
+       at ss_cold from two other presets; ``freewheel_level`` in
+       ``signoff/pending``.
+   * - R22
+     - The timer layout script is a netlist-driven channel router, not a floorplan
+       that can be read.
+     - Low
+     - Open until a block is next drawn; the timer script is brought to the form of
+       named groups and named wires when it is next changed.
+     - The next drawn block's script, read at review.
    * - R23
      - A model cannot be judged on 25 us of an unregulated freewheel level; a per-slot
        bias of 0.28 mA builds to 15 mA.
@@ -170,3 +193,26 @@ keeps each finding, its severity, the fix, and the test or run that covers it. A
      - ``model/slots.py`` (``make model-slots``) and the dc bench, which prints the
        model's error in the level change over one slot for each channel against the
        transistor run at the same corner.
+   * - R24
+     - Settling from a V_C preset is the error-amplifier loop's, not the level law's.
+     - Medium
+     - The model states both: the level's settling from level presets of 0 and
+       150 mA with V_C at its steady value, and V_C's own settling from presets
+       0.2 V off.
+     - ``make model`` (``model/level.py``), every load pair and supply on each
+       corner's block simulations.
+   * - R25
+     - A level reference from the sensed loads sits in a narrow window at 60/60 mA.
+     - Medium
+     - No reference is used; the timer and the clock end the heavy slots. The model
+       prints the freewheel at 60/60 mA and 3.6 V with the load-sense gain 10% high
+       and at the worst mismatch seed (+11.9%).
+     - ``make model``; ``full.fw_pct`` at ff_hot; the ``lsense_mismatch`` bench
+       (10 seeds at each corner).
+   * - R26
+     - No block measures the level outside CHARGE.
+     - Medium
+     - The leaky return needs no measurement; its leak is a resistor ratio of the
+       return detector, and the model deck measures the return against the leaky
+       target. No law that needs the level has been built.
+     - ``model/decks/retdet.sp`` (return delays after the leaky target).

@@ -440,9 +440,9 @@ Freewheel level
   and ff_hot, and step_io at tt then stopped with "timestep too small" at 0.32 us in
   the Y catch diode (xdut.xpwr.xdy) as the floor ended the first I/O slot at
   10.7 mA. A dummy of three quarters of the switch cancels most of the charge that
-  XSz1 leaves on zg: on the bias cell the floor now fires 6.4 / 3.7 ns early at tt,
-  4.3 ns early and 2.7 ns late (core / I/O) at ss_cold and 10.1 / 9.0 ns early at
-  ff_hot (model deck), against 6.9 / 3.1 early, 0.8 early / 6.7 late and 15.1 / 12.3
+  XSz1 leaves on zg: on the bias cell the floor now fires 10.2 / 7.4 ns early at tt,
+  6.3 ns early and 1.1 ns late (core / I/O) at ss_cold and 16.2 / 15.5 ns early at
+  ff_hot (model bench), against 6.9 / 3.1 early, 0.8 early / 6.7 late and 15.1 / 12.3
   early before. A 45 or 60 uA stage, or a narrower XSz3, moved the I/O case at
   ss_cold early only by moving every other case further early.
 - **A 10% leaky return ran the level to -110 mA at ss_cold.** The LX converter of the
@@ -466,3 +466,16 @@ Freewheel level
   fires for any crossing after CHARGE and for current that is already reverse, and
   V_C kept above the comparator's floor; the sizing keeps the leak as a parameter and
   the model deck measures it.
+- **Regulation loops compensated again (second attempt).** The first attempt changed
+  the error amplifier, and so every converter run's start. The second leaves the
+  amplifier alone and moves the crossover from 100 to 40 kHz: Rz from 1.15 to
+  0.45 MOhm (still rhigh), Cz from 7 to 31 pF and Cp from 0.14 to 0.35 pF, chosen by
+  sweeping Rz and Cz on the model with each corner's block simulations (Rz x0.4 and
+  Cz x4.5 of the old values gave 51 to 58 deg; x0.5 and x2 only 38 to 46 deg at ff_hot).
+  The model bench reads 50.2 / 52.0 / 56.6 deg at ff_hot / ss_cold / tt, and the stab
+  bench 92 to 94 deg for the amplifiers' own loops. In development runs of the step
+  benches with the mended floor, every run finished, the freewheel level stayed at or
+  above zero except -0.8 mA in step_io at ss_cold, V_C stayed at 0.36 V or more after
+  2 us, and cross regulation read 0.04 to 0.21 mV/mA (0.14 to 0.38 before). The bench
+  start still overfeeds both rails at ss_cold, so there the rails drift 1.3 to 3.0 mV/us
+  before the step.

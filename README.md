@@ -214,10 +214,12 @@ route and DCR resistance of the path that is on:
 
 - the dead times at the clock edge, LX on its catch until MP is on and Y on its catch
   (into VC2) until the channel's switch is on;
-- CHARGE until G0 i + V_PED + S t reaches V_C, after the blanking and the comparator
-  delay, plus the path to MP's gate (lvl_dn, the sequencer, lvl_up, the driver);
-- DISCHARGE until the timer, t_D = K / (I_REF - I_SEN), the return to the current at the
-  start of CHARGE (or zero), each late by its measured delay, or the clock edge;
+- CHARGE until G0 i + V_PED + S t reaches V_C, counted from the sel edge that starts the
+  blanking, late by the comparator delay and by a trip lag that grows with the current at
+  the clock edge, plus the path to MP's gate (lvl_dn, the sequencer, lvl_up, the driver);
+- DISCHARGE until the timer, t_D = K / (I_REF - I_SEN), the return below the current at
+  the start of CHARGE by the detector's leak, the zero-current floor, each late by its
+  measured delay, or the clock edge;
 - the Y dead time into VC2, then FREEWHEEL through MN and MF.
 
 Each rail is a linear network stepped exactly over a period (matrix exponential): the
@@ -230,36 +232,37 @@ closed, so both loops and the freewheel level are in it.
 Every parameter comes from block simulations at the corner (`model/blocks.py`, decks in
 `model/decks/`), run by the model bench through the signoff header and netlist: the sense
 gain and pedestal (isense with MP), the ramp slope, blanking and comparator delay
-(pwm_cmp), the lvl_dn, lvl_up and driver delays, the error amplifier's gain, poles, offset
-and swing, the dividers and the type-II network, t_D of the drawn timer at 0 and 7.5 uA on
-the bias cell, the five switch resistances, R_SEN and the load-sense gain, and the return
-detector's timing at its start current and at zero.
+(pwm_cmp), the lvl_dn, lvl_up and driver delays, the trip lag of the whole CHARGE path
+from 10 and 150 mA at the clock edge (`model/decks/charge.sp`), the error amplifier's
+gain, poles, offset and swing, the dividers and the 1.2 V rail's type-II network (used
+for both rails), t_D of the drawn timer at 0 and 7.5 uA on the bias cell, the five switch
+resistances, R_SEN and the load-sense gain, and the return detector's timing after its
+target and after zero. The detector's leak and input shift are resistor ratios taken from
+its sizing (`sizing/retdet.py`); the leak is zero in the circuit now.
 
 | Parameter (block simulation) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Sense gain and pedestal | 2.99 V/A, 0.345 V | 3.31 V/A, 0.308 V | 2.69 V/A, 0.401 V |
 | Ramp slope at the comparator | 1.32 V/us | 1.19 V/us | 1.71 V/us |
 | Blanking, comparator delay | 10.4, 6.4 ns | 12.2, 7.0 ns | 8.9, 5.7 ns |
+| Trip lag from 10 and 150 mA, core / I/O | 2.2 to 4.8 / 1.7 to 4.9 ns | 6.1 to 10.5 / 7.0 to 12.6 ns | 1.6 to 3.2 / 1.1 to 3.1 ns |
 | lvl_dn, lvl_up, MP off | 0.19, 0.84, 2.23 ns | 0.22, 0.92, 2.20 ns | 0.16, 0.80, 2.38 ns |
-| Error amplifier: gain, poles | 109 k, 51 Hz, 7.2 MHz | 129 k, 41 Hz, 6.7 MHz | 84 k, 73 Hz, 7.6 MHz |
-| Rz, Cz, Cp | 1.35 MOhm, 7.0 pF, 0.16 pF | 1.97 MOhm, 7.7 pF, 0.18 pF | 0.85 MOhm, 6.3 pF, 0.15 pF |
+| Error amplifier: gain, poles | 109 k, 50 Hz, 6.7 MHz | 129 k, 40 Hz, 6.3 MHz | 84 k, 72 Hz, 7.2 MHz |
+| Rz, Cz, Cp | 0.54 MOhm, 31.3 pF, 0.36 pF | 0.79 MOhm, 34.4 pF, 0.40 pF | 0.34 MOhm, 28.2 pF, 0.33 pF |
 | t_D at 0 and at the 60 mA current (drawn timer) | 84.5, 230.5 ns | 82.7, 204.9 ns | 85.7, 286.7 ns |
 | MP, MN, MA, MB, MF with route | 0.36, 0.24, 0.32, 0.44, 0.46 Ohm | 0.45, 0.22, 0.37, 0.46, 0.41 Ohm | 0.32, 0.27, 0.32, 0.43, 0.52 Ohm |
-| Return detector late by (core, I/O) | 1.1, 2.9 ns | 1.2, 2.5 ns | 0.9, 2.9 ns |
-| Zero-current floor late by (core, I/O) | -6.9, -3.1 ns | -0.8, +6.7 ns | -15.1, -12.3 ns |
-| Loop margin, core and I/O (model) | 32.7 deg at 82 kHz, 26.8 deg at 66 kHz | 25.5 deg at 85 kHz, 20.1 deg at 69 kHz | 36.2 deg at 76 kHz, 31.3 deg at 56 kHz |
+| Return detector late by (core, I/O) | 0.0, 3.0 ns | 0.1, 2.6 ns | 0.0, 3.1 ns |
+| Zero-current floor late by (core, I/O) | -10.2, -7.4 ns | -6.3, +1.1 ns | -16.2, -15.5 ns |
+| Loop margin, core and I/O (model) | 61.2 deg at 47 kHz, 56.6 deg at 39 kHz | 56.5 deg at 56 kHz, 52.0 deg at 47 kHz | 56.4 deg at 39 kHz, 50.2 deg at 30 kHz |
 
-The block simulations take 67 to 115 s of CPU a corner on this host, two thirds of it in
-the two timer runs.
-
-The regulation loops have 20 to 36 degrees of phase margin, below the 45 of their row.
-The error amplifier's gain-bandwidth of about 6 MHz is close to the type-II network's
-noise gain at the crossover (55 on the 1.2 V rail, 82 on the 1.8 V rail), and the rhigh Rz
-spreads from 0.85 to 1.97 MOhm over the corners. The transistor runs ring the same way:
-in step_core at ss_cold VO1 (500 ns average) falls 29.6 mV 3.5 us after the step and
-dips again by 8.2 mV 10 us later, where the model gives 25.3 and 8.5 mV at about the same
-times. A faster amplifier with an rppd Rz gave 50 to 56 degrees in the model, but from the
-bench presets it upset every converter run and was taken back (`doc/failures.rst`).
+The regulation loops were compensated again on the model. At the first crossover of
+100 kHz the error amplifier's gain-bandwidth of about 6 MHz was close to the type-II
+network's noise gain (55 on the 1.2 V rail, 82 on the 1.8 V rail), and the loops kept 20
+to 36 degrees. With the crossover at 40 kHz (Rz 0.45 MOhm, Cz 31 pF, zero at 11 kHz) they
+keep 50.2 to 61.2 degrees over the corners, and the amplifiers' own loops in the stab
+bench 92 to 94 degrees. The model then gives 0.035 to 0.126 mV/mA of cross regulation (the
+stretch row). A planted fault that draws the 1.2 V rail's Cz at the old 7 pF reads
+27.0 degrees at tt.
 
 The model bench prints the least phase margin (loop_stability) and the cross regulation
 over both load steps (the stretch row). The dc bench runs the transistor deck, the same
@@ -267,28 +270,36 @@ block simulations and the model at 30/30 mA, and prints model_diff_mv and, slot 
 against the transistor run, the model's error in the change of the inductor current over
 one slot (`model/slots.py`, also `make model-slots`).
 
-Slot by slot at 30/30 mA the model's change of the inductor current over one slot has
-a mean error of +2.5 / -1.5 / +1.8 mA on the core slot and -0.6 / -3.6 / -0.9 mA on
-the I/O slot at tt / ss_cold / ff_hot, 2.2 to 7.3 mA RMS, and its CHARGE is 4.8 to 11 ns
-shorter than hs_on in the transistor run (dc bench). Slots that return agree best. In
-step_core at ss_cold (`make model-slots`), the returned slots are within -0.2 mA (core)
-and -2.0 mA (I/O) on average, 3 mA RMS, while the few slots that the timer or the clock
-ends are off by 18 to 69 mA. Carried slot by slot by the model alone from the first slot,
-with V_C, the rails and the loads of the transistor run, the level follows the run from
-110 mA down to zero and up to 187 mA after the step within about 20 mA, but it does not
-run negative as the transistors do (-36 mA at 9 us), because the model floors each slot at
-zero with a fixed delay and the circuit's floor does not arm once a slot starts below what
-the shortest CHARGE lifts. The freewheel level's law needs the per-slot error below about
-0.3 mA (R23), so this comparison is where the next model work starts.
+Slot by slot, against the step_core and step_io runs of the corners sign-off at tt and
+ss_cold with V_C read at the trip (`model/slots.py --control trip`), the model's change of
+the level over one slot is within 0.4 to 2.7 mA on average for returned slots and 0.1 to
+2.9 mA for clock-ended slots (5.8 mA for I/O slots at ss_cold in step_io), and its CHARGE
+within -0.3 to +3.1 ns of LX. Slots that the floor or the timer ends, and slots that start
+with reverse current at ss_cold, are off by 3 to 16 mA: the floor's timing in the
+converter depends on how soon after CHARGE the current crosses zero, which the retdet deck
+does not vary, and the converter's t_D wanders from 90 to 150 ns at 30 mA while its
+reference loop settles. The freewheel level's law needs the per-slot error below about
+0.3 mA (R23).
+
+`model/level.py` (`make model`) runs each load pair from 10/10 to 60/60 mA at 3.0, 3.3
+and 3.6 V on each corner's block simulations, from level presets of 0 and 150 mA with
+V_C at its steady value and from V_C presets 0.2 V off, and prints the settling time, the
+least level and the least V_C, with the freewheel at 60/60 mA, 3.6 V and the load-sense
+gain 10% and 11.9% high (1.2%, against the 8% row). With the exact return the level
+comes within 5 mA (or a tenth) of its steady value within 5 us of a level preset at 22,
+17 and 25 of the 27 pairs and supplies at tt, ss_cold and ff_hot, and within 7.0 us at
+all of them. From a V_C preset 0.2 V off the 40 kHz loops take 13 us or more to come
+within 10 mV, and most pairs are not there by the end of the 25 us run. At 10/10 mA at
+ss_cold the level falls to -4.1 mA, because the floor on the I/O slot fires 1.1 ns late
+there and the Y dead time follows it.
 
 Records that CI cannot afford come from the model on the block simulations of each corner
 (`make model-records`): the load plane from 10/10 to 60/60 mA at 3.3 V with the rails,
-efficiency, freewheel share and how each slot ends; a 3.0 to 3.6 V line step and back in
-1 us (at most 2.2 mV on VO1 and 3.0 mV on VO2, at ff_hot); and 100 us after each load step at 3.0 and 3.3 V, where every rail is
-within 0.002% of nominal with both amplifiers off their clamps. The model's efficiency
-leaves out gate drive and switching (91.8% at 60/60 mA at tt against 88.4% from the full
-bench), so its curve is a bound. `make model` still prints the margin table of the load pairs over supply and a
-10% spread of the timer and the load-sense gain on the model's own design values.
+efficiency, freewheel share and how each slot ends, a 3.0 to 3.6 V line step and back in
+1 us, and 100 us after each load step at 3.0 and 3.3 V. The model's efficiency leaves out
+gate drive and switching, so its curve is a bound. `make model` also prints the margin
+table of the load pairs over supply and a 10% spread of the timer and the load-sense gain
+on the model's own design values.
 
 ## Production trim
 
