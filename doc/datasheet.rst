@@ -106,7 +106,7 @@ Electrical characteristics
 --------------------------
 
 All figures below come from the sign-off run of `.ci/run` on a clean clone of commit
-19fb11b (``signoff run signoff/cendual.toml``), at each corner's own supply and
+5a3a524 (``signoff run signoff/cendual.toml``), at each corner's own supply and
 temperature unless the row says 3.3 V. "Schematic" means transistor-level ngspice with
 the drawn timer's extracted netlist in place; "model" means the cycle-by-cycle model on
 the block simulations of the same corner. ss_cold is 3.0 V and -40 C with slow devices
@@ -125,57 +125,57 @@ passives.
      - Source
    * - VO1 at 30/30 mA (V)
      - 1.164 to 1.236
-     - 1.1998
+     - 1.1988
      - 1.1993
-     - 1.2000
+     - 1.1987
      - schematic
    * - VO2 at 30/30 mA (V)
      - 1.746 to 1.854
-     - 1.7999
-     - 1.8006
-     - 1.8001
+     - 1.7987
+     - 1.7994
+     - 1.7978
      - schematic
    * - Cross regulation of VO2, VO1 stepped 10 to 60 mA (mV/mA)
      - 0.5 max
-     - 0.137
-     - 0.375
-     - 0.098
+     - 0.039
+     - 0.206
+     - 0.199
      - schematic
    * - Cross regulation of VO1, VO2 stepped 10 to 60 mA (mV/mA)
      - 0.5 max
-     - 0.167
-     - 0.285
-     - 0.109
+     - 0.051
+     - 0.194
+     - 0.105
      - schematic
    * - VO1 undershoot, VO1 stepped 10 to 60 mA in 100 ns (mV)
      - 60 max
-     - 31.4
-     - 44.1
-     - 30.8
+     - 38.2
+     - 40.7
+     - 42.6
      - schematic
    * - Rail error over the last 4 us of either step run (11 to 15 us after the step), worse rail (%)
      - 3 max
-     - 0.37
-     - 0.60
-     - 0.33
+     - 1.31
+     - 1.11
+     - 1.61
      - schematic
    * - Efficiency at 60/60 mA and 3.3 V (%)
      - 75 min
-     - 88.4
-     - 89.0
-     - 87.8
+     - 87.5
+     - no figure (run stopped)
+     - 85.8
      - schematic
    * - Freewheel share at 60/60 mA (% of the period)
      - 8 max
-     - 1.00
-     - 2.38
-     - 1.48
+     - 0.90
+     - 0.83
+     - 1.32
      - schematic
    * - AVIN current at 30/30 mA (mA)
      - 0.8 max at tt
-     - 0.499
-     - 0.419
-     - 0.622
+     - 0.520
+     - 0.442
+     - 0.648
      - schematic
    * - Sense gain error after trim, 10 seeds (%)
      - 3 max
@@ -191,15 +191,15 @@ passives.
      - schematic
    * - Regulation loop phase margin, worse loop (deg)
      - 45 min
-     - 26.8
-     - 20.1
-     - 31.3
+     - 56.6
+     - 52.0
+     - 50.2
      - model
    * - Regulation loop crossover, core and I/O (kHz)
      -
-     - 82, 66
-     - 85, 69
-     - 76, 56
+     - 47, 39
+     - 56, 47
+     - 39, 30
      - model
    * - Least phase margin of the amplifiers' own loops (deg)
      - 45 min
@@ -221,28 +221,28 @@ passives.
      - extracted timer, bias cell
    * - Model against transistors, rail DC at 30/30 mA (mV)
      - 10 max
-     - 0.18
-     - 0.67
-     - 0.09
+     - 1.27
+     - 0.74
+     - 2.19
      - model and schematic
    * - Cross regulation, worse rail (mV/mA, stretch)
      - 0.15
-     - 0.204
-     - 0.243
-     - 0.149
+     - 0.084
+     - 0.126
+     - 0.080
      - model
    * - Peak V_DS of MP in the dead time (V)
      -
-     - 4.07
-     - 4.11
-     - 4.33
+     - 3.96
+     - 3.76
+     - 4.25
      - schematic
 
-The regulation loops' phase margin does not meet its row. The model and the step
-responses agree on it (the second dip of VO1 after its step at ss_cold is 8 mV), and it is
-open in ``signoff/pending``. The sequencer's bench and its routed layout meet their rows
-(no failure, 0.789 ns of setup and 0.178 ns of hold slack at the slow and fast corners with
-a 5% derate, no routing or DRC violation).
+Every row is met except the efficiency at 3.3 V at ss_cold, whose run stopped with
+"timestep too small" at its first trip, 0.33 us after the bench start (open in
+``signoff/pending``; at its own 3.0 V the same corner reads 88.3%). The sequencer's bench
+and its routed layout meet their rows (no failure, 0.789 ns of setup and 0.178 ns of
+hold slack at the slow and fast corners with a 5% derate, no routing or DRC violation).
 
 Typical curves
 --------------
@@ -250,7 +250,7 @@ Typical curves
 .. figure:: step_core_tt.png
 
    Both rails and both control voltages through the 10 to 60 mA step on VO1 at 10 us,
-   typical corner (step_core, schematic with the extracted timer, the sign-off run of 19fb11b).
+   typical corner (step_core, schematic with the extracted timer, the sign-off run of 5a3a524).
 
 .. figure:: efficiency_model.png
 
@@ -302,8 +302,8 @@ Limits
   skipping exists.
 - In the dead time after MP opens, LX falls to its catch and MP sees up to 4.33 V (ff_hot)
   drain to source for a few ns. Y is held at most 2.43 V by its catch array.
-- The freewheel level (the inductor current at the clock edges) is not regulated. At
-  ss_cold it wanders over tens of mA within a run, so the rails settle more slowly than
-  their loops would.
+- The freewheel level (the inductor current at the clock edges) has no law of its own.
+  At tt and ff_hot it settles before the load steps; at ss_cold the bench start
+  overfeeds both rails and the level touches zero while the loops bring them back.
 - The trim step between codes is 1.16 to 1.28% against a 1% aim, and the carry from
   code 15 to 16 is smaller than the law (-0.22 to +0.25% at tt against about -1.2%).

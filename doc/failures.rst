@@ -479,3 +479,14 @@ Freewheel level
   2 us, and cross regulation read 0.04 to 0.21 mV/mA (0.14 to 0.38 before). The bench
   start still overfeeds both rails at ss_cold, so there the rails drift 1.3 to 3.0 mV/us
   before the step.
+- **The 3.3 V full run at ss_cold stopped at its first trip.** With the 40 kHz networks
+  and the 30 uA zero stage, the sign-off run of 5a3a524 stopped the efficiency run at
+  ss_cold and 3.3 V with "timestep too small" at 0.331 us, in the LX catch diode
+  (xdut.xpwr.xdl), as the first CHARGE of the run tripped at 147 mA. The bench start
+  had driven V_C1 and V_C2 to 0.95 and 1.05 V within 0.1 us, so that CHARGE ran
+  230 ns. Short copies of the deck ran past that instant with the 10 uA zero stage,
+  with AVIN and PVIN (and the on-chip decoupling) preset at the supply, or with the
+  amplifiers' first-stage nodes preset; presetting the bias cell's gates as well did
+  not keep V_C near its preset. So the stop sits on a numerically marginal first trip
+  after a start that the bench does not hold near its working point. It is open, and
+  the other thirteen converter runs finished.

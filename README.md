@@ -83,74 +83,91 @@ AVIN, both added when the simulator stopped on a bond-wire event
 
 All converter figures come from the schematic with the drawn timer's extracted
 netlist in place (merged by `layout/reduce.py`), from the sign-off run
-`signoff run signoff/cendual.toml` of `.ci/run` on a clean clone of commit 19fb11b, at
-the corner named. Later commits change the documents and the plots, and move the
-printing of figures in `benches/waves.py`, `benches/dc.py` and `model/bench.py` into one
-helper, which printed the same lines for the run's own dc and model results, and share
-one VC expression in the model, which gave the same model figures at tt.
-Model figures come from the model bench of the same run, on that corner's block
-simulations. All fourteen converter runs finished their 25 us, with the same accepted
-and rejected points as the sign-off run of the corners landing, and every converter
-figure repeated that run's. `signoff/pending` lists every row that is not met, with its
-reason. The efficiency row is taken at 3.3 V at every corner, and the freewheel row at
-the corner's own supply.
+`signoff run signoff/cendual.toml` of `.ci/run` on a clean clone of commit 5a3a524, at
+the corner named. Later commits change the documents and the plot, run the load-sense
+mismatch row at all three corners instead of tt alone (checked with `signoff sim` at
+ss_cold and ff_hot), and let the level tests share the model tests' hand-solvable
+parameters. Model figures come from the model bench of the same run, on that
+corner's block simulations. Thirteen of the fourteen converter runs finished their
+25 us; the full run at ss_cold and 3.3 V stopped at its first trip (below).
+`signoff/pending` lists every row that is not met, with its reason. The efficiency row
+is taken at 3.3 V at every corner, and the freewheel row at the corner's own supply.
 
 | Row | Limit | tt | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 105 C) |
 |---|---|---|---|---|
-| Cross regulation of VO2 over the VO1 step (step_core.xreg_mv_per_ma) | 0.5 mV/mA max | 0.137 | 0.375 | 0.098 |
-| Undershoot of VO1 (step_core.undershoot_mv) | 60 mV max | 31.4 | 44.1 | 30.8 |
-| Regulation after the VO1 step (step_core.reg_err_pct) | 3% max | 0.37 | 0.60 | 0.14 |
-| Cross regulation of VO1 over the VO2 step (step_io.xreg_mv_per_ma) | 0.5 mV/mA max | 0.167 | 0.285 | 0.109 |
-| Regulation after the VO2 step (step_io.reg_err_pct) | 3% max | 0.36 | 0.38 | 0.33 |
-| VO1 at 30/30 mA (dc.vo1_v) | 1.164 to 1.236 V | 1.1998 | 1.1993 | 1.2000 |
-| VO2 at 30/30 mA (dc.vo2_v) | 1.746 to 1.854 V | 1.7999 | 1.8006 | 1.8001 |
-| Control current from AVIN (dc.ictrl_ma) | 0.8 mA max at tt | 0.499 | 0.419 | 0.622 |
-| Efficiency at 60/60 mA and 3.3 V (full.eff_pct) | 75% min | 88.4 | 89.0 | 87.8 |
-| Freewheel share at 60/60 mA (full.fw_pct) | 8% max | 1.00 | 2.38 | 1.48 |
+| Cross regulation of VO2 over the VO1 step (step_core.xreg_mv_per_ma) | 0.5 mV/mA max | 0.039 | 0.206 | 0.199 |
+| Undershoot of VO1 (step_core.undershoot_mv) | 60 mV max | 38.2 | 40.7 | 42.6 |
+| Regulation after the VO1 step (step_core.reg_err_pct) | 3% max | 1.31 | 1.11 | 1.61 |
+| Cross regulation of VO1 over the VO2 step (step_io.xreg_mv_per_ma) | 0.5 mV/mA max | 0.051 | 0.194 | 0.105 |
+| Regulation after the VO2 step (step_io.reg_err_pct) | 3% max | 0.95 | 0.77 | 1.28 |
+| VO1 at 30/30 mA (dc.vo1_v) | 1.164 to 1.236 V | 1.1988 | 1.1993 | 1.1987 |
+| VO2 at 30/30 mA (dc.vo2_v) | 1.746 to 1.854 V | 1.7987 | 1.7994 | 1.7978 |
+| Control current from AVIN (dc.ictrl_ma) | 0.8 mA max at tt | 0.520 | 0.442 | 0.648 |
+| Efficiency at 60/60 mA and 3.3 V (full.eff_pct) | 75% min | 87.5 | **no figure** | 85.8 |
+| Freewheel share at 60/60 mA (full.fw_pct) | 8% max | 0.90 | 0.83 | 1.32 |
 | Sense gain error after trim, 10 seeds (sense.gain_err_pct) | 3% max | 0.57 | 1.09 | 0.45 |
 | Least phase margin of the amplifiers' own loops (stab.pm_min_deg) | 45 deg min | 53.8 | 50.5 | 50.7 |
-| Least phase margin of the regulation loops (model.pm_min_deg, model) | 45 deg min | **26.8** | **20.1** | **31.3** |
+| Least phase margin of the regulation loops (model.pm_min_deg, model) | 45 deg min | 56.6 | 52.0 | 50.2 |
 | Start-up settling after AVIN reaches 2.9 V (startup.t_settle_us) | 20 us max | 9.06 | 12.18 | 5.03 |
-| Model against transistors, rail DC at 30/30 mA (dc.model_diff_mv) | 10 mV max | 0.18 | 0.67 | 0.09 |
+| Model against transistors, rail DC at 30/30 mA (dc.model_diff_mv) | 10 mV max | 1.27 | 0.74 | 2.19 |
 | Sequencer bench failures, RTL and netlist (logic.failures) | 0 | 0 | | |
 | Routed sequencer, setup and hold slack at slow and fast with 5% derate (flow) | 0 ns min | 0.789 and 0.178 | | |
 | Routed sequencer, routing and DRC violations (flow.violations) | 0 | 0 | | |
-| Cross regulation, worse rail (model.xreg_mv_per_ma, model, stretch) | 0.15 mV/mA | 0.204 | 0.243 | 0.149 |
+| Cross regulation, worse rail (model.xreg_mv_per_ma, model, stretch) | 0.15 mV/mA | 0.084 | 0.126 | 0.080 |
+| Efficiency at 60/60 mA, tt (full.eff_pct, stretch) | 85% | 87.5 | | |
 | Sense gain at code 16, untrimmed, 10 seeds (sense.gain_err_untrimmed_pct) | reported | -1.4 to +1.9 | +9.4 to +12.3 | -11.7 to -7.9 |
-| Step from trim code 16 to 17, 10 seeds (sense.gain_step_pct) | 1% target | 1.22 to 1.26 | 1.25 to 1.28 | 1.16 to 1.20 |
+| Load-sense gain error, worst of 10 and 60 mA, 10 seeds (lsense_mismatch.ls_err_pct, stretch) | reported | 2.1 to 38.0 | | |
 
-The regulation loops' phase margin is the one row that is not met (bold). The model
-shows why, and the transistor step responses agree with it (see Model and
-`doc/failures.rst`). The logic and flow rows have no process corner; the flow times its
-own slow and fast corners. The 13 markers of the kit's whole-chip density rules on the
-routed sequencer are printed apart as flow.density_markers and listed in
-`signoff/pending`.
+The efficiency at 3.3 V has no figure at ss_cold (bold): that run stops with "timestep
+too small" at 0.331 us, in the LX catch diode, as the first CHARGE of the run trips at
+147 mA. The bench start drives both V_C to about 1 V within the first 0.1 us, so that
+CHARGE runs 230 ns. The same deck runs past that instant with the 10 uA zero stage of
+the corners landing, with AVIN and PVIN preset at the supply, or with the amplifiers'
+first-stage node preset, so the stop sits on a numerically marginal first trip after
+the bench start, which is not mended yet (`signoff/pending`). At the corner's own 3.0 V
+the same corner reads 88.3%. The logic and flow rows have no process corner; the flow
+times its own slow and fast corners. The 13 markers of the kit's whole-chip density
+rules on the routed sequencer are printed apart as flow.density_markers and listed in
+`signoff/pending`. The load-sense spread is printed for tt in the run's summary; at
+ss_cold and ff_hot it reaches 34.6% and 58.1% at 10 mA, and +11.9% at 60 mA at ff_hot
+(development runs of the same bench).
 
-Before the steps the rails are not settled at ss_cold: over 8 to 10 us VO2 falls
-6.8 mV/us in step_core and VO1 3.6 mV/us in step_io (1.5 mV/us or less at tt and
-ff_hot), and V_C1 falls to 0.13 V and V_C2 to 0.02 V there, below the comparator's
-0.2 V floor. The cross-regulation figures at ss_cold therefore depend on how the run
-starts. With VC preset at 1.2 and 1.8 V instead of above the sense resistor's drop,
-step_core at ss_cold read 0.510 mV/mA (`freewheel_level` in `signoff/pending`,
-`doc/failures.rst`).
+Against the run before (commit 19fb11b) the loops now cross over at 30 to 56 kHz with
+50 to 61 degrees instead of 56 to 85 kHz with 20 to 36, so the cross regulation is lower
+(0.04 to 0.21 mV/mA against 0.10 to 0.38) and the undershoot and the rail error after the
+step are higher (38 to 43 mV against 31 to 44, 0.8 to 1.6% against 0.1 to 0.6%), and
+the efficiency at 60/60 mA is 0.9 to 2.0 points lower.
+
+The freewheel level (the inductor current at the clock edges) and the rails over the
+2 us before the step, from the same run:
+
+| Figure | Aim | step_core tt / ss_cold / ff_hot | step_io tt / ss_cold / ff_hot |
+|---|---|---|---|
+| Least level after 2 us (level_min_ma) | 0 mA min | 7.8 / 4.6 / 15.4 | 12.5 / **-0.8** / 15.2 |
+| Level slope, 8 to 10 us (level_slope_ma_per_us) | +-5 mA/us | 1.6 / 0.0 / 0.0 | -4.3 / 2.3 / 3.0 |
+| VO1 slope, 8 to 10 us (vo1_slope_mv_per_us) | +-0.5 mV/us | -0.21 / **-1.32** / 0.11 | -0.18 / **-1.82** / 0.17 |
+| VO2 slope, 8 to 10 us (vo2_slope_mv_per_us) | +-0.5 mV/us | -0.14 / **-3.02** / 0.01 | -0.21 / **-1.83** / 0.37 |
+| Least V_C after 2 us (vc_min_v) | 0.3 V min | 0.52 / 0.42 / 0.59 | 0.55 / 0.36 / 0.64 |
+
+At tt and ff_hot the level and both rails have settled before the steps. At ss_cold the
+bench start still overfeeds both rails (V_C rises to about 1 V in the first microsecond
+from its 0.7 V preset while the bias and the amplifiers come up), and the 40 kHz loops are
+still bringing them back at 8 to 10 us (`freewheel_level` in `signoff/pending`).
 
 `doc/step_core_tt.png` shows both rails and both V_C in the step_core run at tt of
 that sign-off run.
 
-The step and full benches also print the rail slopes over the last 4 us (and the step
-benches over the 2 us before the step), the least
+The step and full benches also print the rail slopes over the last 4 us, the least
 V_C of each channel, the inductor current at each slot's start and end, the shortest
 CHARGE, the CHARGE pulses against the clock edges, the extremes of Y and LX and the
 peak drain-source and gate-drain voltage of each switch.
 
-All 96 clock edges gave one CHARGE in every run. The catch arrays hold Y at most
-2.43 V (step_io at ss_cold) and LX at least -0.63 V. MP sees up to 4.07 V drain to
-source at tt and 4.33 V at ff_hot for a few ns when LX falls below ground in the
-dead time after MP opens, and its gate-drain voltage reaches 4.27 V at ff_hot (R8).
-At ss_cold LX also rose to 4.01 V and Y fell to -0.94 V in step_core, in slots that
-ended with reverse current before the step (`freewheel_level` in `signoff/pending`).
-MB's gate-drain voltage reaches 3.98 V at ff_hot, from gb above PVIN while Y sits at
-its catch. Every other switch stays at or below the input.
+All 96 clock edges gave one CHARGE in every run that finished. The catch arrays hold Y
+at most 2.37 V (full at ss_cold) and LX at least -0.59 V. MP sees up to 3.96 V drain to
+source at tt and 4.25 V at ff_hot for a few ns when LX falls below ground in the dead
+time after MP opens, and its gate-drain voltage reaches 4.20 V at ff_hot (R8). MB's
+gate-drain voltage reaches 3.98 V at ff_hot, from gb above PVIN while Y sits at its
+catch. Every other switch stays at or below the input.
 
 ### Timer, drawn and extracted
 
@@ -361,30 +378,31 @@ has the comparison and the figures of both settings). The sense bench runs with
   break-before-make logic (76), the sense amplifier with its trim switches and
   pedestal (53), the timer (52) and the return detector with its zero-current stage
   (43) keep it over.
-- Time points and CPU of the converter runs, from ngspice's own counts in the sign-off
-  run of 19fb11b on this host (eight cores, up to eight runs at once), where `.ci/run`
-  took 94.7 minutes of wall time. The points are those of the corners landing to the
-  last digit; the CPU is 2.3 to 2.8 times that landing's host:
+- Time points and CPU of the converter runs, from ngspice's own counts (points, and
+  the transient analysis time as CPU) in the sign-off run of 5a3a524 on this host
+  (eight cores, up to eight runs at once), where `.ci/run` on a clean clone with an
+  empty HOME took 74.0 minutes of wall time:
 
   | Bench | Corner | CPU (s) | Accepted points | Rejected points |
   |---|---|---|---|---|
-  | step_core | tt / ss_cold / ff_hot | 2652 / 2781 / 2607 | 59,833 / 62,135 / 60,179 | 24,397 / 26,046 / 24,564 |
-  | step_io | tt / ss_cold / ff_hot | 2703 / 2775 / 2690 | 61,393 / 62,578 / 61,987 | 25,358 / 25,919 / 25,542 |
-  | dc | tt / ss_cold / ff_hot | 2830 / 2806 / 2472 | 64,196 / 63,421 / 64,172 | 26,767 / 26,483 / 26,392 |
-  | full | tt / ss_cold / ff_hot | 2218 / 2352 / 2240 | 55,667 / 59,769 / 58,131 | 22,304 / 24,853 / 23,210 |
-  | full at 3.3 V | ss_cold / ff_hot | 2353 / 2226 | 60,303 / 55,135 | 24,802 / 21,920 |
+  | step_core | tt / ss_cold / ff_hot | 1862 / 1833 / 1945 | 60,090 / 62,285 / 62,296 | 24,793 / 26,025 / 25,626 |
+  | step_io | tt / ss_cold / ff_hot | 1846 / 2055 / 1859 | 61,688 / 61,756 / 63,088 | 25,581 / 25,596 / 26,290 |
+  | dc | tt / ss_cold / ff_hot | 2104 / 2021 / 1821 | 64,681 / 64,836 / 65,452 | 26,922 / 27,201 / 27,226 |
+  | full | tt / ss_cold / ff_hot | 1875 / 1769 / 1677 | 57,387 / 57,605 / 57,985 | 23,257 / 23,545 / 23,219 |
+  | full at 3.3 V | ss_cold / ff_hot | 34 (stopped at 0.33 us) / 1764 | 468 / 55,145 | 175 / 22,156 |
 
-  Each run takes 77,971 to 90,963 points against the 40,000 of the budget. The
-  fourteen converter runs took 595 CPU-minutes, the sense bench's thirty samples 104 to
-  210 s each, and the model's block simulations 67 to 115 s a corner (in the model and
-  dc benches). CI does not fit 120 minutes on a two-core machine (`signoff/pending`). A
+  Each finished run takes 77,301 to 92,678 points against the 40,000 of the budget. The
+  thirteen finished converter runs took 407 CPU-minutes, and the model's block
+  simulations (with the four CHARGE-path runs) 125 to 233 s a corner in the model and dc
+  benches. CI does not fit 120 minutes on a two-core machine (`signoff/pending`). A
   switching event (clock edge, trip, end of DISCHARGE) costs about 200 accepted points
   at 10 to 60 ps, six of them a 500 ns pair of slots, against about 80 points for the
   rest of the pair, and each point about 3.8 iterations. The load of the PSP models
   takes about 83% of a run. KLU, a looser chgtol or reltol and `xtrtol=1` each stopped
   converter runs (`doc/failures.rst`).
-- AVIN current at 30/30 mA: 0.499 mA at tt (dc), against the 0.8 mA limit; 0.419 mA at ss_cold and
-  0.622 mA at ff_hot.
+- AVIN current at 30/30 mA: 0.520 mA at tt (dc), against the 0.8 mA limit; 0.442 mA at
+  ss_cold and 0.648 mA at ff_hot. The zero stage of the return detector draws 20 uA more
+  than before.
 
 ## Known limits
 
@@ -392,10 +410,12 @@ has the comparison and the figures of both settings). The sense bench runs with
   Every transient here starts with the rails preset.
 - The dead-time excursions of LX stress MP up to 4.33 V drain to source for a few ns
   at ff_hot (R8).
-- The freewheel level is not regulated. It settles more slowly than the 10 us before
-  the steps, so at ss_cold the rails still drift before the step, V_C reaches the
-  comparator's floor, and the cross-regulation figures follow the bench's presets
-  (`doc/failures.rst`, `signoff/pending`).
+- The freewheel level has no law of its own; the return is exact. With the 40 kHz
+  loops and the mended floor it holds at tt and ff_hot, but the bench start overfeeds
+  both rails at ss_cold, so there the rails still drift before the step and the level
+  touches zero (`doc/failures.rst`, `signoff/pending`). A 10% leaky return, which
+  needs no measurement of the level, ran away below zero once V_C fell under the
+  comparator's floor, and was taken back.
 - The converter runs finish, but they stand close to "timestep too small": with the
   timer as a schematic, or with KLU, dc or step_core at tt stopped, and the timer with
   a 12 uA dummy stopped step_core at ff_hot (`doc/failures.rst`).
@@ -406,16 +426,19 @@ has the comparison and the figures of both settings). The sense bench runs with
   `signoff/pending`). The timer's dummy source for the unselected sense input gives
   0.8 times the bias branch, too little when the bias cell runs 20% low at ss_cold,
   and a 12 uA one stopped a converter run (`doc/failures.rst`).
-- The return detector's zero-current stage fires up to 12 ns before the zero crossing
-  at ff_hot and 4 ns after it at ss_cold for the I/O slot on ideal bias
-  (`benches/blk_retdet.sp`), and 15.1 ns before and 6.7 ns after on the bias cell (the
-  model bench).
+- The return detector's zero-current stage fires up to 16.2 ns before the zero
+  crossing at ff_hot and 1.1 ns after it at ss_cold for the I/O slot on the bias cell
+  (model bench), and later when the crossing comes sooner than 25 ns after CHARGE.
 - t_D at the 60 mA sense current on the bias cell is 286.7 ns at ff_hot, longer than
   the period, so only the return or the clock ends a 60 mA slot there (model bench).
-- The regulation loops have 20 to 36 degrees of phase margin (model), and the step
-  responses ring accordingly (`signoff/pending`).
-- The model reproduces returned slots within a few mA but not the circuit's floor at
-  zero current, so it does not yet reproduce the level running negative at ss_cold.
+- The full run at ss_cold and 3.3 V stops with "timestep too small" at its first trip,
+  0.33 us into the run, in the LX catch diode, so the efficiency at 3.3 V there has no
+  figure (`signoff/pending`).
+- The model reproduces returned and clock-ended slots within 3 mA but not the floor's
+  timing soon after CHARGE or slots that start with reverse current, and it reads the
+  1.2 V rail's type-II network for both rails.
+- The load-sense gain at 60 mA reaches +11.9% on one of ten mismatch seeds at ff_hot,
+  beyond the plan's 10% (the lsense_mismatch bench).
 - The sense-gain trim step from code 16 to 17 is 1.16 to 1.28% over the three corners
   and ten seeds of the sense bench, against a target of 1%, and the carry from code 15
   to 16 is smaller than the ratio law. The untrimmed gain follows the rppd corner,
@@ -432,7 +455,9 @@ On a fresh machine (after `.ci/run`, or `pip install pytest numpy matplotlib` fo
     make sim            # the typical-corner step_core run, its figures and doc/step_core_tt.png
     make layout         # build/layout/timer.gds from layout/timer.py (make layout-plot: the PNG)
     make mismatch       # dividers and error amplifiers over 10 seeds at each corner
-    make model          # the model's margin table on its own design values
+    make model          # the margin table on the model's own values, then the level's
+                        # settling table on each corner's block simulations
+    make preset-spread  # step_core and step_io at ss_cold from two other presets
     make model-records  # the model on each corner's block simulations: load plane, line
                         # and long load steps, doc/efficiency_model.png, doc/timer_law.png
     make model-slots WAVES=.../waves.txt CORNER=ss_cold   # the model slot by slot against a run
