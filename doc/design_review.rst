@@ -174,8 +174,8 @@ keeps each finding, its severity, the fix, and the test or run that covers it. A
        (``doc/failures.rst``). The level still has no law of its own.
      - The step benches print level_min_ma, level_slope_ma_per_us, both rails'
        slopes before the step and vc_min_v; ``make preset-spread`` reruns the steps
-       at ss_cold from two other presets; ``freewheel_level`` in
-       ``signoff/pending``.
+       at ss_cold from two other presets (cross regulation within 0.0125 mV/mA, the
+       README); ``freewheel_level`` in ``signoff/pending``.
    * - R22
      - The timer layout script is a netlist-driven channel router, not a floorplan
        that can be read.

@@ -154,6 +154,19 @@ bench start still overfeeds both rails (V_C rises to about 1 V in the first micr
 from its 0.7 V preset while the bias and the amplifiers come up), and the 40 kHz loops are
 still bringing them back at 8 to 10 us (`freewheel_level` in `signoff/pending`).
 
+`make preset-spread` reran both step benches at ss_cold from two other presets, on the
+committed circuit of the sign-off run (schematic): VC1 and VC2 preset at 1.2 and 1.8 V
+instead of above the sense drop, and the inductor preset at 60 mA instead of zero.
+
+| Preset | step_core xreg (mV/mA) | step_io xreg (mV/mA) | level_min_ma (core / io) | vc_min_v (core / io) |
+|---|---|---|---|---|
+| bench (sign-off run) | 0.2061 | 0.1936 | 4.57 / -0.84 | 0.416 / 0.355 |
+| VC at the rails | 0.2186 | 0.2019 | 4.58 / -0.35 | 0.434 / 0.359 |
+| inductor at 60 mA | 0.2063 | 0.1942 | 4.59 / -0.95 | 0.416 / 0.355 |
+
+The cross-regulation figures spread by 0.0125 and 0.0083 mV/mA, 2.5% and 1.7% of the
+row's 0.5 mV/mA (the corners landing spread by 0.135, 27%).
+
 `doc/step_core_tt.png` shows both rails and both V_C in the step_core run at tt of
 that sign-off run.
 
