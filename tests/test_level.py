@@ -8,10 +8,17 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 from cendual_model import CORE, IO, ModelError, Params, run_slot  # noqa: E402
 import level  # noqa: E402
-from test_model import HAND  # noqa: E402
 
 NS = 1e-9
 L = 2.2e-6
+
+# lossless, no delays and no dead times, so the return is solvable by hand
+HAND = replace(Params(), ramp_slope=0.0, sense_offset=0.0, comparator_delay=0.0, level_down_delay=0.0,
+               sequencer_delay=0.0, level_up_delay=0.0, driver_off_delay=0.0, blanking=10e-9,
+               dead_time_lx=0.0, dead_time_y=0.0, r_mp=0.0, r_mn=0.0, r_ma=0.0, r_mb=0.0, r_mf=0.0,
+               dcr=0.0, timer_isen_low=0.0, timer_td_low=80e-9, timer_isen_high=6e-6, timer_td_high=160e-9,
+               return_delay_core=0.0, return_delay_io=0.0, zero_delay_core=0.0, zero_delay_io=0.0)
+
 
 def leaky_discharge(vin, vc, t_charge, leak, shift):
     """DISCHARGE time from leak (VIN t_c + shift VIN (t_c + t_d)) = vc t_d - (VIN - vc) t_c."""

@@ -84,10 +84,8 @@ AVIN, both added when the simulator stopped on a bond-wire event
 All converter figures come from the schematic with the drawn timer's extracted
 netlist in place (merged by `layout/reduce.py`), from the sign-off run
 `signoff run signoff/cendual.toml` of `.ci/run` on a clean clone of commit 5a3a524, at
-the corner named. Later commits change the documents and the plot, run the load-sense
-mismatch row at all three corners instead of tt alone (checked with `signoff sim` at
-ss_cold and ff_hot), and let the level tests share the model tests' hand-solvable
-parameters. Model figures come from the model bench of the same run, on that
+the corner named. Later commits change only the documents, the plot and the reasons in
+`signoff/pending`. Model figures come from the model bench of the same run, on that
 corner's block simulations. Thirteen of the fourteen converter runs finished their
 25 us; the full run at ss_cold and 3.3 V stopped at its first trip (below).
 `signoff/pending` lists every row that is not met, with its reason. The efficiency row
@@ -128,9 +126,10 @@ the bench start, which is not mended yet (`signoff/pending`). At the corner's ow
 the same corner reads 88.3%. The logic and flow rows have no process corner; the flow
 times its own slow and fast corners. The 13 markers of the kit's whole-chip density
 rules on the routed sequencer are printed apart as flow.density_markers and listed in
-`signoff/pending`. The load-sense spread is printed for tt in the run's summary; at
-ss_cold and ff_hot it reaches 34.6% and 58.1% at 10 mA, and +11.9% at 60 mA at ff_hot
-(development runs of the same bench).
+`signoff/pending`. The sign-off run takes the load-sense mismatch row at tt only; at
+ss_cold and ff_hot the same bench, run with `signoff sim ... lsense_mismatch --corner
+ss_cold,ff_hot --samples 10` on the same commit (schematic), reaches 34.6% and 58.1% at
+10 mA, and +11.9% at 60 mA at ff_hot.
 
 Against the run before (commit 19fb11b) the loops now cross over at 30 to 56 kHz with
 50 to 61 degrees instead of 56 to 85 kHz with 20 to 36, so the cross regulation is lower
@@ -300,8 +299,9 @@ block simulations and the model at 30/30 mA, and prints model_diff_mv and, slot 
 against the transistor run, the model's error in the change of the inductor current over
 one slot (`model/slots.py`, also `make model-slots`).
 
-Slot by slot, against the step_core and step_io runs of the corners sign-off at tt and
-ss_cold with V_C read at the trip (`model/slots.py --control trip`), the model's change of
+Slot by slot, against the step_core and step_io runs of the corners sign-off (schematic)
+at tt and ss_cold with V_C read at the trip (`model/slots.py --control trip`, on model
+parameters from development runs of the model bench at those corners), the model's change of
 the level over one slot is within 0.4 to 2.7 mA on average for returned slots and 0.1 to
 2.9 mA for clock-ended slots (5.8 mA for I/O slots at ss_cold in step_io), and its CHARGE
 within -0.3 to +3.1 ns of LX. Slots that the floor or the timer ends, and slots that start
@@ -315,7 +315,9 @@ reference loop settles. The freewheel level's law needs the per-slot error below
 and 3.6 V on each corner's block simulations, from level presets of 0 and 150 mA with
 V_C at its steady value and from V_C presets 0.2 V off, and prints the settling time, the
 least level and the least V_C, with the freewheel at 60/60 mA, 3.6 V and the load-sense
-gain 10% and 11.9% high (1.2%, against the 8% row). With the exact return the level
+gain 10% and 11.9% high (1.2%, against the 8% row). On the parameters that the model
+bench of the sign-off run wrote (model, run again with `model/level.py --params`), with
+the exact return the level
 comes within 5 mA (or a tenth) of its steady value within 5 us of a level preset at 22,
 17 and 25 of the 27 pairs and supplies at tt, ss_cold and ff_hot, and within 7.0 us at
 all of them. From a V_C preset 0.2 V off the 40 kHz loops take 13 us or more to come
