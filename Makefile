@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/cendual.toml
 TIMER := signoff/timer.toml
 
-.PHONY: all cosim logic flow layout reduced layout-plot tables model model-params model-records model-slots mismatch sim preset-spread test unit signoff clean
+.PHONY: all cosim logic flow layout reduced layout-plot tables model model-params model-records model-slots presets mismatch sim preset-spread test unit signoff clean
 
 all: cosim
 
@@ -42,6 +42,11 @@ model: $(MODEL_RUNS)/tt/params.json
 		echo "=== $$corner"; \
 		$(PYTHON) model/level.py --params $(MODEL_RUNS)/$$corner/params.json $(LS_SPREAD) || exit 1; \
 	done
+
+# The converter benches' starting V_C: the model's steady state at each bench's starting loads,
+# on the typical corner's block simulations at 3.3 V; typed into each bench's .param line
+presets: $(MODEL_RUNS)/tt/params.json
+	$(PYTHON) model/presets.py --params $(MODEL_RUNS)/tt/params.json --vin 3.3
 
 $(MODEL_RUNS)/tt/params.json:
 	$(MAKE) model-params

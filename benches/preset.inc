@@ -12,3 +12,12 @@
 .ic v(xdut.xea1.d2)=0.81 v(xdut.xea1.xcc.1)=0.81 v(xdut.xea2.d2)=0.81 v(xdut.xea2.xcc.1)=0.81
 .ic v(xdut.xtimer.o)=0.91
 .ic v(xdut.xtimer.gy)=2.26 v(xdut.xtimer.g2)=2.26
+* The bias cell and the amplifiers start from zero with the supplies at time zero. Their tails
+* rise by about 1.4 V and couple 20 mV into each amplifier's reference filter through the
+* input pair's gate, which takes 1 us to decay and winds the integrators up by about 0.2 V of
+* V_C at ss_cold before the loops act. The board holds each filtered reference at VREF through
+* 1 kOhm while the bias starts, and lets go smoothly from 60 to 80 ns, before the first clock
+* edge.
+vhold hold 0 pwl(0 1 60n 1 80n 0)
+bhold_ea1 xdut.xea1.vref_f vref0 i=(v(xdut.xea1.vref_f) - v(vref0)) * 1e-3 * v(hold)
+bhold_ea2 xdut.xea2.vref_f vref0 i=(v(xdut.xea2.vref_f) - v(vref0)) * 1e-3 * v(hold)

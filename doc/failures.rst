@@ -490,3 +490,36 @@ Freewheel level
   not keep V_C near its preset. So the stop sits on a numerically marginal first trip
   after a start that the bench does not hold near its working point. It is open, and
   the other thirteen converter runs finished.
+- **The bench start wound the amplifiers up through their reference filters.** Short
+  copies of step_io at ss_cold (1.5 us, the sign-off deck of 5a3a524 with more nodes
+  saved) showed the cause of the start's overfeed. Every converter bench starts with
+  the supplies and the bias cell at zero; as the bias comes up in the first 50 ns, each
+  amplifier's tail rises by about 1.4 V and couples through the input pair's gate into
+  the 5 pF reference filter, which then sits 15 to 20 mV high (0.6148 V at 0.2 us) and
+  decays with its 1 us time constant. The loop takes that as a rail set point 2.5% high,
+  and V_C climbed 0.2 V/us with the rails at nominal, to 0.91 and 1.00 V at 1 us. Three
+  other starts were tried on the same copy. AVIN, PVIN and the on-chip decoupling preset
+  at the supply stopped the run at t = 0 (node sp2), because every gate still started at
+  zero. The tails and first-stage nodes preset at their working levels kicked the filters
+  the other way (0.55 V) and ran V_C down to 0.1 V. An operating point in place of `uic`
+  did not converge (gmin and source stepping failed after 3.6 minutes). What the benches
+  now do: the board holds each amplifier's filtered reference at VREF through 1 kOhm
+  until the bias has started, and lets go before the first clock edge. A first hold with
+  an ideal switch released at 90 to 100 ns also held the timer's reference, and stopped
+  step_io at tt at 0.103 us in the drawn timer's resistor network, as the switch opened
+  at the first clock edge; the hold is now a conductance that falls smoothly from 60 to
+  80 ns, on the amplifiers only. With the switch hold and the old presets, the ss_cold
+  runs (development runs, schematic) read step_io level_min 15.6 mA, rails -0.21 and
+  +0.02 mV/us before the step, least V_C 0.52 V and xreg 0.130 mV/mA (0.194 in the
+  sign-off run); step_core level_min 14.2 mA, rails -0.25 and +0.29 mV/us, xreg
+  0.047 mV/mA (0.206), undershoot 34.3 mV; and the 3.3 V full run that had stopped at
+  0.331 us finished with 88.2% and 57,266 accepted and 23,095 rejected points.
+- **The model drove the inductor current through its catch diodes backwards.** In each
+  dead time the model held LX and Y at their catch levels for the whole dead time, so a
+  current that the catch brought to zero went on falling, and a reverse current was
+  driven further reverse; at 10/10 mA and ss_cold the level then sat at -3.8 mA and
+  settled there. A diode carries no reverse current: a positive current now stops at
+  zero, and a reverse one flies the nodes onto the diodes to PVIN and ground and decays
+  to zero. The least level at 10/10 mA and ss_cold reads -1.6 mA (-4.1 before); per-slot
+  agreement with the sign-off run's step_io at ss_cold moved from -5.44 to -5.31 mA on
+  the I/O slot.

@@ -217,6 +217,22 @@ def time_to(i0, target, drive, resistance, inductance):
     return t if t >= 0 else math.inf
 
 
+def catch_segment(i0, drive, resistance, duration, inductance, reverse):
+    """A dead-time segment on diodes. A positive current is caught by the catches and falls at
+    drive; a reverse one flies the nodes the other way, onto the diodes to PVIN and ground, and
+    rises at reverse. Either stops at zero, where the diodes stop and the nodes float. A reverse
+    current passes no charge into a rail, so its charge reads zero."""
+    if i0 > 0 and drive < 0:
+        t_zero = time_to(i0, 0.0, drive, resistance, inductance)
+        if t_zero >= duration:
+            return segment(i0, drive, resistance, duration, inductance)
+        return 0.0, segment(i0, drive, resistance, t_zero, inductance)[1]
+    if i0 < 0 and reverse > 0:
+        t_zero = time_to(i0, 0.0, reverse, resistance, inductance)
+        return (segment(i0, reverse, resistance, duration, inductance)[0] if t_zero >= duration else 0.0), 0.0
+    return segment(i0, drive, resistance, duration, inductance)
+
+
 @dataclass
 class Slot:
     """One clock period of one channel, from the inductor current i_start at its clock edge."""
@@ -285,14 +301,16 @@ def edge_dead_times(p, channel, i_start, v_rail, v_io):
     r_switch, L = p.rail(channel)[3], p.inductance
     charge = catch = drawn = 0.0
     first, second = sorted((p.dead_time_lx, p.dead_time_y))
-    i, q = segment(i_start, -p.catch_lx - v_io - p.catch_y, p.dcr, first, L)
+    i, q = catch_segment(i_start, -p.catch_lx - v_io - p.catch_y, p.dcr, first, L,
+                         p.vin + p.catch_lx + p.catch_y)
     catch += q
     if p.dead_time_lx < p.dead_time_y:
         i, q = segment(i, p.vin - v_io - p.catch_y, p.r_mp + p.dcr, second - first, L)
         catch += q
         drawn += q
     else:
-        i, q = segment(i, -p.catch_lx - v_rail, r_switch + p.dcr, second - first, L)
+        i, q = catch_segment(i, -p.catch_lx - v_rail, r_switch + p.dcr, second - first, L,
+                             p.vin + p.catch_lx - v_rail)
         charge += q
     return i, charge, catch, drawn
 
@@ -340,7 +358,7 @@ def run_slot(p, channel, i_start, v_control, v_rail, v_io, i_sense, forced_charg
 
     # CHARGE TO DISCHARGE: LX on its catch until MN is on
     dead = min(p.dead_time_lx, T - t)
-    i, q = segment(i, -p.catch_lx - v_rail, r_switch + p.dcr, dead, L)
+    i, q = catch_segment(i, -p.catch_lx - v_rail, r_switch + p.dcr, dead, L, p.vin + p.catch_lx - v_rail)
     charge += q
     t += dead
 
@@ -361,7 +379,7 @@ def run_slot(p, channel, i_start, v_control, v_rail, v_io, i_sense, forced_charg
 
     # DISCHARGE TO FREEWHEEL: Y on its catch until MF is on
     dead = min(p.dead_time_y, T - t)
-    i, q = segment(i, -v_io - p.catch_y, p.r_mn + p.dcr, dead, L)
+    i, q = catch_segment(i, -v_io - p.catch_y, p.r_mn + p.dcr, dead, L, p.catch_y)
     catch += q
     t += dead
 

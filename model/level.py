@@ -2,14 +2,14 @@
 """Settling of the freewheel level under the return law, from the cycle-by-cycle model."""
 import argparse
 import sys
-from dataclasses import replace
+from dataclasses import fields, replace
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from cendual_model import (CORE, IO, LISTED, PAIRS, SUPPLIES, ModelError, Params, load_params,  # noqa: E402
-                           simulate, steady_state)
+                           params_from, simulate, steady_state)
 
 COMPARATOR_FLOOR = 0.2     # V, lowest V_C at which the comparator still trips
 VC_MARGIN = 0.2            # V above the floor that each V_C must keep
@@ -99,14 +99,33 @@ def format_table(rows):
     return "\n".join(lines)
 
 
+def with_settings(base, settings):
+    """Params with NAME=VALUE settings applied; an unknown name or a value that is no number fails."""
+    values = {f.name: getattr(base, f.name) for f in fields(base)}
+    for setting in settings:
+        name, _, value = setting.partition("=")
+        if name not in values:
+            raise ModelError(f"--set {setting}: no parameter {name!r}")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise ModelError(f"--set {setting}: {value!r} is not a number") from None
+    return params_from(values, "--set")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="freewheel level under the return law (model)")
     parser.add_argument("--params", help="JSON file of parameters, as the model bench writes them")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="replace a parameter, repeatable: a candidate law on the same block simulations")
     parser.add_argument("--ls-spread", type=float, action="append", default=None,
                         help="load-sense gain error in %% for the freewheel check, repeatable (default 10)")
     args = parser.parse_args(argv)
     try:
         base = load_params(args.params) if args.params else Params()
+        base = with_settings(base, args.set)
+        for setting in args.set:
+            print(f"set {setting}")
         print(f"return leak {base.return_leak:.3f}; level presets 0 and 150 mA with V_C at its steady value; "
               f"V_C presets {VC_OFFSET:.1f} V off")
         rows = level_table(base)

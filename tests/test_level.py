@@ -13,11 +13,7 @@ NS = 1e-9
 L = 2.2e-6
 
 # lossless, no delays and no dead times, so the return is solvable by hand
-HAND = replace(Params(), ramp_slope=0.0, sense_offset=0.0, comparator_delay=0.0, level_down_delay=0.0,
-               sequencer_delay=0.0, level_up_delay=0.0, driver_off_delay=0.0, blanking=10e-9,
-               dead_time_lx=0.0, dead_time_y=0.0, r_mp=0.0, r_mn=0.0, r_ma=0.0, r_mb=0.0, r_mf=0.0,
-               dcr=0.0, timer_isen_low=0.0, timer_td_low=80e-9, timer_isen_high=6e-6, timer_td_high=160e-9,
-               return_delay_core=0.0, return_delay_io=0.0, zero_delay_core=0.0, zero_delay_io=0.0)
+from test_model import HAND  # noqa: E402
 
 
 def leaky_discharge(vin, vc, t_charge, leak, shift):
@@ -92,3 +88,13 @@ def test_garbled_parameters_fail(tmp_path, capsys):
     assert level.main(["--params", str(path)]) == 2
     with pytest.raises(ModelError):
         level.load_params(tmp_path / "missing.json")
+
+
+def test_a_setting_replaces_one_parameter_and_a_bad_one_fails():
+    p = level.with_settings(Params(), ["r_mf=2.0", "return_leak=0.05"])
+    assert (p.r_mf, p.return_leak) == (2.0, 0.05)
+    assert p.r_mn == Params().r_mn
+    with pytest.raises(ModelError):
+        level.with_settings(Params(), ["r_nothing=1"])
+    with pytest.raises(ModelError):
+        level.with_settings(Params(), ["r_mf=two"])

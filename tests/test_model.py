@@ -194,3 +194,22 @@ def test_parameter_file(tmp_path):
     text.write_text('{"vin": "high"}')
     with pytest.raises(ModelError):
         load_params(text)
+
+
+def test_a_catch_diode_stops_a_falling_current_at_zero():
+    from cendual_model import catch_segment, segment
+    # 10 mA against 2.3 V on 2.2 uH reaches zero after 9.57 ns; a 20 ns dead time stops there
+    i, q = catch_segment(10e-3, -2.3, 0.0, 20e-9, 2.2e-6, 4.4)
+    assert i == 0.0
+    assert q == pytest.approx(0.5 * 10e-3 * 10e-3 * 2.2e-6 / 2.3, rel=1e-6)
+    # a dead time shorter than the fall is a plain segment
+    assert catch_segment(10e-3, -2.3, 0.0, 5e-9, 2.2e-6, 4.4) == segment(10e-3, -2.3, 0.0, 5e-9, 2.2e-6)
+
+
+def test_a_reverse_current_rises_on_the_other_diodes_and_stops_at_zero():
+    from cendual_model import catch_segment
+    # -10 mA with 4.4 V the other way rises 2 mA/ns: -6 mA after 2 ns, zero after 5 ns
+    i, q = catch_segment(-10e-3, -2.3, 0.0, 2e-9, 2.2e-6, 4.4)
+    assert i == pytest.approx(-6e-3, rel=1e-6)
+    assert q == 0.0
+    assert catch_segment(-10e-3, -2.3, 0.0, 20e-9, 2.2e-6, 4.4) == (0.0, 0.0)
