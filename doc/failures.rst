@@ -523,3 +523,17 @@ Freewheel level
   to zero. The least level at 10/10 mA and ss_cold reads -1.6 mA (-4.1 before); per-slot
   agreement with the sign-off run's step_io at ss_cold moved from -5.44 to -5.31 mA on
   the I/O slot.
+- **The held start still kicks the compensation networks at ff_hot.** In the sign-off
+  run of f10658e the step benches meet every level figure at ss_cold, but at ff_hot the
+  rails still rise 0.52 to 0.67 mV/us over 8 to 10 us. A 1.5 us copy of step_core at
+  ff_hot shows why: at the first time point the supply's step (AVIN rings to 4.7 V
+  through the 1 nH lead) lifts inn1, nz1 and V_C1 together by about 0.22 V, the
+  amplifier then pulls V_C1 to its low clamp (0.19 V at 50 to 100 ns) while its bias
+  starts, and the integrator keeps 0.02 V less than its preset; V_C1 is back at 0.51 V
+  only at 1.5 us, and the level runs below zero for the first microsecond. Holding inn
+  and nz as well, released with the references at 60 to 80 ns, did not help: V_C1 still
+  fell to 0.23 V at 100 ns, since the amplifiers' second stage starts from a preset
+  (d2 at 0.81 V) that suits tt but not ff_hot (0.72 V there). At tt, step_io's level rose
+  by 20 mA at 6 to 7 us and fell back at 5.65 mA/us over 8 to 10 us, as the drawn timer's
+  reference loop, which starts from zero, came in. Both are the bench's start, not the
+  regulated state; they stay in ``freewheel_level``.
