@@ -106,7 +106,7 @@ Electrical characteristics
 --------------------------
 
 All figures below come from the sign-off run of `.ci/run` on a clean clone of commit
-5a3a524 (``signoff run signoff/cendual.toml``), at each corner's own supply and
+f10658e (``signoff run signoff/cendual.toml``), at each corner's own supply and
 temperature unless the row says 3.3 V. "Schematic" means transistor-level ngspice with
 the drawn timer's extracted netlist in place; "model" means the cycle-by-cycle model on
 the block simulations of the same corner. ss_cold is 3.0 V and -40 C with slow devices
@@ -125,51 +125,51 @@ passives.
      - Source
    * - VO1 at 30/30 mA (V)
      - 1.164 to 1.236
-     - 1.1988
-     - 1.1993
-     - 1.1987
+     - 1.2001
+     - 1.2007
+     - 1.1997
      - schematic
    * - VO2 at 30/30 mA (V)
      - 1.746 to 1.854
-     - 1.7987
-     - 1.7994
-     - 1.7978
+     - 1.7999
+     - 1.8012
+     - 1.7986
      - schematic
    * - Cross regulation of VO2, VO1 stepped 10 to 60 mA (mV/mA)
      - 0.5 max
-     - 0.039
-     - 0.206
-     - 0.199
+     - 0.036
+     - 0.085
+     - 0.166
      - schematic
    * - Cross regulation of VO1, VO2 stepped 10 to 60 mA (mV/mA)
      - 0.5 max
-     - 0.051
-     - 0.194
-     - 0.105
+     - 0.081
+     - 0.155
+     - 0.097
      - schematic
    * - VO1 undershoot, VO1 stepped 10 to 60 mA in 100 ns (mV)
      - 60 max
-     - 38.2
-     - 40.7
-     - 42.6
+     - 34.2
+     - 31.7
+     - 38.6
      - schematic
    * - Rail error over the last 4 us of either step run (11 to 15 us after the step), worse rail (%)
      - 3 max
-     - 1.31
-     - 1.11
-     - 1.61
+     - 1.71
+     - 1.52
+     - 1.90
      - schematic
    * - Efficiency at 60/60 mA and 3.3 V (%)
      - 75 min
-     - 87.5
-     - no figure (run stopped)
-     - 85.8
+     - 89.0
+     - 89.0
+     - 87.6
      - schematic
    * - Freewheel share at 60/60 mA (% of the period)
      - 8 max
-     - 0.90
-     - 0.83
-     - 1.32
+     - 0.30
+     - 0.92
+     - 1.27
      - schematic
    * - AVIN current at 30/30 mA (mA)
      - 0.8 max at tt
@@ -221,9 +221,9 @@ passives.
      - extracted timer, bias cell
    * - Model against transistors, rail DC at 30/30 mA (mV)
      - 10 max
-     - 1.27
-     - 0.74
-     - 2.19
+     - 0.15
+     - 1.21
+     - 1.34
      - model and schematic
    * - Cross regulation, worse rail (mV/mA, stretch)
      - 0.15
@@ -233,14 +233,15 @@ passives.
      - model
    * - Peak V_DS of MP in the dead time (V)
      -
-     - 3.96
-     - 3.76
-     - 4.25
+     - 3.98
+     - 3.69
+     - 4.27
      - schematic
 
-Every row is met except the efficiency at 3.3 V at ss_cold, whose run stopped with
-"timestep too small" at its first trip, 0.33 us after the bench start (open in
-``signoff/pending``; at its own 3.0 V the same corner reads 88.3%). The sequencer's bench
+Every row is met. At their own supplies the full runs read 89.1% at ss_cold (3.0 V) and
+86.5% at ff_hot (3.6 V). Before the step of each step run the freewheel level and the
+rails have settled at ss_cold, but at tt the level still moves by 5.65 mA/us and at ff_hot
+the rails by up to 0.67 mV/us, from the bench's start (``signoff/pending``). The sequencer's bench
 and its routed layout meet their rows (no failure, 0.789 ns of setup and 0.178 ns of
 hold slack at the slow and fast corners with a 5% derate, no routing or DRC violation).
 
@@ -250,7 +251,7 @@ Typical curves
 .. figure:: step_core_tt.png
 
    Both rails and both control voltages through the 10 to 60 mA step on VO1 at 10 us,
-   typical corner (step_core, schematic with the extracted timer, the sign-off run of 5a3a524).
+   typical corner (step_core, schematic with the extracted timer, the sign-off run of f10658e).
 
 .. figure:: efficiency_model.png
 

@@ -168,13 +168,16 @@ keeps each finding, its severity, the fix, and the test or run that covers it. A
        exactly its start current, so at ss_cold the level ran from 134 to -31 to
        180 mA within 25 us and both V_C fell under the comparator's floor.
      - High
-     - Open. The zero floor was mended (next rows) and the loops were compensated
-       again at 40 kHz, which holds the level at tt and ff_hot and keeps it at or just
-       under zero at ss_cold; a 10% leaky return was tried and taken back
-       (``doc/failures.rst``). The level still has no law of its own.
+     - Open. The zero floor was mended and the loops were compensated again at 40 kHz;
+       the benches hold the amplifiers' reference filters while the bias starts and start
+       V_C at the model's steady state, so the sign-off run of f10658e meets every level
+       figure at ss_cold, and misses one at tt and two at ff_hot from the bench's start.
+       A 10% leaky return was tried and taken back (``doc/failures.rst``). The law chosen
+       on the model is MF at 2.0 Ohm, a leak in proportion to the level (27, 22 and 27 of
+       27 pairs settle within 5 us at tt, ss_cold and ff_hot); it is not in the circuit.
      - The step benches print level_min_ma, level_slope_ma_per_us, both rails'
        slopes before the step and vc_min_v; ``make preset-spread`` reruns the steps
-       at ss_cold from two other presets (cross regulation within 0.0125 mV/mA, the
+       at ss_cold from two other presets (cross regulation within 0.0197 mV/mA, the
        README); ``freewheel_level`` in ``signoff/pending``.
    * - R22
      - The timer layout script is a netlist-driven channel router, not a floorplan

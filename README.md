@@ -13,8 +13,8 @@ current less the sensed load current of the active rail, so the discharge is
 allowed to run longer as the load grows. A volt-second return detector on the
 Kelvin taps of LX and Y also ends the discharge once the inductor current is back at
 its value at the start of the period, or at zero, so that a heavy rail does not hand a
-large current to a light one and a slot does not end with reverse current (at ss_cold
-some light slots still do, see Known limits). We follow
+large current to a light one and a slot does not end with reverse current (on the model
+the light slots at 10/10 mA and ss_cold still end up to 1.6 mA reverse, see Model). We follow
 "4.15 W SIDO Buck Converter with Low Cross Regulation Using Adaptive PCCM Control"
 (Lee, Wang, Wang), Sections II-A to II-C, for the timer and the two current sensors.
 
@@ -83,103 +83,111 @@ AVIN, both added when the simulator stopped on a bond-wire event
 
 All converter figures come from the schematic with the drawn timer's extracted
 netlist in place (merged by `layout/reduce.py`), from the sign-off run
-`signoff run signoff/cendual.toml` of `.ci/run` on a clean clone of commit 5a3a524, at
-the corner named. Later commits change only the documents, the plot and the reasons in
-`signoff/pending`. Model figures come from the model bench of the same run, on that
-corner's block simulations. Thirteen of the fourteen converter runs finished their
-25 us; the full run at ss_cold and 3.3 V stopped at its first trip (below).
+`signoff run signoff/cendual.toml` of `.ci/run` on a clean clone of commit f10658e, at
+the corner named. That run met every row and failed only because `signoff/pending` still
+held the 3.3 V efficiency row that it met; the next commit took the row out and changed
+nothing that a bench reads. Model figures come from the model bench of the same run, on
+that corner's block simulations. All fourteen converter runs finished their 25 us.
 `signoff/pending` lists every row that is not met, with its reason. The efficiency row
 is taken at 3.3 V at every corner, and the freewheel row at the corner's own supply.
 
 | Row | Limit | tt | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 105 C) |
 |---|---|---|---|---|
-| Cross regulation of VO2 over the VO1 step (step_core.xreg_mv_per_ma) | 0.5 mV/mA max | 0.039 | 0.206 | 0.199 |
-| Undershoot of VO1 (step_core.undershoot_mv) | 60 mV max | 38.2 | 40.7 | 42.6 |
-| Regulation after the VO1 step (step_core.reg_err_pct) | 3% max | 1.31 | 1.11 | 1.61 |
-| Cross regulation of VO1 over the VO2 step (step_io.xreg_mv_per_ma) | 0.5 mV/mA max | 0.051 | 0.194 | 0.105 |
-| Regulation after the VO2 step (step_io.reg_err_pct) | 3% max | 0.95 | 0.77 | 1.28 |
-| VO1 at 30/30 mA (dc.vo1_v) | 1.164 to 1.236 V | 1.1988 | 1.1993 | 1.1987 |
-| VO2 at 30/30 mA (dc.vo2_v) | 1.746 to 1.854 V | 1.7987 | 1.7994 | 1.7978 |
-| Control current from AVIN (dc.ictrl_ma) | 0.8 mA max at tt | 0.520 | 0.442 | 0.648 |
-| Efficiency at 60/60 mA and 3.3 V (full.eff_pct) | 75% min | 87.5 | **no figure** | 85.8 |
-| Freewheel share at 60/60 mA (full.fw_pct) | 8% max | 0.90 | 0.83 | 1.32 |
+| Cross regulation of VO2 over the VO1 step (step_core.xreg_mv_per_ma) | 0.5 mV/mA max | 0.036 | 0.085 | 0.166 |
+| Undershoot of VO1 (step_core.undershoot_mv) | 60 mV max | 34.2 | 31.7 | 38.6 |
+| Regulation after the VO1 step (step_core.reg_err_pct) | 3% max | 1.71 | 1.52 | 1.90 |
+| Cross regulation of VO1 over the VO2 step (step_io.xreg_mv_per_ma) | 0.5 mV/mA max | 0.081 | 0.155 | 0.097 |
+| Regulation after the VO2 step (step_io.reg_err_pct) | 3% max | 1.25 | 1.02 | 1.53 |
+| VO1 at 30/30 mA (dc.vo1_v) | 1.164 to 1.236 V | 1.2001 | 1.2007 | 1.1997 |
+| VO2 at 30/30 mA (dc.vo2_v) | 1.746 to 1.854 V | 1.7999 | 1.8012 | 1.7986 |
+| Control current from AVIN (dc.ictrl_ma) | 0.8 mA max at tt | 0.520 | | |
+| Efficiency at 60/60 mA and 3.3 V (full.eff_pct) | 75% min | 89.0 | 89.0 | 87.6 |
+| Freewheel share at 60/60 mA (full.fw_pct) | 8% max | 0.30 | 0.92 | 1.27 |
 | Sense gain error after trim, 10 seeds (sense.gain_err_pct) | 3% max | 0.57 | 1.09 | 0.45 |
 | Least phase margin of the amplifiers' own loops (stab.pm_min_deg) | 45 deg min | 53.8 | 50.5 | 50.7 |
 | Least phase margin of the regulation loops (model.pm_min_deg, model) | 45 deg min | 56.6 | 52.0 | 50.2 |
 | Start-up settling after AVIN reaches 2.9 V (startup.t_settle_us) | 20 us max | 9.06 | 12.18 | 5.03 |
-| Model against transistors, rail DC at 30/30 mA (dc.model_diff_mv) | 10 mV max | 1.27 | 0.74 | 2.19 |
+| Model against transistors, rail DC at 30/30 mA (dc.model_diff_mv) | 10 mV max | 0.15 | 1.21 | 1.34 |
 | Sequencer bench failures, RTL and netlist (logic.failures) | 0 | 0 | | |
 | Routed sequencer, setup and hold slack at slow and fast with 5% derate (flow) | 0 ns min | 0.789 and 0.178 | | |
 | Routed sequencer, routing and DRC violations (flow.violations) | 0 | 0 | | |
 | Cross regulation, worse rail (model.xreg_mv_per_ma, model, stretch) | 0.15 mV/mA | 0.084 | 0.126 | 0.080 |
-| Efficiency at 60/60 mA, tt (full.eff_pct, stretch) | 85% | 87.5 | | |
+| Efficiency at 60/60 mA, tt (full.eff_pct, stretch) | 85% | 89.0 | | |
 | Sense gain at code 16, untrimmed, 10 seeds (sense.gain_err_untrimmed_pct) | reported | -1.4 to +1.9 | +9.4 to +12.3 | -11.7 to -7.9 |
-| Load-sense gain error, worst of 10 and 60 mA, 10 seeds (lsense_mismatch.ls_err_pct, stretch) | reported | 2.1 to 38.0 | | |
+| Load-sense gain error, worst of 10 and 60 mA, 10 seeds (lsense_mismatch.ls_err_pct, stretch) | reported | 2.1 to 38.0 | 14.3 to 34.6 | 3.5 to 58.1 |
 
-The efficiency at 3.3 V has no figure at ss_cold (bold): that run stops with "timestep
-too small" at 0.331 us, in the LX catch diode, as the first CHARGE of the run trips at
-147 mA. The bench start drives both V_C to about 1 V within the first 0.1 us, so that
-CHARGE runs 230 ns. The same deck runs past that instant with the 10 uA zero stage of
-the corners landing, with AVIN and PVIN preset at the supply, or with the amplifiers'
-first-stage node preset, so the stop sits on a numerically marginal first trip after
-the bench start, which is not mended yet (`signoff/pending`). At the corner's own 3.0 V
-the same corner reads 88.3%. The logic and flow rows have no process corner; the flow
-times its own slow and fast corners. The 13 markers of the kit's whole-chip density
-rules on the routed sequencer are printed apart as flow.density_markers and listed in
-`signoff/pending`. The sign-off run takes the load-sense mismatch row at tt only; at
-ss_cold and ff_hot the same bench, run with `signoff sim ... lsense_mismatch --corner
-ss_cold,ff_hot --samples 10` on the same commit (schematic), reaches 34.6% and 58.1% at
-10 mA, and +11.9% at 60 mA at ff_hot.
+The efficiency at ss_cold and ff_hot is taken on their own 3.3 V runs (efficiency_3v3);
+at their own supplies the full runs read 89.1% (3.0 V) and 86.5% (3.6 V), and the control
+current there is 0.442 and 0.648 mA (dc). The 3.3 V run at ss_cold, which had stopped at
+its first trip in the run before, finishes now that the bench holds the amplifiers'
+reference filters while the bias starts (below). The logic and flow rows have no process
+corner; the flow times its own slow and fast corners. The 13 markers of the kit's
+whole-chip density rules on the routed sequencer are printed apart as
+flow.density_markers and listed in `signoff/pending`. The load-sense mismatch row now
+runs its ten seeds at every corner: the largest error over the thirty runs is 58.1%, at
+10 mA, where the sensed drop is 2.5 mV; at 60 mA it reaches +11.9% on the 1.8 V rail at
+ff_hot (seed 5) and -7.7% on the 1.2 V rail at ss_cold.
 
-Against the run before (commit 19fb11b) the loops now cross over at 30 to 56 kHz with
-50 to 61 degrees instead of 56 to 85 kHz with 20 to 36, so the cross regulation is lower
-(0.04 to 0.21 mV/mA against 0.10 to 0.38) and the undershoot and the rail error after the
-step are higher (38 to 43 mV against 31 to 44, 0.8 to 1.6% against 0.1 to 0.6%), and
-the efficiency at 60/60 mA is 0.9 to 2.0 points lower.
+Against the run before (commit 5a3a524) the circuit is the same. The benches now start
+closer to their working point: the board holds each amplifier's filtered reference at
+VREF until the bias has started (60 to 80 ns), and each V_C starts at the model's steady
+state for the bench's starting loads at the typical corner and 3.3 V (`make presets`),
+instead of 0.70 and 0.75 V (0.85 and 0.90 V for full). Cross regulation at ss_cold falls
+from 0.206 and 0.194 to 0.085 and 0.155 mV/mA, because the old start had overfed both
+rails there and the step came while the loops were still recovering. At tt the full
+run's efficiency is 89.0% against 87.5%, and its freewheel share 0.30% against 0.90%.
 
 The freewheel level (the inductor current at the clock edges) and the rails over the
 2 us before the step, from the same run:
 
 | Figure | Aim | step_core tt / ss_cold / ff_hot | step_io tt / ss_cold / ff_hot |
 |---|---|---|---|
-| Least level after 2 us (level_min_ma) | 0 mA min | 7.8 / 4.6 / 15.4 | 12.5 / **-0.8** / 15.2 |
-| Level slope, 8 to 10 us (level_slope_ma_per_us) | +-5 mA/us | 1.6 / 0.0 / 0.0 | -4.3 / 2.3 / 3.0 |
-| VO1 slope, 8 to 10 us (vo1_slope_mv_per_us) | +-0.5 mV/us | -0.21 / **-1.32** / 0.11 | -0.18 / **-1.82** / 0.17 |
-| VO2 slope, 8 to 10 us (vo2_slope_mv_per_us) | +-0.5 mV/us | -0.14 / **-3.02** / 0.01 | -0.21 / **-1.83** / 0.37 |
-| Least V_C after 2 us (vc_min_v) | 0.3 V min | 0.52 / 0.42 / 0.59 | 0.55 / 0.36 / 0.64 |
+| Least level after 2 us (level_min_ma) | 0 mA min | 11.9 / 18.3 / 8.3 | 17.4 / 17.3 / 6.2 |
+| Level slope, 8 to 10 us (level_slope_ma_per_us) | +-5 mA/us | -0.98 / 0.32 / 0.87 | **-5.65** / -0.49 / 1.80 |
+| VO1 slope, 8 to 10 us (vo1_slope_mv_per_us) | +-0.5 mV/us | 0.12 / 0.15 / -0.07 | 0.05 / -0.05 / **0.52** |
+| VO2 slope, 8 to 10 us (vo2_slope_mv_per_us) | +-0.5 mV/us | 0.33 / 0.04 / **0.67** | 0.10 / 0.03 / 0.00 |
+| Least V_C after 2 us (vc_min_v) | 0.3 V min | 0.53 / 0.52 / 0.53 | 0.55 / 0.54 / 0.54 |
 
-At tt and ff_hot the level and both rails have settled before the steps. At ss_cold the
-bench start still overfeeds both rails (V_C rises to about 1 V in the first microsecond
-from its 0.7 V preset while the bias and the amplifiers come up), and the 40 kHz loops are
-still bringing them back at 8 to 10 us (`freewheel_level` in `signoff/pending`).
+At ss_cold, where the run before missed five of these figures, every one is met now: the
+old start had overfed both rails there. Three figures miss (bold), each from the bench's
+start rather than the regulated state (`doc/failures.rst`, `freewheel_level` in
+`signoff/pending`). At tt, step_io's level rises by 20 mA at 6 to 7 us, as the drawn
+timer's reference loop, which starts from zero, comes in, and falls back at 5.65 mA/us
+over 8 to 10 us. At ff_hot the supply's step at time zero lifts each amplifier's
+compensation network by about 0.2 V, the amplifier pulls V_C1 to its low clamp for
+0.1 us while its bias starts, and the 30 to 39 kHz loops there are still bringing the
+rails back (0.52 and 0.67 mV/us).
 
 `make preset-spread` reran both step benches at ss_cold from two other presets, on the
-committed circuit of the sign-off run (schematic): VC1 and VC2 preset at 1.2 and 1.8 V
-instead of above the sense drop, and the inductor preset at 60 mA instead of zero.
+committed circuit and benches of the sign-off run (development runs of commit f10658e,
+schematic): VC1 and VC2 preset at 1.2 and 1.8 V instead of above the sense drop, and the
+inductor preset at 60 mA instead of zero.
 
 | Preset | step_core xreg (mV/mA) | step_io xreg (mV/mA) | level_min_ma (core / io) | vc_min_v (core / io) |
 |---|---|---|---|---|
-| bench (sign-off run) | 0.2061 | 0.1936 | 4.57 / -0.84 | 0.416 / 0.355 |
-| VC at the rails | 0.2186 | 0.2019 | 4.58 / -0.35 | 0.434 / 0.359 |
-| inductor at 60 mA | 0.2063 | 0.1942 | 4.59 / -0.95 | 0.416 / 0.355 |
+| bench (sign-off run) | 0.0849 | 0.1547 | 18.31 / 17.29 | 0.518 / 0.540 |
+| VC at the rails | 0.1040 | 0.1668 | 17.10 / 16.25 | 0.528 / 0.555 |
+| inductor at 60 mA | 0.0843 | 0.1580 | 18.22 / 17.34 | 0.518 / 0.537 |
 
-The cross-regulation figures spread by 0.0125 and 0.0083 mV/mA, 2.5% and 1.7% of the
-row's 0.5 mV/mA (the corners landing spread by 0.135, 27%).
+The cross-regulation figures spread by 0.0197 and 0.0121 mV/mA, 3.9% and 2.4% of the
+row's 0.5 mV/mA (0.0125 and 0.0083 with the old start, 0.135 in the corners landing).
+Every level figure of the two other presets is met at ss_cold too (level slopes -1.02 to
++0.41 mA/us, rails -0.20 to +0.36 mV/us before the step).
 
 `doc/step_core_tt.png` shows both rails and both V_C in the step_core run at tt of
-that sign-off run.
+the sign-off run of f10658e.
 
 The step and full benches also print the rail slopes over the last 4 us, the least
 V_C of each channel, the inductor current at each slot's start and end, the shortest
 CHARGE, the CHARGE pulses against the clock edges, the extremes of Y and LX and the
 peak drain-source and gate-drain voltage of each switch.
 
-All 96 clock edges gave one CHARGE in every run that finished. The catch arrays hold Y
-at most 2.37 V (full at ss_cold) and LX at least -0.59 V. MP sees up to 3.96 V drain to
-source at tt and 4.25 V at ff_hot for a few ns when LX falls below ground in the dead
-time after MP opens, and its gate-drain voltage reaches 4.20 V at ff_hot (R8). MB's
-gate-drain voltage reaches 3.98 V at ff_hot, from gb above PVIN while Y sits at its
-catch. Every other switch stays at or below the input.
+All 96 clock edges gave one CHARGE in every run. The catch arrays hold Y at most 2.34 V
+(full at ss_cold) and LX at least -0.55 V. MP sees up to 3.98 V drain to source at tt and
+4.27 V at ff_hot for a few ns when LX falls below ground in the dead time after MP opens,
+and its gate-drain voltage reaches 4.22 V at ff_hot (R8). MB's gate-drain voltage reaches
+4.02 V at ff_hot, from gb above PVIN while Y sits at its catch. Every other switch stays
+at or below the input.
 
 ### Timer, drawn and extracted
 
@@ -221,7 +229,7 @@ reference to within 5% of its final current.
 | isense at 300 mA | 62.9 deg at 96 MHz | 58.5 deg at 116 MHz | 66.1 deg at 78 MHz |
 | lsense, I/O rail, 60 mA | 53.8 deg at 6.6 MHz | 50.5 deg at 7.3 MHz | 58.1 deg at 5.6 MHz |
 | Timer I_REF loop | 70.3 deg at 95 kHz | 81.1 deg at 45 kHz | 50.8 deg at 189 kHz |
-| Start-up, 1 us and 100 us ramps | 9.08 and 0 us | 12.24 and 0 us | 5.05 and 1.60 us |
+| Start-up, 1 us and 100 us ramps | 9.06 and 0 us | 12.18 and 0 us | 5.03 and 1.60 us |
 
 The figures come from the sign-off run above. The least margin is the I/O lsense loop
 at 60 mA at tt and ss_cold and the timer's reference loop at ff_hot, whose integrating
@@ -315,15 +323,36 @@ reference loop settles. The freewheel level's law needs the per-slot error below
 and 3.6 V on each corner's block simulations, from level presets of 0 and 150 mA with
 V_C at its steady value and from V_C presets 0.2 V off, and prints the settling time, the
 least level and the least V_C, with the freewheel at 60/60 mA, 3.6 V and the load-sense
-gain 10% and 11.9% high (1.2%, against the 8% row). On the parameters that the model
-bench of the sign-off run wrote (model, run again with `model/level.py --params`), with
-the exact return the level
-comes within 5 mA (or a tenth) of its steady value within 5 us of a level preset at 22,
-17 and 25 of the 27 pairs and supplies at tt, ss_cold and ff_hot, and within 7.0 us at
-all of them. From a V_C preset 0.2 V off the 40 kHz loops take 13 us or more to come
-within 10 mV, and most pairs are not there by the end of the 25 us run. At 10/10 mA at
-ss_cold the level falls to -4.1 mA, because the floor on the I/O slot fires 1.1 ns late
-there and the Y dead time follows it.
+gain 10% and 11.9% high (1.2%, against the 8% row). `--set NAME=VALUE` runs it with a
+parameter replaced, which is how a candidate law is judged on the same block
+simulations. The dead times now stop a falling current at zero on the catch diodes, and
+send a reverse current onto the diodes to PVIN and ground, where it decays to zero: the
+model had driven it through the catches backwards, and at 10/10 mA and ss_cold the level
+had sat at -3.8 mA for that reason.
+
+On the parameters that the model bench of the sign-off run wrote (model, run again with
+`model/level.py --params`):
+
+| Law (model) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Exact return (the circuit): pairs and supplies that settle within 5 us, never below zero, V_C at least 0.4 V | 22 of 27 | 17 of 27 | 25 of 27 |
+| MF at 2.0 Ohm (`--set r_mf=2.0`) | 27 of 27 | 22 of 27 | 27 of 27 |
+
+With the exact return the misses are settling times of 5.25 to 7.0 us at 30/10, 30/30 and
+60/60 mA (and 10/30 mA at ff_hot), and at ss_cold a least level of -1.6 mA at 10/10 mA.
+The level of a returned slot only falls by the freewheel's loss, R/L over each FREEWHEEL,
+so a larger freewheel resistance is a leak in proportion to the level itself, with no
+measurement and no floor needed: MF at 2.0 Ohm instead of 0.46 settles every pair at tt
+and ff_hot, and leaves at ss_cold only 10/10 mA at each supply (least level -1.5 to
+-0.5 mA, from the I/O slot's return 2.6 ns and floor 1.1 ns late there) and the listed
+pair 10/60 mA at 3.3 and 3.6 V, where V_C1 falls to 0.27 and 0.01 V (pulse skipping). It
+costs at most 0.15 points of modelled efficiency (60/60, 30/30 and 10/10 mA), and the
+freewheel at 60/60 mA, 3.6 V and the load-sense gain 10% high stays at 1.22 to 1.23%. It is the law chosen on the model for the
+circuit; the circuit does not carry it yet (`signoff/pending`). From a V_C preset 0.2 V off
+the 40 kHz loops take 13 us or more to come within 10 mV under either law, so the
+converter benches start V_C at the model's steady state for their loads (`make presets`,
+typical corner at 3.3 V); at ss_cold and ff_hot those presets are 0.03 to 0.07 V off the
+corner's own steady value.
 
 Records that CI cannot afford come from the model on the block simulations of each corner
 (`make model-records`): the load plane from 10/10 to 60/60 mA at 3.3 V with the rails,
@@ -394,27 +423,29 @@ has the comparison and the figures of both settings). The sense bench runs with
   pedestal (53), the timer (52) and the return detector with its zero-current stage
   (43) keep it over.
 - Time points and CPU of the converter runs, from ngspice's own counts (points, and
-  the transient analysis time as CPU) in the sign-off run of 5a3a524 on this host
+  the transient analysis time as CPU) in the sign-off run of f10658e on this host
   (eight cores, up to eight runs at once), where `.ci/run` on a clean clone with an
-  empty HOME took 74.0 minutes of wall time:
+  empty HOME took 108.9 minutes of wall time:
 
   | Bench | Corner | CPU (s) | Accepted points | Rejected points |
   |---|---|---|---|---|
-  | step_core | tt / ss_cold / ff_hot | 1862 / 1833 / 1945 | 60,090 / 62,285 / 62,296 | 24,793 / 26,025 / 25,626 |
-  | step_io | tt / ss_cold / ff_hot | 1846 / 2055 / 1859 | 61,688 / 61,756 / 63,088 | 25,581 / 25,596 / 26,290 |
-  | dc | tt / ss_cold / ff_hot | 2104 / 2021 / 1821 | 64,681 / 64,836 / 65,452 | 26,922 / 27,201 / 27,226 |
-  | full | tt / ss_cold / ff_hot | 1875 / 1769 / 1677 | 57,387 / 57,605 / 57,985 | 23,257 / 23,545 / 23,219 |
-  | full at 3.3 V | ss_cold / ff_hot | 34 (stopped at 0.33 us) / 1764 | 468 / 55,145 | 175 / 22,156 |
+  | step_core | tt / ss_cold / ff_hot | 2873 / 2863 / 2875 | 59,807 / 59,890 / 61,428 | 24,565 / 24,768 / 25,181 |
+  | step_io | tt / ss_cold / ff_hot | 2921 / 2882 / 2911 | 61,967 / 59,960 / 62,595 | 25,736 / 24,794 / 25,915 |
+  | dc | tt / ss_cold / ff_hot | 3010 / 2924 / 2652 | 65,330 / 61,290 / 65,299 | 27,391 / 25,207 / 27,229 |
+  | full | tt / ss_cold / ff_hot | 1920 / 2322 / 2183 | 54,889 / 56,441 / 58,219 | 22,107 / 22,874 / 23,434 |
+  | full at 3.3 V | ss_cold / ff_hot | 2194 / 1926 | 57,957 / 54,886 | 23,366 / 22,014 |
 
-  Each finished run takes 77,301 to 92,678 points against the 40,000 of the budget. The
-  thirteen finished converter runs took 407 CPU-minutes, and the model's block
-  simulations (with the four CHARGE-path runs) 125 to 233 s a corner in the model and dc
-  benches. CI does not fit 120 minutes on a two-core machine (`signoff/pending`). A
-  switching event (clock edge, trip, end of DISCHARGE) costs about 200 accepted points
-  at 10 to 60 ps, six of them a 500 ns pair of slots, against about 80 points for the
-  rest of the pair, and each point about 3.8 iterations. The load of the PSP models
-  takes about 83% of a run. KLU, a looser chgtol or reltol and `xtrtol=1` each stopped
-  converter runs (`doc/failures.rst`).
+  Each run takes 76,900 to 92,721 points against the 40,000 of the budget, about as many
+  as in the run before (77,301 to 92,678), but the same host gave each point about 40%
+  more CPU that day: the fourteen converter runs took 608 CPU-minutes (407 for thirteen
+  the day before), each step run about 48 minutes against its 60-minute time-out, and the
+  whole `.ci/run` 108.9 minutes of CI's 120 (`signoff/pending`). The model's block
+  simulations (with the four CHARGE-path runs) add a few minutes a corner in the model
+  and dc benches. A switching event (clock edge, trip, end of DISCHARGE) costs about 200
+  accepted points at 10 to 60 ps, six of them a 500 ns pair of slots, against about 80
+  points for the rest of the pair, and each point about 3.8 iterations. The load of the
+  PSP models takes about 83% of a run. KLU, a looser chgtol or reltol and `xtrtol=1`
+  each stopped converter runs (`doc/failures.rst`).
 - AVIN current at 30/30 mA: 0.520 mA at tt (dc), against the 0.8 mA limit; 0.442 mA at
   ss_cold and 0.648 mA at ff_hot. The zero stage of the return detector draws 20 uA more
   than before.
@@ -425,12 +456,13 @@ has the comparison and the figures of both settings). The sense bench runs with
   Every transient here starts with the rails preset.
 - The dead-time excursions of LX stress MP up to 4.33 V drain to source for a few ns
   at ff_hot (R8).
-- The freewheel level has no law of its own; the return is exact. With the 40 kHz
-  loops and the mended floor it holds at tt and ff_hot, but the bench start overfeeds
-  both rails at ss_cold, so there the rails still drift before the step and the level
-  touches zero (`doc/failures.rst`, `signoff/pending`). A 10% leaky return, which
-  needs no measurement of the level, ran away below zero once V_C fell under the
-  comparator's floor, and was taken back.
+- The freewheel level has no law of its own in the circuit; the return is exact. In
+  the step benches it meets every level figure at ss_cold now, but the bench's start
+  still moves the level at tt (the drawn timer's reference loop comes in at 6 to 7 us)
+  and the rails at ff_hot (the supply's step kicks the compensation networks at time
+  zero) over the 2 us before the step (`doc/failures.rst`, `signoff/pending`). The law
+  chosen on the model, MF at 2.0 Ohm, is not in the circuit yet. A 10% leaky return ran
+  away below zero once V_C fell under the comparator's floor, and was taken back.
 - The converter runs finish, but they stand close to "timestep too small": with the
   timer as a schematic, or with KLU, dc or step_core at tt stopped, and the timer with
   a 12 uA dummy stopped step_core at ff_hot (`doc/failures.rst`).
@@ -446,12 +478,10 @@ has the comparison and the figures of both settings). The sense bench runs with
   (model bench), and later when the crossing comes sooner than 25 ns after CHARGE.
 - t_D at the 60 mA sense current on the bias cell is 286.7 ns at ff_hot, longer than
   the period, so only the return or the clock ends a 60 mA slot there (model bench).
-- The full run at ss_cold and 3.3 V stops with "timestep too small" at its first trip,
-  0.33 us into the run, in the LX catch diode, so the efficiency at 3.3 V there has no
-  figure (`signoff/pending`).
 - The model reproduces returned and clock-ended slots within 3 mA but not the floor's
   timing soon after CHARGE or slots that start with reverse current, and it reads the
-  1.2 V rail's type-II network for both rails.
+  1.2 V rail's type-II network for both rails. The converter benches start every corner
+  from the typical corner's steady V_C, 0.03 to 0.07 V off at ss_cold and ff_hot.
 - The load-sense gain at 60 mA reaches +11.9% on one of ten mismatch seeds at ff_hot,
   beyond the plan's 10% (the lsense_mismatch bench).
 - The sense-gain trim step from code 16 to 17 is 1.16 to 1.28% over the three corners
@@ -473,6 +503,7 @@ On a fresh machine (after `.ci/run`, or `pip install pytest numpy matplotlib` fo
     make model          # the margin table on the model's own values, then the level's
                         # settling table on each corner's block simulations
     make preset-spread  # step_core and step_io at ss_cold from two other presets
+    make presets        # the benches' starting V_C: the model's steady state at their loads
     make model-records  # the model on each corner's block simulations: load plane, line
                         # and long load steps, doc/efficiency_model.png, doc/timer_law.png
     make model-slots WAVES=.../waves.txt CORNER=ss_cold   # the model slot by slot against a run
