@@ -85,8 +85,9 @@ All converter figures come from the schematic with the drawn timer's extracted
 netlist in place (merged by `layout/reduce.py`), from the sign-off run
 `signoff run signoff/cendual.toml` of `.ci/run` on a clean clone of commit f10658e, at
 the corner named. That run met every row and failed only because `signoff/pending` still
-held the 3.3 V efficiency row that it met; the next commit took the row out and changed
-nothing that a bench reads. Model figures come from the model bench of the same run, on
+held the 3.3 V efficiency row that it met; the next commit, 6cafe48, took the row out and
+changed nothing that a bench reads, and its `.ci/run` on a clean clone repeated every
+figure to the last digit and ended SIGNOFF PASS for cendual and the timer. Model figures come from the model bench of the same run, on
 that corner's block simulations. All fourteen converter runs finished their 25 us.
 `signoff/pending` lists every row that is not met, with its reason. The efficiency row
 is taken at 3.3 V at every corner, and the freewheel row at the corner's own supply.
@@ -423,23 +424,24 @@ has the comparison and the figures of both settings). The sense bench runs with
   pedestal (53), the timer (52) and the return detector with its zero-current stage
   (43) keep it over.
 - Time points and CPU of the converter runs, from ngspice's own counts (points, and
-  the transient analysis time as CPU) in the sign-off run of f10658e on this host
-  (eight cores, up to eight runs at once), where `.ci/run` on a clean clone with an
-  empty HOME took 108.9 minutes of wall time:
+  the transient analysis time as CPU) in the run of `.ci/run` on a clean clone of
+  6cafe48 with an empty HOME on this host (eight cores, up to eight runs at once), which
+  ended SIGNOFF PASS for both the timer and cendual in 78.5 minutes of wall time:
 
   | Bench | Corner | CPU (s) | Accepted points | Rejected points |
   |---|---|---|---|---|
-  | step_core | tt / ss_cold / ff_hot | 2873 / 2863 / 2875 | 59,807 / 59,890 / 61,428 | 24,565 / 24,768 / 25,181 |
-  | step_io | tt / ss_cold / ff_hot | 2921 / 2882 / 2911 | 61,967 / 59,960 / 62,595 | 25,736 / 24,794 / 25,915 |
-  | dc | tt / ss_cold / ff_hot | 3010 / 2924 / 2652 | 65,330 / 61,290 / 65,299 | 27,391 / 25,207 / 27,229 |
-  | full | tt / ss_cold / ff_hot | 1920 / 2322 / 2183 | 54,889 / 56,441 / 58,219 | 22,107 / 22,874 / 23,434 |
-  | full at 3.3 V | ss_cold / ff_hot | 2194 / 1926 | 57,957 / 54,886 | 23,366 / 22,014 |
+  | step_core | tt / ss_cold / ff_hot | 1791 / 1892 / 1831 | 59,807 / 59,890 / 61,428 | 24,565 / 24,768 / 25,181 |
+  | step_io | tt / ss_cold / ff_hot | 1871 / 1833 / 1914 | 61,967 / 59,960 / 62,595 | 25,736 / 24,794 / 25,915 |
+  | dc | tt / ss_cold / ff_hot | 1944 / 1980 / 2029 | 65,330 / 61,290 / 65,299 | 27,391 / 25,207 / 27,229 |
+  | full | tt / ss_cold / ff_hot | 1698 / 1861 / 1755 | 54,889 / 56,441 / 58,219 | 22,107 / 22,874 / 23,434 |
+  | full at 3.3 V | ss_cold / ff_hot | 1917 / 1685 | 57,957 / 54,886 | 23,366 / 22,014 |
 
-  Each run takes 76,900 to 92,721 points against the 40,000 of the budget, about as many
-  as in the run before (77,301 to 92,678), but the same host gave each point about 40%
-  more CPU that day: the fourteen converter runs took 608 CPU-minutes (407 for thirteen
-  the day before), each step run about 48 minutes against its 60-minute time-out, and the
-  whole `.ci/run` 108.9 minutes of CI's 120 (`signoff/pending`). The model's block
+  Each run takes 76,900 to 92,721 points against the 40,000 of the budget. The fourteen
+  converter runs took 433 CPU-minutes. The same commit's figures and points came out of
+  the run of f10658e to the last digit, but that run took 608 CPU-minutes and 108.9
+  minutes of wall time on the same host earlier the same day, with each step run about
+  48 minutes against its 60-minute time-out: the CPU a point costs moves by 40% with the
+  host's state, which is why the budget is a count (`signoff/pending`). The model's block
   simulations (with the four CHARGE-path runs) add a few minutes a corner in the model
   and dc benches. A switching event (clock edge, trip, end of DISCHARGE) costs about 200
   accepted points at 10 to 60 ps, six of them a 500 ns pair of slots, against about 80
