@@ -534,6 +534,6 @@ Freewheel level
   and nz as well, released with the references at 60 to 80 ns, did not help: V_C1 still
   fell to 0.23 V at 100 ns, since the amplifiers' second stage starts from a preset
   (d2 at 0.81 V) that suits tt but not ff_hot (0.72 V there). At tt, step_io's level rose
-  by 20 mA at 6 to 7 us and fell back at 5.65 mA/us over 8 to 10 us, as the drawn timer's
-  reference loop, which starts from zero, came in. Both are the bench's start, not the
+  by 20 mA at 6 to 7 us and fell back at 5.65 mA/us over 8 to 10 us; the likely cause is
+  the drawn timer's reference loop, which starts from zero, but no run has probed it yet. Both are the bench's start, not the
   regulated state; they stay in ``freewheel_level``.

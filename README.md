@@ -152,9 +152,9 @@ The freewheel level (the inductor current at the clock edges) and the rails over
 At ss_cold, where the run before missed five of these figures, every one is met now: the
 old start had overfed both rails there. Three figures miss (bold), each from the bench's
 start rather than the regulated state (`doc/failures.rst`, `freewheel_level` in
-`signoff/pending`). At tt, step_io's level rises by 20 mA at 6 to 7 us, as the drawn
-timer's reference loop, which starts from zero, comes in, and falls back at 5.65 mA/us
-over 8 to 10 us. At ff_hot the supply's step at time zero lifts each amplifier's
+`signoff/pending`). At tt, step_io's level rises by 20 mA at 6 to 7 us and falls back at
+5.65 mA/us over 8 to 10 us, likely as the drawn timer's reference loop, which starts from
+zero, comes in (not probed yet). At ff_hot the supply's step at time zero lifts each amplifier's
 compensation network by about 0.2 V, the amplifier pulls V_C1 to its low clamp for
 0.1 us while its bias starts, and the 30 to 39 kHz loops there are still bringing the
 rails back (0.52 and 0.67 mV/us).
@@ -460,7 +460,7 @@ has the comparison and the figures of both settings). The sense bench runs with
   at ff_hot (R8).
 - The freewheel level has no law of its own in the circuit; the return is exact. In
   the step benches it meets every level figure at ss_cold now, but the bench's start
-  still moves the level at tt (the drawn timer's reference loop comes in at 6 to 7 us)
+  still moves the level at tt (at 6 to 7 us, likely the drawn timer's reference loop)
   and the rails at ff_hot (the supply's step kicks the compensation networks at time
   zero) over the 2 us before the step (`doc/failures.rst`, `signoff/pending`). The law
   chosen on the model, MF at 2.0 Ohm, is not in the circuit yet. A 10% leaky return ran
