@@ -3,6 +3,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 from bench import corner_params  # noqa: E402
@@ -12,6 +14,10 @@ from slots import compare, transistor_slots  # noqa: E402
 from waves import WaveError, dc_figures, read_waves  # noqa: E402
 
 LOAD = 30e-3
+TOP = "cells/cendual.spice"
+# isense is the only cell that draws control current from PVIN; its sense FET takes its share
+# of MP's current from the Kelvin tap pvin_k. The drivers and the PVIN level shifters are gate drive.
+PROBES = {1: ("pvin", "vmis_pvin"), 5: ("pvin_k", "vmis_k")}
 # ngspice's rusage lines, by the figure names printed for them
 RUN_COUNTS = {"Accepted timepoints": "accepted_points", "Rejected timepoints": "rejected_points",
               "Transient iterations": "iterations", "Transient analysis time": "tran_cpu_s"}
@@ -30,13 +36,39 @@ def run_counts(log):
     return found
 
 
+def probed_top(text):
+    """The top level with the isense cell's two PVIN ports behind 0 V ammeters."""
+    lines = text.splitlines()
+    found = [k for k, line in enumerate(lines) if line.split()[:1] == ["xisense"]]
+    if len(found) != 1:
+        raise SimulationError(f"{TOP}: {len(found)} xisense instances, expected one")
+    row = found[0]
+    words = lines[row].split()
+    meters = []
+    for position, (net, meter) in PROBES.items():
+        if len(words) <= position or words[position] != net:
+            raise SimulationError(f"{TOP}: xisense port {position} is not {net}: {lines[row]}")
+        words[position] = f"{net}_is"
+        meters.append(f"{meter} {net} {net}_is 0")
+    lines[row:row + 1] = [" ".join(words)] + meters
+    return "\n".join(lines) + "\n"
+
+
 def main():
     try:
         setup = Setup.from_environment()
+        top = setup.folder / "cendual_probed.spice"
+        top.write_text(probed_top((ROOT / TOP).read_text()))
         deck = (ROOT / "benches" / "dc.sp").read_text()
-        title, body = deck.split("\n", 1)
+        if deck.count(f".include {TOP}") != 1:
+            raise SimulationError(f"dc.sp: expected one .include {TOP}")
+        title, body = deck.replace(f".include {TOP}", f".include {top}").split("\n", 1)
         log = run(setup.folder / "dc.sp", deck_text(title.lstrip("* "), body, setup))
         waves = read_waves(setup.folder / "waves.txt")
+        isense = read_waves(setup.folder / "isense.txt")
+        if not np.array_equal(isense["time"], waves["time"]):
+            raise WaveError("isense.txt and waves.txt have different time points")
+        waves["i_isense"] = isense["i_isense"]
         result = dc_figures(waves)
         result.update(run_counts(log))
 

@@ -9,5 +9,13 @@ iload1 vo1 0 30m
 iload2 vo2 0 30m
 .include benches/preset.inc
 .tran 1n 25u 0 4n uic
+* isense's PVIN draws, through the ammeters that benches/dc.py puts into its copy of the top level
+.control
+save i(v.xdut.vmis_pvin) i(v.xdut.vmis_k)
+.endc
 .include benches/record.inc
+.control
+let i_isense = i(v.xdut.vmis_pvin) + i(v.xdut.vmis_k)
+wrdata isense.txt i_isense
+.endc
 .end

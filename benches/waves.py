@@ -2,7 +2,7 @@
 """Figures of the converter benches from the waveforms that each deck writes.
 
 Usage: python3 benches/waves.py BENCH [DATAFILE]
-BENCH is step_core, step_io, full or dc. DATAFILE defaults to waves.txt in $SIGNOFF_DIR
+BENCH is step_core, step_io or full. DATAFILE defaults to waves.txt in $SIGNOFF_DIR
 (or the current folder). Every figure is printed as "name = value".
 """
 import os
@@ -287,19 +287,22 @@ def full_figures(waves):
 
 
 def dc_figures(waves):
+    """Rails and control current at 30/30 mA. The control current is the AVIN pin plus the
+    isense cell's PVIN draws (i_isense, which benches/dc.py adds from its ammeters)."""
     time = waves["time"]
     end = time[-1]
     span = (end - 5e-6, end)
     return {
         "vo1_v": mean(time, waves["vo1"], *span),
         "vo2_v": mean(time, waves["vo2"], *span),
-        "ictrl_ma": mean(time, waves["i_avin"], *span) * 1e3,
+        "ictrl_ma": mean(time, waves["i_avin"] + waves["i_isense"], *span) * 1e3,
+        "iavin_ma": mean(time, waves["i_avin"], *span) * 1e3,
     }
 
 
 BENCHES = {"step_core": lambda w: step_figures(w, "step_core"),
            "step_io": lambda w: step_figures(w, "step_io"),
-           "full": full_figures, "dc": dc_figures}
+           "full": full_figures}
 
 
 def main(argv):

@@ -131,11 +131,16 @@ def test_efficiency_and_freewheel():
 
 def test_dc_figures():
     data = base(vo1=1.21, vo2=1.79)
-    data["i_avin"] = 0.65e-3 * np.ones_like(TIME)
+    data["i_avin"] = 0.52e-3 * np.ones_like(TIME)
+    data["i_isense"] = np.where(TIME % 250e-9 < 100e-9, 0.25e-3, 0.05e-3)
     figures = waves.dc_figures(data)
     assert figures["vo1_v"] == pytest.approx(1.21)
     assert figures["vo2_v"] == pytest.approx(1.79)
-    assert figures["ictrl_ma"] == pytest.approx(0.65)
+    assert figures["iavin_ma"] == pytest.approx(0.52)
+    assert figures["ictrl_ma"] == pytest.approx(0.52 + 0.13, abs=2e-3)
+    del data["i_isense"]
+    with pytest.raises(KeyError):
+        waves.dc_figures(data)
 
 
 def test_reads_its_own_format(tmp_path):
