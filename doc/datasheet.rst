@@ -86,7 +86,7 @@ Operating conditions
    * - Junction temperature
      - -40 to 105
      - C
-   * - VDDL (from an always-on source at start-up)
+   * - VDDL (tied to VO1)
      - 1.2
      - V
    * - Load on each rail
@@ -296,8 +296,9 @@ With CLK stopped and with CLK running, the tester picked the same code (14, tt, 
 Limits
 ------
 
-- VDDL is tied to VO1, so a cold start needs VDDL from an always-on 1.2 V source. Every
-  transient here starts with the rails preset.
+- The converter has no soft start and no current limit. A start from discharged rails fails,
+  even with VDDL from an always-on 1.2 V source: the inductor current runs away and both
+  rails overshoot their 3% band. Every transient here starts with the rails preset.
 - The load pairs 60/10 and 10/60 mA settle in the model, but they ask the light rail for
   a CHARGE near the shortest one, so they stay outside the operating range until pulse
   skipping exists.

@@ -454,8 +454,9 @@ has the comparison and the figures of both settings). The sense bench runs with
 
 ## Known limits
 
-- VDDL is tied to VO1, so a cold start needs VDDL from an always-on 1.2 V source.
-  Every transient here starts with the rails preset.
+- The converter has no soft start and no current limit. A start from discharged rails fails,
+  even with VDDL from an always-on 1.2 V source: the inductor current runs away and both
+  rails overshoot their 3% band. Every transient here starts with the rails preset.
 - The dead-time excursions of LX stress MP up to 4.33 V drain to source for a few ns
   at ff_hot (R8).
 - The freewheel level has no law of its own in the circuit; the return is exact. In
