@@ -17,8 +17,13 @@ Vsel seld 0 pwl(0 0 100n 0 100.5n {vdd} 300n {vdd} 300.5n 0)
 Rsel seld sel_a 1k
 
 * SENSE VOLTAGE
-* Steps from 100 mV under the selected V_C to 20 mV over it, once in each slot.
-Vvs vsd 0 pwl(0 0.5 50n 0.5 50.5n 0.62 80n 0.62 80.5n 0.5 200n 0.5 200.1n 1.1 250n 1.1 250.5n 1.22 280n 1.22 280.5n 1.1 400n 1.1 400.1n 0.5 450n 0.5 450.5n 0.62 480n 0.62 480.5n 0.5)
+* Steps from 100 mV under the comparator's threshold for the selected V_C to 20 mV over it,
+* once in each slot. The threshold sits about 0.35 V under V_C (the pedestal of the input pair);
+* the DC sweep below finds it, and the transient is set up from it.
+.param shift=0.3
+.param lo1={0.6 - shift - 0.1} hi1={0.6 - shift + 0.02} lo2={1.2 - shift - 0.1} hi2={1.2 - shift + 0.02}
+Vvs vsd 0 pwl(0 {lo1} 50n {lo1} 50.5n {hi1} 80n {hi1} 80.5n {lo1} 200n {lo1} 200.1n {lo2} 250n {lo2}
++ 250.5n {hi2} 280n {hi2} 280.5n {lo2} 400n {lo2} 400.1n {lo1} 450n {lo1} 450.5n {hi1} 480n {hi1} 480.5n {lo1})
 Rvs vsd vsense 1k
 Cvs vsense 0 100f
 
@@ -29,12 +34,24 @@ Carmed armed 0 20f
 
 .option method=gear reltol=1e-4
 .control
+* static threshold against V_C1
+dc Vvs 0 0.6 1m
+meas dc vs_trip find v(vsense) when v(trip)=1.65 rise=1
+let shift = 0.6 - vs_trip
+let shift_mv = shift * 1e3
+echo "shift_mv = $&shift_mv"
+let vth2 = vs_trip + 0.6
+set vth1 = "$&vs_trip"
+set vth2 = "$&vth2"
+alterparam shift = $&shift
+reset
+
 tran 0.05n 500n
-meas tran tin1 when v(vsense)=0.6 rise=1
+meas tran tin1 when v(vsense)=$vth1 rise=1
 meas tran tout1 when v(trip)=1.65 rise=1
-meas tran tin2 when v(vsense)=1.2 rise=1
+meas tran tin2 when v(vsense)=$vth2 rise=1
 meas tran tout2 when v(trip)=1.65 rise=2
-meas tran tin3 when v(vsense)=0.6 rise=3
+meas tran tin3 when v(vsense)=$vth1 rise=3
 meas tran tout3 when v(trip)=1.65 rise=4
 let tpd1 = (tout1 - tin1) * 1e9
 let tpd2 = (tout2 - tin2) * 1e9

@@ -8,6 +8,11 @@
 iload1 vo1 0 {iload1_preset}
 iload2 vo2 0 {iload2_preset}
 
+* Y PARKED
+* With the inductor open, Y floats on the leakage of the output switches and the catch array,
+* and runs stopped in the array at ff_hot. The tester grounds Y through 100 Ohm.
+rpark y 0 100
+
 * TRIM PINS
 * The tester's drivers override the board's 1 kOhm straps, and trim0_at = 1 s keeps the
 * board's own trim0 step out of the run.

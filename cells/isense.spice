@@ -47,14 +47,6 @@ XMN2 mir2 casc gnd gnd sg13_hv_nmos w=10.98u l=1u
 * OUTPUT CASCODE
 XMC vsense out sd pvin sg13_hv_pmos w=43.69u l=0.4u ng=5  ; gm/ID 3 at 0.75 mA (300 mA in MP)
 
-* PEDESTAL
-* The output mirror runs from PVIN so that its 250 uA shows in the efficiency and not in
-* the AVIN current. XCPD holds its gate to PVIN through the supply's switching steps.
-XMPN pd vbn1 gnd gnd sg13_hv_nmos w=6.55u l=1u             ; 10 uA copy of vbn1
-XMPD pd pd pvin pvin sg13_hv_pmos w=13.02u l=1u            ; gm/ID 8 at 10 uA
-XMPO vsense pd pvin pvin sg13_hv_pmos w=325.5u l=1u ng=25  ; 250 uA, 0.3 V on R_SENSE
-XCPD pd pvin cap_cmim w=25.82u l=25.82u                    ; 1 pF
-
 * INPUT HOLD
 XMH1 lxs gpbb lxm pvin sg13_hv_pmos w=2.54u l=0.4u          ; 2 kOhm, switch sizing
 XMH2 lxm hsb lx_k pvin sg13_hv_pmos w=2.54u l=0.4u

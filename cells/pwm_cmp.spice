@@ -12,7 +12,10 @@ XMT tail ib avin avin sg13_hv_pmos w=22.56u l=0.6u ng=3     ; 30 uA, three unit 
 XMSL o2 ib avin avin sg13_hv_pmos w=22.56u l=0.6u ng=3      ; 30 uA second-stage load
 
 * INPUT STAGE
-XMI1 d1 vsense tail avin sg13_hv_pmos w=33.93u l=0.4u       ; gm/ID 14 at 15 uA
+* XRDG in the sense side's source makes the pedestal. At the trip both sides carry 15 uA, so the
+* comparator trips with V_SENSE about 0.35 V under V_C, and no current is spent on it.
+XRDG tail s1 gnd rppd w=0.5u l=34.16u                      ; 17.7 kOhm, 0.345 V with body effect
+XMI1 d1 vsense s1 avin sg13_hv_pmos w=33.93u l=0.4u         ; gm/ID 14 at 15 uA
 XMI2 o1 vcs tail avin sg13_hv_pmos w=33.93u l=0.4u
 XML1 d1 d1 gnd gnd sg13_hv_nmos w=3.23u l=0.45u             ; gm/ID 10 at 15 uA
 XML2 o1 d1 gnd gnd sg13_hv_nmos w=3.23u l=0.45u

@@ -69,7 +69,7 @@ Control
      - Sources the slope current into vsense while hs_a is high and sns_a is low.
    * - pwm_cmp
      - avin gnd vsense vc1 vc2 sel_a ib trip armed
-     - armed falls at every edge of sel_a and rises 10 ns later. trip is high while vsense is above the selected V_C.
+     - armed falls at every edge of sel_a and rises 10 ns later. trip is high while vsense is above the selected V_C less the pedestal (about 0.33 V at typical).
    * - ea
      - avin gnd vref inn out ib
      - Two-stage Miller amplifier, PMOS inputs, own RC filter on vref. Two instances.

@@ -32,10 +32,12 @@ Pins
      - Function
    * - PVIN
      - supply
-     - Power switches, gate drivers, high side of the level shifters
+     - Power switches, gate drivers, high side of the level shifters, the sense FET and
+       its input switches
    * - AVIN
      - supply
-     - Analog control blocks; the control current is this pin's current
+     - Analog control blocks. The control current is this pin's current plus the
+       current-sense cell's draw from PVIN
    * - GND
      - ground
      - Common ground
@@ -68,7 +70,7 @@ Pins
      - 0.6 V reference
    * - SNS
      - output
-     - V_SENSE in test mode, high impedance otherwise
+     - V_SENSE in test mode (3.0 V/A of MP current after trim), high impedance otherwise
 
 Operating conditions
 --------------------

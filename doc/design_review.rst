@@ -88,7 +88,7 @@ keeps each finding, its severity, the fix, and the test or run that covers it. A
      - Light-load slots end with reverse current and pull Y to -0.7 V.
      - High
      - Return rule floored at zero by a zero-current comparator on LX in retdet;
-       the sense output cannot fall below its pedestal.
+       the sense output clamps at zero and the comparator trips only above its pedestal.
      - ``benches/blk_retdet.sp`` (slots whose current reaches zero before they
        return); step benches print y_min_v and lx_max_v.
    * - R12
@@ -136,7 +136,8 @@ keeps each finding, its severity, the fix, and the test or run that covers it. A
      - V_SENSE had no pedestal, so V_C2 sat at 0.14 V at 10 mA, under the
        comparator's 0.2 V floor.
      - High
-     - 250 uA from a PVIN mirror into R_SENSE, a 0.3 V pedestal.
+     - A pedestal of about 0.33 V in the PWM comparator, from a resistor in the source
+       of its sense-side input device.
      - Step benches print vcomp1_min_v and vcomp2_min_v.
    * - R16
      - 15 converter runs of 17 to 22 CPU-minutes each do not fit CI on two cores.
@@ -219,3 +220,9 @@ keeps each finding, its severity, the fix, and the test or run that covers it. A
        return detector, and the model deck measures the return against the leaky
        target. No law that needs the level has been built.
      - ``model/decks/retdet.sp`` (return delays after the leaky target).
+   * - R28
+     - The control current counted the AVIN pin alone; the 250 uA PVIN pedestal
+       mirror put it at 0.883 mA at tt.
+     - High
+     - Pedestal made in the comparator's input pair, at no current.
+     - ``dc.ictrl_ma``, AVIN plus isense's PVIN draws.

@@ -94,10 +94,41 @@ Current sense and PWM
 
 - **V_C below the comparator's floor at light load (R15).** V_SENSE started at 0 V
   for zero current, so V_C2 sat at 0.14 V at 10 mA (step_io at tt), under the
-  comparator's 0.2 V floor. A 250 uA PVIN mirror into R_SENSE now lifts V_SENSE by
-  0.3 V. It runs from PVIN so that it shows in the efficiency rather than in the
-  AVIN current, and a 1 pF capacitor holds its gate to PVIN through the supply's
-  switching steps. The tester's two-point reading cancels it.
+  comparator's 0.2 V floor. A 250 uA PVIN mirror into R_SENSE then lifted V_SENSE by
+  0.3 V, with a 1 pF capacitor holding its gate to PVIN. It was replaced by the
+  comparator's own pedestal (next note).
+- **Control current over its limit (R28).** The 250 uA pedestal mirror ran from PVIN
+  so that it showed in the efficiency rather than in the AVIN current, but the
+  control-current row counts every draw from the input that is not gate drive. With
+  the isense cell's pvin and pvin_k draws counted, a development run of the dc bench
+  at tt read 0.883 mA (AVIN 0.520 mA, isense 0.363 mA) against 0.8 mA. The pedestal
+  now comes from the PWM comparator: a 17.7 kOhm rppd in the source of its sense-side
+  input device makes that side trip when V_SENSE is 15 uA times the resistor, plus
+  the body effect of that device, under V_C, so it costs no current. Two level
+  shifts at the comparator's sense input came first. 10 uA through 28.8 kOhm slowed
+  the comparator by 1.9 ns at tt (blk_pwm at 20 mV overdrive); 20 uA through 16 kOhm
+  cost 0.7 ns, but the input device's gate then sat behind 16 kOhm, the tail node
+  kicked it through the gate-source capacitance at every trip (38 mV at ff_hot), the
+  dc bench at tt stopped at a trip at 7.71 us, and 11 of 30 sense samples stopped. A
+  0.5 pF capacitor across the shift resistor left 8 of 30 stopped with Y parked, and
+  without the park the kick reached SNS and 6 ff_hot readings were unsettled.
+- **Sense bench and converter runs stopped at comparator trips.** With the pedestal
+  out of isense, every variant tried stopped some runs with "timestep too small" at a
+  comparator trip or at the start, and the log showed a NaN on the board node in the
+  failing Newton step (``set ngdebug``). Over the 30 sense samples the degenerated
+  comparator stopped 4 (all ff_hot, Y floating), 3 with Y parked through 100 Ohm,
+  2 with a 90 uA tail, and 2 with an ideal resistor in place of the rppd; the old cell
+  with a 1 fF probe on vsense stopped none. The full run at ss_cold stopped at
+  6.25 us at 3.0 V and at 12.2 us at 3.3 V, each after a 4 ns step that carried
+  the first stage's output to the second stage's threshold, and step_core at tt
+  stopped at 12.46 us. The step cap of the converter decks is now 2 ns instead of 4,
+  and that of the tester 2 ns instead of 10. With it, on the same circuit, step_core
+  at tt, dc at tt and both full runs at ss_cold finished (development runs), and all
+  30 sense samples passed. On the 17 samples that
+  finished with both caps the codes, trimmed errors and trim steps agree within
+  0.00001% and the tester took 26% more CPU. The tester also grounds Y through
+  100 Ohm, because with the inductor open Y floats on leakage and 4 of 10 ff_hot
+  samples stopped in the Y array (1 kOhm left 5 of 10).
 
 - **Amplifier input pulled low at turn-on.** The switch that hands the isense
   amplifier from pvin_k to lx_k was driven straight from gp and closed while LX was

@@ -20,7 +20,7 @@ DECKS = Path(__file__).resolve().parent / "decks"
 
 # key: block that measures it
 KEYS = {
-    "gain_sense": "sense", "sense_offset": "sense", "ramp_slope": "sense",
+    "gain_sense": "sense", "sense_offset": "sense and pwm", "ramp_slope": "sense",
     "blanking": "pwm", "comparator_delay": "pwm", "level_down_delay": "pwm",
     "level_up_delay": "drive", "driver_off_delay": "drive",
     "ea_gain": "loops", "ea_pole1_hz": "loops", "ea_pole2_hz": "loops", "ea_offset": "loops",
@@ -86,21 +86,30 @@ def sense(found):
     t_early, v_early, t_late, v_late = require(
         found, ["ramp_t_early", "ramp_v_early", "ramp_t_late", "ramp_v_late"], "sense")
     ramp, _ = line(t_early, v_early, t_late, v_late, "ramp slope")
-    return {"gain_sense": positive(gain, "sense gain"), "sense_offset": positive(offset, "sense pedestal"),
+    return {"gain_sense": positive(gain, "sense gain"), "sense_intercept": offset,
             "ramp_slope": positive(ramp, "ramp slope")}
 
 
 def pwm(found):
     names = ["sel_rise", "armed_after_rise", "sel_fall", "armed_after_fall", "cross_a", "trip_a",
-             "cross_b", "trip_b", "trip_l_b", "armed_l_rise"]
+             "cross_b", "trip_b", "trip_l_b", "armed_l_rise", "comparator_shift"]
     (sel_rise, armed_rise, sel_fall, armed_fall, cross_a, trip_a, cross_b, trip_b,
-     trip_level, armed_level) = require(found, names, "pwm")
+     trip_level, armed_level, shift) = require(found, names, "pwm")
     return {
+        "comparator_shift": positive(shift, "comparator shift"),
         "blanking": slowest([armed_rise - sel_rise, armed_fall - sel_fall], "blanking"),
         "comparator_delay": slowest([trip_a - cross_a, trip_b - cross_b], "comparator delay"),
         # the sequencer acts on rising edges of trip and armed only
         "level_down_delay": slowest([trip_level - trip_b, armed_level - armed_rise], "lvl_dn rising edge"),
     }
+
+
+def pedestal(params):
+    """The pedestal of the trip law: V_SENSE at zero current plus the comparator's shift, which
+    replace the two readings in params."""
+    offset = params.pop("sense_intercept") + params.pop("comparator_shift")
+    params["sense_offset"] = positive(offset, "pedestal at the comparator")
+    return params
 
 
 def drive(found):
@@ -363,6 +372,7 @@ def measure(setup):
     params.update(sense(simulate(setup, "sense")))
     params.update(switches(simulate(setup, "switches")))
     params.update(pwm(simulate(setup, "pwm")))
+    pedestal(params)
     params.update(drive(simulate(setup, "drive")))
     params.update(lsense(simulate(setup, "lsense")))
     params.update(loops(simulate(setup, "loops"), setup.folder / "loops_ac.txt"))

@@ -1,5 +1,4 @@
 from sizing.gmid import Device, fingers, snap
-from sizing.loop import cmim
 from sizing.pwr_stage import sizes as power_sizes
 
 NMOS = Device("sg13_hv_nmos")
@@ -12,7 +11,6 @@ MP_LENGTH = MP["l"]
 RATIO = 400.0                    # K at code 16
 TRIM_STEP = 0.01                 # one LSB as a share of the code 16 width
 GAIN = 3.0                       # V/A at code 16
-PEDESTAL = 0.3                   # V under V_SENSE, keeps V_C off the comparator's floor at light load
 
 # BIAS AND AMPLIFIER CURRENTS
 I_BIAS = 10e-6
@@ -20,7 +18,6 @@ I_TAIL = 60e-6
 I_TOP = 60e-6
 I_FOLD = I_TOP - I_TAIL / 2
 I_CASCODE_MAX = 0.75e-3          # 300 mA through MP
-I_PEDESTAL = PEDESTAL / (GAIN * RATIO)
 
 # SWITCH RESISTANCES
 R_HOLD = 2e3
@@ -98,15 +95,6 @@ def sizes():
     # OUTPUT CASCODE
     width = PMOS.width(3, 0.4, I_CASCODE_MAX)
     table["XMC"] = {"w": width, "l": 0.4, "ng": fingers(width, 10.0)}
-
-    # PEDESTAL
-    # A PVIN mirror, so the pedestal current adds to the sense current and not to AVIN.
-    copies = round(I_PEDESTAL / I_BIAS)
-    unit_ped = PMOS.width(8, 1.0, I_BIAS)
-    table["XMPN"] = {"w": unit_n, "l": 1.0}
-    table["XMPD"] = {"w": unit_ped, "l": 1.0}
-    table["XMPO"] = {"w": snap(unit_ped * copies), "l": 1.0, "ng": copies}
-    table["XCPD"] = cmim(1e-12)
 
     # INPUT HOLD AND LOGIC
     for name in ("XMH1", "XMH2", "XMH3", "XMH4"):

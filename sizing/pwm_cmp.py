@@ -10,6 +10,14 @@ I_BIAS = 10e-6
 I_TAIL = 30e-6
 I_SECOND = 30e-6
 
+# PEDESTAL
+# A resistor in the sense-side source of the input pair offsets the trip by the half tail current
+# times the resistor, and the body effect of that device, whose source sits lower with its well on
+# AVIN, adds about 30% (blk_pwm at tt). 0.345 V at typical leaves 0.3 V at ss_cold, where the
+# bias branches run low.
+PEDESTAL = 0.345
+BODY_EFFECT = 0.3
+
 # BLANKING
 T_BLANK = 10e-9
 T_GATES = 1.0e-9                 # edge detector and buffers
@@ -22,6 +30,13 @@ R_DELAY_DRIVER = 2e3
 def blanking_resistor():
     """rppd length for the RC delay, which ends at half the swing."""
     total = (T_BLANK - T_GATES) / (C_BLANK * math.log(2)) - R_DELAY_DRIVER
+    width = 0.5
+    return {"w": width, "l": snap((total - 2 * 35.0 / width) / 260.0 * (width + 0.006))}
+
+
+def degeneration_resistor():
+    """rppd in the sense-side source of the input pair."""
+    total = PEDESTAL / (I_TAIL / 2 * (1 + BODY_EFFECT))
     width = 0.5
     return {"w": width, "l": snap((total - 2 * 35.0 / width) / 260.0 * (width + 0.006))}
 
@@ -40,6 +55,7 @@ def sizes():
     # INPUT STAGE
     for name in ("XMI1", "XMI2"):
         table[name] = {"w": PMOS.width(14, 0.4, I_TAIL / 2), "l": 0.4}
+    table["XRDG"] = degeneration_resistor()
     load = NMOS.width(10, 0.45, I_TAIL / 2)
     for name in ("XML1", "XML2"):
         table[name] = {"w": load, "l": 0.45}

@@ -135,7 +135,7 @@ class NgspiceInstrument:
         # reset reloads the deck's own .temp, so the temperature follows it
         lines = [f"alterparam vdd={self.vdd:g}", f"alterparam code={self.code}",
                  f"alterparam clk_high={self.clock:g}", "reset", f"option temp={self.temp:g}",
-                 f"tran 1n {stop:.4g} 0 10n uic"]
+                 f"tran 1n {stop:.4g} 0 2n uic"]
         for k, halves in enumerate(self.windows):
             for half, (start, end) in zip(("early", "late"), halves):
                 lines.append(f"meas tran {prefix}_{k}_{half} avg v(sns) from={start:.4g} to={end:.4g}")

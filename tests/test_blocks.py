@@ -56,8 +56,22 @@ def test_sense_gain_pedestal_and_ramp():
              "ramp_t_early": 30 * NS, "ramp_v_early": 0.70, "ramp_t_late": 130 * NS, "ramp_v_late": 0.83}
     result = blocks.sense(found)
     assert result["gain_sense"] == pytest.approx(3.0)
-    assert result["sense_offset"] == pytest.approx(0.3)
+    assert result["sense_intercept"] == pytest.approx(0.3)
     assert result["ramp_slope"] == pytest.approx(1.3e6)
+
+
+def test_pedestal_adds_the_comparator_shift_to_the_intercept():
+    params = blocks.pedestal({"sense_intercept": 0.02, "comparator_shift": 0.33, "gain_sense": 3.0})
+    assert params == {"sense_offset": pytest.approx(0.35), "gain_sense": 3.0}
+    params = blocks.pedestal({"sense_intercept": -0.01, "comparator_shift": 0.33})
+    assert params["sense_offset"] == pytest.approx(0.32)
+
+
+def test_pedestal_must_be_positive():
+    with pytest.raises(ParameterError, match="pedestal"):
+        blocks.pedestal({"sense_intercept": -0.4, "comparator_shift": 0.33})
+    with pytest.raises(KeyError):
+        blocks.pedestal({"sense_intercept": 0.02})
 
 
 def test_sense_fails_on_swapped_voltages():
@@ -102,7 +116,8 @@ def pwm_found(blank_rise, blank_fall, compare_a, compare_b):
             "sel_fall": 350 * NS, "armed_after_fall": (350 + blank_fall) * NS,
             "cross_a": 424 * NS, "trip_a": (424 + compare_a) * NS,
             "cross_b": 180 * NS, "trip_b": (180 + compare_b) * NS,
-            "trip_l_b": (180 + compare_b + 0.2) * NS, "armed_l_rise": (100 + blank_rise + 0.3) * NS}
+            "trip_l_b": (180 + compare_b + 0.2) * NS, "armed_l_rise": (100 + blank_rise + 0.3) * NS,
+            "comparator_shift": 0.34}
 
 
 def test_pwm_takes_the_slower_edge_in_either_order():
@@ -112,6 +127,12 @@ def test_pwm_takes_the_slower_edge_in_either_order():
         assert result["comparator_delay"] == pytest.approx(6.4 * NS)
         assert result["level_down_delay"] == pytest.approx(0.3 * NS)
     assert blocks.pwm(pwm_found(9.7, 10.4, 6.4, 6.0))["comparator_delay"] == pytest.approx(6.4 * NS)
+    assert blocks.pwm(pwm_found(9.7, 10.4, 6.4, 6.0))["comparator_shift"] == pytest.approx(0.34)
+
+
+def test_pwm_fails_on_a_shift_of_the_wrong_sign():
+    with pytest.raises(ParameterError, match="comparator shift"):
+        blocks.pwm(dict(pwm_found(9.7, 10.4, 6.4, 6.0), comparator_shift=-0.34))
 
 
 def test_pwm_fails_when_armed_rises_before_the_slot_edge():

@@ -11,12 +11,10 @@ from tester.procedure import (HIGH_CURRENT, LOW_CURRENT, Reading, TrimError, gai
                               predicted_code, trim)
 from tester.sense_bench import characterize, figures  # noqa: E402
 
-PEDESTAL = 0.3
-
 
 def pair(gain_v_per_a, offset=0.0):
-    low = PEDESTAL + offset + gain_v_per_a * LOW_CURRENT
-    high = PEDESTAL + offset + gain_v_per_a * HIGH_CURRENT
+    low = offset + gain_v_per_a * LOW_CURRENT
+    high = offset + gain_v_per_a * HIGH_CURRENT
     return [Reading(low, low), Reading(high, high)]
 
 

@@ -20,14 +20,16 @@ Xup_sel sel_b sel_a vddl avin 0 lvl_up
 Cw_sel sel_a 0 30f
 
 * SENSE VOLTAGE
-* In each slot, 40 ns after its edge, V_SENSE climbs from 100 mV under the selected V_C to
-* 20 mV over it at the slope of a CHARGE at 3 V/A and 1.3 V/us of ramp, holds, and falls back.
+* The comparator trips with V_SENSE about 0.35 V under the selected V_C (its pedestal). In each
+* slot, 40 ns after its edge, V_SENSE climbs from 0.5 to 0.2 V under V_C at the slope of a CHARGE
+* at 3 V/A and 1.3 V/us of ramp, holds, and falls back, so the crossing lies inside the climb for
+* any pedestal from 0.2 to 0.5 V.
 .param slope_a={3 * (vdd - 1.2) / 2.2u + 1.3e6}
 .param slope_b={3 * (vdd - 1.8) / 2.2u + 1.3e6}
-.param rise_a={0.12 / slope_a} rise_b={0.12 / slope_b}
-Vvs vsd 0 pwl(0 0.5 140n 0.5 141n {vc_b - 0.1} 150n {vc_b - 0.1} {150n + rise_b} {vc_b + 0.02}
-+ 250n {vc_b + 0.02} 251n 0.5 390n 0.5 391n {vc_a - 0.1} 400n {vc_a - 0.1} {400n + rise_a} {vc_a + 0.02}
-+ 500n {vc_a + 0.02} 501n 0.5)
+.param rise_a={0.3 / slope_a} rise_b={0.3 / slope_b}
+Vvs vsd 0 pwl(0 0.1 140n 0.1 141n {vc_b - 0.5} 150n {vc_b - 0.5} {150n + rise_b} {vc_b - 0.2}
++ 250n {vc_b - 0.2} 251n 0.1 390n 0.1 391n {vc_a - 0.5} 400n {vc_a - 0.5} {400n + rise_a} {vc_a - 0.2}
++ 500n {vc_a - 0.2} 501n 0.1)
 Rvs vsd vsense 1k
 Cvs vsense 0 150f
 
@@ -44,6 +46,15 @@ Cw_armed armed_l 0 30f
 
 .option method=gear reltol=1e-4
 .control
+* static trip point against V_C1, which the mux passes at time zero
+dc Vvs 0 1 1m
+let half_dc = v(avin)[0] / 2
+meas dc vs_trip find v(vsense) when v(trip)=$&half_dc rise=1
+meas dc vc_trip find v(vc1) when v(trip)=$&half_dc rise=1
+let comparator_shift = vc_trip - vs_trip
+echo "comparator_shift = $&comparator_shift"
+set shift = "$&comparator_shift"
+
 save v(avin) v(sel_a) v(armed) v(trip) v(trip_l) v(armed_l) v(vsense) v(vc1) v(vc2)
 tran 0.5n 560n
 let half = v(avin)[0] / 2
@@ -53,8 +64,10 @@ meas tran armed_after_rise when v(armed)=$&half rise=1 td=$&sel_rise
 meas tran armed_after_fall when v(armed)=$&half rise=1 td=$&sel_fall
 meas tran vc_b_level find v(vc2) at=200n
 meas tran vc_a_level find v(vc1) at=450n
-meas tran cross_b when v(vsense)=$&vc_b_level rise=1 td=140n
-meas tran cross_a when v(vsense)=$&vc_a_level rise=1 td=390n
+let threshold_b = vc_b_level - $shift
+let threshold_a = vc_a_level - $shift
+meas tran cross_b when v(vsense)=$&threshold_b rise=1 td=140n
+meas tran cross_a when v(vsense)=$&threshold_a rise=1 td=390n
 meas tran trip_b when v(trip)=$&half rise=1 td=140n
 meas tran trip_a when v(trip)=$&half rise=1 td=390n
 meas tran trip_l_b when v(trip_l)=0.6 rise=1 td=140n

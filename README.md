@@ -34,7 +34,7 @@ block simulations at each corner (`model/`). The datasheet is `doc/datasheet.rst
         │  drv_hsls ──gp──► MP ─┐      │                 ┌─► MA ──► VC1 ─R_SEN─► VO1
         │           ──gn──► MN ─┴─ LX ─┤ L (off chip) ─ Y ┼─► MB ──► VC2 ─R_SEN─► VO2
         │             GND ─►|─ LX      │     Y ─|◄─ VC2  └─► MF ──► GND   (Schottky catches)
-        │  isense (sense FET on gp, 0.3 V pedestal) ──► vsense ◄── ramp     ▲ drv_out
+        │  isense (sense FET on gp, R_SENSE) ─────────► vsense ◄── ramp     ▲ drv_out
         │                                  │                                │
         │  ea + fb_core ─► V_C1 ─┐         ▼                                │
         │  ea + fb_io   ─► V_C2 ─┴─► pwm_cmp ─► trip, armed ─┐              │
@@ -60,9 +60,9 @@ equal to its sizing script. Ports are listed in `doc/blocks.rst`.
 | seq | the sequencer in d_cosim behind kit sg13g2 inverters on VDDL | 22 |
 | lvl_up | VDDL to PVIN or AVIN, nine instances | 8 |
 | lvl_dn | AVIN to VDDL, three instances | 4 |
-| isense | sense FET with a 5-bit finger trim, folded-cascode regulating amplifier, R_SENSE on a 0.3 V pedestal, SNS switch | 53 |
+| isense | sense FET with a 5-bit finger trim, folded-cascode regulating amplifier, R_SENSE, SNS switch | 50 |
 | ramp | slope compensation current during CHARGE, reset in TEST | 18 |
-| pwm_cmp | V_C mux, comparator, blanking restarted at every clock edge | 26 |
+| pwm_cmp | V_C mux, comparator with a 0.33 V pedestal from a resistor in its sense-side source, blanking restarted at every clock edge | 26 |
 | ea | two-stage Miller amplifier, two instances | 8 |
 | fb_core, fb_io | common-centroid divider of 25 kOhm rppd units and type-II network | 0 |
 | lsense | R_SEN, R_C and the matching amplifier, two instances | 9 |
@@ -70,7 +70,7 @@ equal to its sizing script. Ports are listed in `doc/blocks.rst`.
 | retdet | volt-second return detector on lx_k and y_k, zero-current comparator | 43 |
 | bias | self-biased rppd and rsil reference with start-up, 100 pF of AVIN decoupling | 16 |
 
-The converter holds 429 MOS devices, 46 of them in 23 kit sg13g2 inverters.
+The converter holds 426 MOS devices, 46 of them in 23 kit sg13g2 inverters.
 
 Against the plan, `seq` is a leaf of its own, because the d_cosim device and its
 bridges need a subcircuit, and the return detector is a leaf of its own (`retdet`),
@@ -269,8 +269,8 @@ closed, so both loops and the freewheel level are in it.
 
 Every parameter comes from block simulations at the corner (`model/blocks.py`, decks in
 `model/decks/`), run by the model bench through the signoff header and netlist: the sense
-gain and pedestal (isense with MP), the ramp slope, blanking and comparator delay
-(pwm_cmp), the lvl_dn, lvl_up and driver delays, the trip lag of the whole CHARGE path
+gain (isense with MP), the ramp slope, the pedestal (the comparator's trip point against
+V_C), blanking and comparator delay (pwm_cmp), the lvl_dn, lvl_up and driver delays, the trip lag of the whole CHARGE path
 from 10 and 150 mA at the clock edge (`model/decks/charge.sp`), the error amplifier's
 gain, poles, offset and swing, the dividers and the 1.2 V rail's type-II network (used
 for both rails), t_D of the drawn timer at 0 and 7.5 uA on the bias cell, the five switch
@@ -415,13 +415,17 @@ small" at dead-time and clock-edge events, where `xtrtol=2` and `xtrtol=1` stopp
 none; gear with loose tolerances was cheaper and still stopped (`doc/failures.rst`
 has the comparison and the figures of both settings). The sense bench runs with
 `xtrtol=2` too: with 7, two of its thirty samples stopped in the catch arrays.
+The converter decks and the tester cap the time step at 2 ns. With the comparator's
+pedestal in its input pair, a 4 ns cap let a step carry the comparator through its
+threshold, and runs stopped there (step_core at tt at 12.46 us, both full runs at
+ss_cold); the tester's 10 ns cap stopped 3 of 30 sense samples. The figures of runs
+that finish with either cap agree (`doc/failures.rst`).
 
 ## Budgets
 
-- MOS devices: 429 against a plan of 300. The level shifters (nine lvl_up and three
+- MOS devices: 426 against a plan of 300. The level shifters (nine lvl_up and three
   lvl_dn, 84 MOS, one per signal and domain), the drivers' gate sensing and
-  break-before-make logic (76), the sense amplifier with its trim switches and
-  pedestal (53), the timer (52) and the return detector with its zero-current stage
+  break-before-make logic (76), the sense amplifier with its trim switches (50), the timer (52) and the return detector with its zero-current stage
   (43) keep it over.
 - Time points and CPU of the converter runs, from ngspice's own counts (points, and
   the transient analysis time as CPU) in the run of `.ci/run` on a clean clone of
