@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/cendual.toml
 TIMER := signoff/timer.toml
 
-.PHONY: all cosim logic flow layout reduced layout-plot tables model model-params model-records model-slots presets mismatch sim preset-spread test unit signoff clean
+.PHONY: all cosim logic flow layout reduced layout-plot tables model model-params model-records model-slots presets mismatch sim preset-spread crossed test unit signoff clean
 
 all: cosim
 
@@ -101,6 +101,18 @@ PRESETS ?= rails,inductor
 SPREAD_BENCHES ?= step_core,step_io
 preset-spread: cosim reduced
 	$(PYTHON) benches/preset_spread.py --presets $(PRESETS) --benches $(SPREAD_BENCHES)
+
+# CROSSED CORNERS
+# Every block bench at the three locked corners and the seven crossings of the MOS corner, the
+# passive corner, the supply and the temperature, outside CI (doc/crossed_corners.rst)
+CROSSED_CORNERS := tt,ss_cold,ff_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot,ss_wcs_hot_low,ff_bcs_cold_high,ff_bcs_hot_low
+CROSSED_BENCHES := blk_bias blk_drv blk_isense blk_lsense blk_lvl blk_pwm blk_retdet blk_seq blk_timer \
+	model_pwm model_sense model_retdet timer
+CROSSED_JOBS ?= 4
+crossed: cosim
+	@status=0; for bench in $(CROSSED_BENCHES); do \
+		signoff sim signoff/crossed.toml $$bench --corner $(CROSSED_CORNERS) -j $(CROSSED_JOBS) || status=1; \
+	done; exit $$status
 
 # CI
 unit:

@@ -26,7 +26,7 @@ Xt1 avin1 0 vref sel_a tm1 isa1 isb1 ib1 0 td1 timer
 * t_D at 7.5 uA can outlast a slot at the fast corner, so this instance gets one window of
 * 470 ns that crosses a sel_a edge. Both sense inputs carry 7.5 uA, so the selected I_SEN
 * does not change at the edge.
-Vtm3 tms3 0 pwl(0 0 10.52u 0 10.521u {vdd} 10.99u {vdd} 10.991u 0)
+Vtm3 tms3 0 pwl(0 0 30.52u 0 30.521u {vdd} 30.99u {vdd} 30.991u 0)
 Rtm3 tms3 tm3 100
 Isa3 isa3 0 7.5u
 Isb3 isb3 0 7.5u
@@ -39,18 +39,20 @@ Vma isa2 0 0.3
 Vmb isb2 0 0.3
 Xt2 avin2 0 vref sel_a 0 isa2 isb2 ib2 0 td2 timer
 
+* The switched-capacitor reference starts in up to 13 us at the cold corners and overshoots
+* at the hot ones, so every figure is read after 30 us.
 .option method=gear reltol=1e-4
 .control
 save v(tm1) v(td1) v(xt1.t) v(tm3) v(td3) i(Vma) i(Vavin1)
-tran 0.2n 11u
-meas tran ima avg i(Vma) from=10.005u to=10.245u
-meas tran iav avg i(Vavin1) from=10u to=10.5u
-meas tran tm0 when v(tm1)=1.5 rise=1 td=10u
-meas tran td0 when v(td1)=1.5 rise=1 td=10u
-meas tran tm6 when v(tm3)=1.5 rise=1 td=10.5u
-meas tran td6 when v(td3)=1.5 rise=1 td=10.5u
-meas tran tmf when v(tm1)=1.5 fall=1 td=10.6u
-meas tran tz when v(xt1.t)=6m fall=1 td=10.6u
+tran 0.2n 31u
+meas tran ima avg i(Vma) from=30.005u to=30.245u
+meas tran iav avg i(Vavin1) from=30u to=30.5u
+meas tran tm0 when v(tm1)=1.5 rise=1 td=30u
+meas tran td0 when v(td1)=1.5 rise=1 td=30u
+meas tran tm6 when v(tm3)=1.5 rise=1 td=30.5u
+meas tran td6 when v(td3)=1.5 rise=1 td=30.5u
+meas tran tmf when v(tm1)=1.5 fall=1 td=30.6u
+meas tran tz when v(xt1.t)=6m fall=1 td=30.6u
 let iref_ua = ima * 1e6
 let td0_ns = (td0 - tm0) * 1e9
 let td60_ns = (td6 - tm6) * 1e9
