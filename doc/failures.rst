@@ -231,6 +231,19 @@ Timer and load sense
   stopped with "timestep too small" at 11.45 us in the Y catch's diode, a run that
   finishes with the 8 uA dummy, so the cell keeps 8 uA (``timer_td_bias`` in
   ``signoff/pending``).
+- **The timer's schematic stopped its own bench.** Run at the crossed corners on the
+  schematic, ``benches/timer.sp`` stopped at tt with "timestep too small" at 3.51 us,
+  on tmr_run, the input of a shifter, as a timer window opened, and at seed 2 of tt on
+  vref at 0.75 us. The extracted timer finishes the bench at every corner and seed.
+  5 fF of wire on tmr_run and sel_b mended tt and its seed 2 but stopped
+  ff_bcs_hot_low at 3.75 us on sel_b. Gear integration in the bench mended tt, moved
+  t_D on the extracted timer by at most 1.03 ns over 15 runs at the three locked
+  corners and cost 34% more CPU, but stopped ff_bcs_cold_high at 3.77 us on vref. With
+  1 fF on each of the schematic timer's 38 nets the bench finishes at all ten
+  corners, within 3 ns of the unloaded figures, so the stops come from nets that
+  carry only device capacitance. The schematic is the layout's LVS reference and
+  keeps no wiring capacitors, the bench keeps trapezoidal integration, and the
+  stop is listed (``timer_schematic`` in ``signoff/pending``).
 
 Whole converter
 ---------------

@@ -473,11 +473,12 @@ that finish with either cap agree (`doc/failures.rst`).
 - The converter runs finish, but they stand close to "timestep too small": with the
   timer as a schematic, or with KLU, dc or step_core at tt stopped, and the timer with
   a 12 uA dummy stopped step_core at ff_hot (`doc/failures.rst`).
-- The crossed corners moved the bias core to rppd with rsil, shortened the Y dead
-  time and gave the timer's switched-capacitor node a DC path. The LX dead time
-  reaches 4.97 ns at ss_wcs_hot_low, and the ramp slope follows the bias current, so
-  at ss_cold it is 0.73 of half rail B's sensed falling slope (`doc/crossed_corners.rst`,
-  `signoff/pending`). The timer's dummy source for the unselected sense input gives
+- At the crossed corners every block does its job (`make crossed`,
+  `doc/crossed_corners.rst`). The LX dead time reaches 4.97 ns at ss_wcs_hot_low,
+  the return detector ends the core slot up to 9.4 ns early at the hot crossings
+  with the 3.0 V supply, and the timer's schematic stops its own bench at tt, where
+  the extracted timer finishes it (`signoff/pending`). The ramp slope follows the
+  bias current, so at ss_cold it is 0.73 of half rail B's sensed falling slope. The timer's dummy source for the unselected sense input gives
   0.8 times the bias branch, too little when the bias cell runs 20% low at ss_cold,
   and a 12 uA one stopped a converter run (`doc/failures.rst`).
 - The return detector's zero-current stage fires up to 16.2 ns before the zero
@@ -514,6 +515,7 @@ On a fresh machine (after `.ci/run`, or `pip install pytest numpy matplotlib` fo
     make model-records  # the model on each corner's block simulations: load plane, line
                         # and long load steps, doc/efficiency_model.png, doc/timer_law.png
     make model-slots WAVES=.../waves.txt CORNER=ss_cold   # the model slot by slot against a run
+    make crossed        # every block bench at the locked corners and seven crossings
     make trim-clock     # the trim code with CLK stopped and running, tt, seed 1
     make trim-plot      # the sense bench at three corners over 10 seeds, doc/trim_codes.png
     make flow           # the sequencer through OpenROAD-flow-scripts
