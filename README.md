@@ -477,7 +477,8 @@ that finish with either cap agree (`doc/failures.rst`).
   `doc/crossed_corners.rst`). The LX dead time reaches 4.97 ns at ss_wcs_hot_low,
   the return detector ends the core slot up to 9.4 ns early at the hot crossings
   with the 3.0 V supply, and the timer's schematic stops its own bench at tt, where
-  the extracted timer finishes it (`signoff/pending`). The ramp slope follows the
+  the extracted timer finishes it. step_core meets its rows at ss_wcs_hot_low and
+  ff_wcs_cold but stops at 4.39 us at ff_bcs_cold_high (`signoff/pending`). The ramp slope follows the
   bias current, so at ss_cold it is 0.73 of half rail B's sensed falling slope. The timer's dummy source for the unselected sense input gives
   0.8 times the bias branch, too little when the bias cell runs 20% low at ss_cold,
   and a 12 uA one stopped a converter run (`doc/failures.rst`).
