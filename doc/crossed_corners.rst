@@ -72,7 +72,8 @@ corners and the seven crossings through ``signoff sim``. That configuration has 
 ten corners and no rows, so it judges nothing. Every cell is the schematic with
 the kit's models, without mismatch. The benches are:
 
-- ``benches/blk_*.sp``, the block benches, each block fed from an ideal 10 uA;
+- ``benches/blk_*.sp``, the block benches, which give a block's bias input an
+  ideal 10 uA;
 - ``model/decks/pwm.sp``, ``model/decks/sense.sp`` and ``model/decks/retdet.sp``,
   the model's block decks, which feed the comparator, the sense cell and the return
   detector from the bias cell as in the converter, so their figures follow the bias

@@ -108,7 +108,7 @@ Electrical characteristics
 --------------------------
 
 All figures below come from the sign-off run of `.ci/run` on a clean clone of commit
-f10658e (``signoff run signoff/cendual.toml``), at each corner's own supply and
+3092988 (``signoff run signoff/cendual.toml``), at each corner's own supply and
 temperature unless the row says 3.3 V. "Schematic" means transistor-level ngspice with
 the drawn timer's extracted netlist in place; "model" means the cycle-by-cycle model on
 the block simulations of the same corner. ss_cold is 3.0 V and -40 C with slow devices
@@ -128,80 +128,80 @@ passives.
    * - VO1 at 30/30 mA (V)
      - 1.164 to 1.236
      - 1.2001
-     - 1.2007
-     - 1.1997
+     - 1.2005
+     - 1.1996
      - schematic
    * - VO2 at 30/30 mA (V)
      - 1.746 to 1.854
      - 1.7999
-     - 1.8012
+     - 1.8011
      - 1.7986
      - schematic
    * - Cross regulation of VO2, VO1 stepped 10 to 60 mA (mV/mA)
      - 0.5 max
-     - 0.036
-     - 0.085
-     - 0.166
+     - 0.037
+     - 0.086
+     - 0.169
      - schematic
    * - Cross regulation of VO1, VO2 stepped 10 to 60 mA (mV/mA)
      - 0.5 max
-     - 0.081
-     - 0.155
-     - 0.097
+     - 0.086
+     - 0.162
+     - 0.099
      - schematic
    * - VO1 undershoot, VO1 stepped 10 to 60 mA in 100 ns (mV)
      - 60 max
-     - 34.2
-     - 31.7
-     - 38.6
+     - 34.4
+     - 31.8
+     - 39.0
      - schematic
    * - Rail error over the last 4 us of either step run (11 to 15 us after the step), worse rail (%)
      - 3 max
-     - 1.71
-     - 1.52
-     - 1.90
+     - 1.73
+     - 1.55
+     - 1.94
      - schematic
    * - Efficiency at 60/60 mA and 3.3 V (%)
      - 75 min
-     - 89.0
-     - 89.0
-     - 87.6
+     - 89.4
+     - 89.7
+     - 87.9
      - schematic
    * - Freewheel share at 60/60 mA (% of the period)
      - 8 max
-     - 0.30
-     - 0.92
-     - 1.27
+     - 0.29
+     - 0.86
+     - 1.24
      - schematic
-   * - AVIN current at 30/30 mA (mA)
+   * - Control current at 30/30 mA, AVIN and the sense cell's PVIN draws (mA)
      - 0.8 max at tt
-     - 0.520
-     - 0.442
-     - 0.648
+     - 0.590
+     - 0.518
+     - 0.719
      - schematic
    * - Sense gain error after trim, 10 seeds (%)
      - 3 max
-     - 0.57
-     - 1.09
-     - 0.45
+     - 0.60
+     - 1.05
+     - 0.43
      - schematic
    * - Sense gain error untrimmed, 10 seeds (%)
      - reported
-     - -1.4 to +1.9
-     - +9.4 to +12.3
-     - -11.7 to -7.9
+     - -1.0 to +2.2
+     - +9.7 to +12.7
+     - -11.2 to -7.8
      - schematic
    * - Regulation loop phase margin, worse loop (deg)
      - 45 min
-     - 56.6
-     - 52.0
-     - 50.2
+     - 56.7
+     - 52.3
+     - 50.1
      - model
    * - Regulation loop crossover, core and I/O (kHz)
      -
      - 47, 39
-     - 56, 47
-     - 39, 30
+     - 56, 46
+     - 39, 29
      - model
    * - Least phase margin of the amplifiers' own loops (deg)
      - 45 min
@@ -223,15 +223,15 @@ passives.
      - extracted timer, bias cell
    * - Model against transistors, rail DC at 30/30 mA (mV)
      - 10 max
-     - 0.15
-     - 1.21
-     - 1.34
+     - 0.08
+     - 1.09
+     - 1.41
      - model and schematic
    * - Cross regulation, worse rail (mV/mA, stretch)
      - 0.15
-     - 0.084
-     - 0.126
-     - 0.080
+     - 0.083
+     - 0.125
+     - 0.083
      - model
    * - Peak V_DS of MP in the dead time (V)
      -
@@ -240,10 +240,12 @@ passives.
      - 4.27
      - schematic
 
-Every row is met. At their own supplies the full runs read 89.1% at ss_cold (3.0 V) and
-86.5% at ff_hot (3.6 V). Before the step of each step run the freewheel level and the
-rails have settled at ss_cold, but at tt the level still moves by 5.65 mA/us and at ff_hot
-the rails by up to 0.67 mV/us, from the bench's start (``signoff/pending``). The sequencer's bench
+Every row is met. At their own supplies the full runs read 89.4% at ss_cold (3.0 V) and
+86.9% at ff_hot (3.6 V). The control current is the AVIN pin (0.521 mA at tt) plus the
+current-sense cell's draws from PVIN and from its Kelvin tap (0.069 mA). Before the step
+of each step run the freewheel level and the rails have settled at ss_cold, but at tt the
+level still moves by 5.64 mA/us and at ff_hot the rails by up to 0.66 mV/us, from the
+bench's start (``signoff/pending``). The sequencer's bench
 and its routed layout meet their rows (no failure, 0.789 ns of setup and 0.178 ns of
 hold slack at the slow and fast corners with a 5% derate, no routing or DRC violation).
 
@@ -253,7 +255,7 @@ Typical curves
 .. figure:: step_core_tt.png
 
    Both rails and both control voltages through the 10 to 60 mA step on VO1 at 10 us,
-   typical corner (step_core, schematic with the extracted timer, the sign-off run of f10658e).
+   typical corner (step_core, schematic with the extracted timer, the sign-off run of 3092988).
 
 .. figure:: efficiency_model.png
 
@@ -273,7 +275,7 @@ Typical curves
 
    Production trim over ten mismatch seeds at each corner: the code picked at 27 C and
    the sense-gain error before and after trim at the corner's own temperature and supply
-   (the sign-off run of 19fb11b, schematic).
+   (the sign-off run of 3092988, schematic).
 
 .. figure:: timer_layout.png
 
@@ -292,7 +294,7 @@ The sense gain is trimmed once, at 27 C and 3.3 V, by ``tester/``:
    and the measured code closest to 3.0 V/A is kept, code 16 among the candidates.
 4. A reading that is missing, unsettled or in the wrong order stops the trim.
 
-With CLK stopped and with CLK running, the tester picked the same code (14, tt, seed 1,
+With CLK stopped and with CLK running, the tester picked the same code (13, tt, seed 1,
 ``make trim-clock``), because the ramp is held in reset in test mode.
 
 Limits
@@ -304,10 +306,15 @@ Limits
 - The load pairs 60/10 and 10/60 mA settle in the model, but they ask the light rail for
   a CHARGE near the shortest one, so they stay outside the operating range until pulse
   skipping exists.
-- In the dead time after MP opens, LX falls to its catch and MP sees up to 4.33 V (ff_hot)
-  drain to source for a few ns. Y is held at most 2.43 V by its catch array.
-- The freewheel level (the inductor current at the clock edges) has no law of its own.
-  At tt and ff_hot it settles before the load steps; at ss_cold the bench start
-  overfeeds both rails and the level touches zero while the loops bring them back.
+- In the dead time after MP opens, LX falls to its catch and MP sees up to 4.27 V (ff_hot)
+  drain to source for a few ns. Y is held at most 2.34 V by its catch array (sign-off
+  run, schematic).
+- The freewheel level (the inductor current at the clock edges) has no law of its own;
+  the return is exact. It settles at ss_cold before the load steps, but the bench's start
+  still moves it at tt and moves the rails at ff_hot over the 2 us before the step.
+- At the crossed corners of devices, passives, supply and temperature
+  (``doc/crossed_corners.rst``, schematic) every block does its job. The return detector
+  ends the core slot up to 9.4 ns early at 105 C and 3.0 V, and the step_core run stops
+  its simulation at fast devices with best-case passives, 3.6 V and -40 C.
 - The trim step between codes is 1.16 to 1.28% against a 1% aim, and the carry from
   code 15 to 16 is smaller than the law (-0.22 to +0.25% at tt against about -1.2%).

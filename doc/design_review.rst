@@ -52,7 +52,7 @@ keeps each finding, its severity, the fix, and the test or run that covers it. A
      - High
      - Ramp held in reset while sns_en is high; the tester stops CLK.
      - ``tester/`` in the sense bench (test mode, CLK stopped, every corner, 10 seeds);
-       ``make trim-clock`` picked code 14 with CLK stopped and with CLK running (tt,
+       ``make trim-clock`` picked code 13 with CLK stopped and with CLK running (tt,
        seed 1, schematic).
    * - R6
      - A 1% trim step cannot be drawn at K near 1000.

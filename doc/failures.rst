@@ -340,6 +340,13 @@ Whole converter
   time after CHARGE, with LX on its catch array at -0.43 V and MN still off, and name
   the Y array's diode, the LX array's diode or the board node. The converter decks
   keep ``xtrtol=2`` and Sparse, and the run time stays an open item.
+- **step_core stopped at a crossed corner.** Run once at three crossings on the
+  circuit of 165405c (schematic with the extracted timer), step_core finished at
+  ss_wcs_hot_low and ff_wcs_cold with every row met, and stopped with "timestep too
+  small" at 4.39 us at ff_bcs_cold_high (ff devices, bcs passives, 3.6 V, -40 C), in the
+  Y catch array's diode, after 19,034 points. That corner has the shortest dead times
+  and the largest reverse currents into VC1 and VC2 in ``blk_drv``. It has not been
+  mended and is listed (``converter_crossed_stop`` in ``signoff/pending``).
 
 Regulation loops and benches
 ----------------------------

@@ -83,90 +83,84 @@ AVIN, both added when the simulator stopped on a bond-wire event
 
 All converter figures come from the schematic with the drawn timer's extracted
 netlist in place (merged by `layout/reduce.py`), from the sign-off run
-`signoff run signoff/cendual.toml` of `.ci/run` on a clean clone of commit f10658e, at
-the corner named. That run met every row and failed only because `signoff/pending` still
-held the 3.3 V efficiency row that it met; the next commit, 6cafe48, took the row out and
-changed nothing that a bench reads, and its `.ci/run` on a clean clone repeated every
-figure to the last digit and ended SIGNOFF PASS for cendual and the timer. Model figures come from the model bench of the same run, on
-that corner's block simulations. All fourteen converter runs finished their 25 us.
-`signoff/pending` lists every row that is not met, with its reason. The efficiency row
-is taken at 3.3 V at every corner, and the freewheel row at the corner's own supply.
+`signoff run signoff/cendual.toml` of `.ci/run` on a clean clone of commit 3092988, at
+the corner named. That run ended SIGNOFF PASS for cendual and for the timer. Model
+figures come from the model bench of the same run, on that corner's block simulations.
+All fourteen converter runs finished their 25 us. `signoff/pending` lists every row
+that is not met, with its reason. The efficiency row is taken at 3.3 V at every corner,
+and the freewheel row at the corner's own supply.
 
 | Row | Limit | tt | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 105 C) |
 |---|---|---|---|---|
-| Cross regulation of VO2 over the VO1 step (step_core.xreg_mv_per_ma) | 0.5 mV/mA max | 0.036 | 0.085 | 0.166 |
-| Undershoot of VO1 (step_core.undershoot_mv) | 60 mV max | 34.2 | 31.7 | 38.6 |
-| Regulation after the VO1 step (step_core.reg_err_pct) | 3% max | 1.71 | 1.52 | 1.90 |
-| Cross regulation of VO1 over the VO2 step (step_io.xreg_mv_per_ma) | 0.5 mV/mA max | 0.081 | 0.155 | 0.097 |
-| Regulation after the VO2 step (step_io.reg_err_pct) | 3% max | 1.25 | 1.02 | 1.53 |
-| VO1 at 30/30 mA (dc.vo1_v) | 1.164 to 1.236 V | 1.2001 | 1.2007 | 1.1997 |
-| VO2 at 30/30 mA (dc.vo2_v) | 1.746 to 1.854 V | 1.7999 | 1.8012 | 1.7986 |
-| Control current from AVIN (dc.ictrl_ma) | 0.8 mA max at tt | 0.520 | | |
-| Efficiency at 60/60 mA and 3.3 V (full.eff_pct) | 75% min | 89.0 | 89.0 | 87.6 |
-| Freewheel share at 60/60 mA (full.fw_pct) | 8% max | 0.30 | 0.92 | 1.27 |
-| Sense gain error after trim, 10 seeds (sense.gain_err_pct) | 3% max | 0.57 | 1.09 | 0.45 |
+| Cross regulation of VO2 over the VO1 step (step_core.xreg_mv_per_ma) | 0.5 mV/mA max | 0.037 | 0.086 | 0.169 |
+| Undershoot of VO1 (step_core.undershoot_mv) | 60 mV max | 34.4 | 31.8 | 39.0 |
+| Regulation after the VO1 step (step_core.reg_err_pct) | 3% max | 1.73 | 1.55 | 1.94 |
+| Cross regulation of VO1 over the VO2 step (step_io.xreg_mv_per_ma) | 0.5 mV/mA max | 0.086 | 0.162 | 0.099 |
+| Regulation after the VO2 step (step_io.reg_err_pct) | 3% max | 1.26 | 1.04 | 1.55 |
+| VO1 at 30/30 mA (dc.vo1_v) | 1.164 to 1.236 V | 1.2001 | 1.2005 | 1.1996 |
+| VO2 at 30/30 mA (dc.vo2_v) | 1.746 to 1.854 V | 1.7999 | 1.8011 | 1.7986 |
+| Control current, AVIN and the sense cell's PVIN draws (dc.ictrl_ma) | 0.8 mA max at tt | 0.590 | | |
+| Efficiency at 60/60 mA and 3.3 V (full.eff_pct) | 75% min | 89.4 | 89.7 | 87.9 |
+| Freewheel share at 60/60 mA (full.fw_pct) | 8% max | 0.29 | 0.86 | 1.24 |
+| Sense gain error after trim, 10 seeds (sense.gain_err_pct) | 3% max | 0.60 | 1.05 | 0.43 |
 | Least phase margin of the amplifiers' own loops (stab.pm_min_deg) | 45 deg min | 53.8 | 50.5 | 50.7 |
-| Least phase margin of the regulation loops (model.pm_min_deg, model) | 45 deg min | 56.6 | 52.0 | 50.2 |
+| Least phase margin of the regulation loops (model.pm_min_deg, model) | 45 deg min | 56.7 | 52.3 | 50.1 |
 | Start-up settling after AVIN reaches 2.9 V (startup.t_settle_us) | 20 us max | 9.06 | 12.18 | 5.03 |
-| Model against transistors, rail DC at 30/30 mA (dc.model_diff_mv) | 10 mV max | 0.15 | 1.21 | 1.34 |
+| Model against transistors, rail DC at 30/30 mA (dc.model_diff_mv) | 10 mV max | 0.08 | 1.09 | 1.41 |
 | Sequencer bench failures, RTL and netlist (logic.failures) | 0 | 0 | | |
 | Routed sequencer, setup and hold slack at slow and fast with 5% derate (flow) | 0 ns min | 0.789 and 0.178 | | |
 | Routed sequencer, routing and DRC violations (flow.violations) | 0 | 0 | | |
-| Cross regulation, worse rail (model.xreg_mv_per_ma, model, stretch) | 0.15 mV/mA | 0.084 | 0.126 | 0.080 |
-| Efficiency at 60/60 mA, tt (full.eff_pct, stretch) | 85% | 89.0 | | |
-| Sense gain at code 16, untrimmed, 10 seeds (sense.gain_err_untrimmed_pct) | reported | -1.4 to +1.9 | +9.4 to +12.3 | -11.7 to -7.9 |
+| Cross regulation, worse rail (model.xreg_mv_per_ma, model, stretch) | 0.15 mV/mA | 0.083 | 0.125 | 0.083 |
+| Efficiency at 60/60 mA, tt (full.eff_pct, stretch) | 85% | 89.4 | | |
+| Sense gain at code 16, untrimmed, 10 seeds (sense.gain_err_untrimmed_pct) | reported | -1.0 to +2.2 | +9.7 to +12.7 | -11.2 to -7.8 |
 | Load-sense gain error, worst of 10 and 60 mA, 10 seeds (lsense_mismatch.ls_err_pct, stretch) | reported | 2.1 to 38.0 | 14.3 to 34.6 | 3.5 to 58.1 |
 
 The efficiency at ss_cold and ff_hot is taken on their own 3.3 V runs (efficiency_3v3);
-at their own supplies the full runs read 89.1% (3.0 V) and 86.5% (3.6 V), and the control
-current there is 0.442 and 0.648 mA (dc). The 3.3 V run at ss_cold, which had stopped at
-its first trip in the run before, finishes now that the bench holds the amplifiers'
-reference filters while the bias starts (below). The logic and flow rows have no process
-corner; the flow times its own slow and fast corners. The 13 markers of the kit's
-whole-chip density rules on the routed sequencer are printed apart as
-flow.density_markers and listed in `signoff/pending`. The load-sense mismatch row now
-runs its ten seeds at every corner: the largest error over the thirty runs is 58.1%, at
-10 mA, where the sensed drop is 2.5 mV; at 60 mA it reaches +11.9% on the 1.8 V rail at
-ff_hot (seed 5) and -7.7% on the 1.2 V rail at ss_cold.
+at their own supplies the full runs read 89.4% (3.0 V) and 86.9% (3.6 V). The control
+current's parts are under Budgets. The logic and flow rows have no process corner; the
+flow times its own slow and fast corners. The 13 markers of the kit's whole-chip density
+rules on the routed sequencer are printed apart as flow.density_markers and listed in
+`signoff/pending`. The load-sense mismatch row runs its ten seeds at every corner: the
+largest error over the thirty runs is 58.1%, at 10 mA, where the sensed drop is 2.5 mV;
+at 60 mA it reaches +11.9% on the 1.8 V rail at ff_hot (seed 5) and -7.7% on the 1.2 V
+rail at ss_cold.
 
-Against the run before (commit 5a3a524) the circuit is the same. The benches now start
-closer to their working point: the board holds each amplifier's filtered reference at
-VREF until the bias has started (60 to 80 ns), and each V_C starts at the model's steady
-state for the bench's starting loads at the typical corner and 3.3 V (`make presets`),
-instead of 0.70 and 0.75 V (0.85 and 0.90 V for full). Cross regulation at ss_cold falls
-from 0.206 and 0.194 to 0.085 and 0.155 mV/mA, because the old start had overfed both
-rails there and the step came while the loops were still recovering. At tt the full
-run's efficiency is 89.0% against 87.5%, and its freewheel share 0.30% against 0.90%.
+Against the sign-off run of 6cafe48, the pedestal under V_SENSE now comes from a
+resistor in the PWM comparator's sense-side source instead of a 250 uA mirror from PVIN
+(R28), and the converter decks cap the time step at 2 ns instead of 4. The control
+current at tt, with the sense cell's draws counted, falls from 0.883 mA (a development
+run of the dc bench before the change) to 0.590 mA, and the efficiency at 60/60 mA and
+3.3 V rises by 0.3 to 0.7 points (89.4% at tt against 89.0%). Every other figure moves
+by little: cross regulation by at most 0.007 mV/mA, the undershoot by at most 0.4 mV.
 
 The freewheel level (the inductor current at the clock edges) and the rails over the
 2 us before the step, from the same run:
 
 | Figure | Aim | step_core tt / ss_cold / ff_hot | step_io tt / ss_cold / ff_hot |
 |---|---|---|---|
-| Least level after 2 us (level_min_ma) | 0 mA min | 11.9 / 18.3 / 8.3 | 17.4 / 17.3 / 6.2 |
-| Level slope, 8 to 10 us (level_slope_ma_per_us) | +-5 mA/us | -0.98 / 0.32 / 0.87 | **-5.65** / -0.49 / 1.80 |
-| VO1 slope, 8 to 10 us (vo1_slope_mv_per_us) | +-0.5 mV/us | 0.12 / 0.15 / -0.07 | 0.05 / -0.05 / **0.52** |
-| VO2 slope, 8 to 10 us (vo2_slope_mv_per_us) | +-0.5 mV/us | 0.33 / 0.04 / **0.67** | 0.10 / 0.03 / 0.00 |
-| Least V_C after 2 us (vc_min_v) | 0.3 V min | 0.53 / 0.52 / 0.53 | 0.55 / 0.54 / 0.54 |
+| Least level after 2 us (level_min_ma) | 0 mA min | 11.7 / 18.4 / 7.8 | 17.3 / 17.3 / 6.0 |
+| Level slope, 8 to 10 us (level_slope_ma_per_us) | +-5 mA/us | -0.74 / -0.03 / 0.83 | **-5.64** / -0.68 / 1.93 |
+| VO1 slope, 8 to 10 us (vo1_slope_mv_per_us) | +-0.5 mV/us | 0.10 / 0.14 / -0.08 | 0.05 / -0.02 / **0.53** |
+| VO2 slope, 8 to 10 us (vo2_slope_mv_per_us) | +-0.5 mV/us | 0.32 / 0.05 / **0.66** | 0.08 / 0.04 / -0.04 |
+| Least V_C after 2 us (vc_min_v) | 0.3 V min | 0.53 / 0.51 / 0.53 | 0.54 / 0.54 / 0.54 |
 
-At ss_cold, where the run before missed five of these figures, every one is met now: the
-old start had overfed both rails there. Three figures miss (bold), each from the bench's
+Every figure is met at ss_cold. Three figures miss (bold), each from the bench's
 start rather than the regulated state (`doc/failures.rst`, `freewheel_level` in
-`signoff/pending`). At tt, step_io's level rises by 20 mA at 6 to 7 us and falls back at
-5.65 mA/us over 8 to 10 us, likely as the drawn timer's reference loop, which starts from
-zero, comes in (not probed yet). At ff_hot the supply's step at time zero lifts each amplifier's
-compensation network by about 0.2 V, the amplifier pulls V_C1 to its low clamp for
-0.1 us while its bias starts, and the 30 to 39 kHz loops there are still bringing the
-rails back (0.52 and 0.67 mV/us).
+`signoff/pending`). At tt, step_io's level rises by about 20 mA at 6 to 7 us and falls
+back at 5.64 mA/us over 8 to 10 us, likely as the drawn timer's reference loop, which
+starts from zero, comes in (not probed yet). At ff_hot the supply's step at time zero
+lifts each amplifier's compensation network by about 0.2 V, the amplifier pulls V_C1 to
+its low clamp for 0.1 us while its bias starts, and the 29 to 39 kHz loops there are
+still bringing the rails back (0.53 and 0.66 mV/us).
 
 `make preset-spread` reran both step benches at ss_cold from two other presets, on the
-committed circuit and benches of the sign-off run (development runs of commit f10658e,
-schematic): VC1 and VC2 preset at 1.2 and 1.8 V instead of above the sense drop, and the
-inductor preset at 60 mA instead of zero.
+circuit before the pedestal moved into the comparator (development runs of commit
+f10658e, schematic): VC1 and VC2 preset at 1.2 and 1.8 V instead of above the sense
+drop, and the inductor preset at 60 mA instead of zero.
 
 | Preset | step_core xreg (mV/mA) | step_io xreg (mV/mA) | level_min_ma (core / io) | vc_min_v (core / io) |
 |---|---|---|---|---|
-| bench (sign-off run) | 0.0849 | 0.1547 | 18.31 / 17.29 | 0.518 / 0.540 |
+| bench (sign-off run of f10658e) | 0.0849 | 0.1547 | 18.31 / 17.29 | 0.518 / 0.540 |
 | VC at the rails | 0.1040 | 0.1668 | 17.10 / 16.25 | 0.528 / 0.555 |
 | inductor at 60 mA | 0.0843 | 0.1580 | 18.22 / 17.34 | 0.518 / 0.537 |
 
@@ -176,7 +170,7 @@ Every level figure of the two other presets is met at ss_cold too (level slopes 
 +0.41 mA/us, rails -0.20 to +0.36 mV/us before the step).
 
 `doc/step_core_tt.png` shows both rails and both V_C in the step_core run at tt of
-the sign-off run of f10658e.
+the sign-off run of 3092988.
 
 The step and full benches also print the rail slopes over the last 4 us, the least
 V_C of each channel, the inductor current at each slot's start and end, the shortest
@@ -225,11 +219,11 @@ reference to within 5% of its final current.
 
 | Loop (stab bench, schematic) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Error amplifier, core | 98.8 deg at 106 kHz | 96.9 deg at 86 kHz | 101.5 deg at 141 kHz |
-| Error amplifier, I/O | 103.3 deg at 70 kHz | 100.3 deg at 57 kHz | 107.3 deg at 93 kHz |
-| isense at 300 mA | 62.9 deg at 96 MHz | 58.5 deg at 116 MHz | 66.1 deg at 78 MHz |
-| lsense, I/O rail, 60 mA | 53.8 deg at 6.6 MHz | 50.5 deg at 7.3 MHz | 58.1 deg at 5.6 MHz |
-| Timer I_REF loop | 70.3 deg at 95 kHz | 81.1 deg at 45 kHz | 50.8 deg at 189 kHz |
+| Error amplifier, core | 92.0 deg at 262 kHz | 91.6 deg at 221 kHz | 92.6 deg at 341 kHz |
+| Error amplifier, I/O | 93.0 deg at 174 kHz | 92.3 deg at 143 kHz | 93.9 deg at 231 kHz |
+| isense at 300 mA | 62.5 deg at 96 MHz | 57.9 deg at 116 MHz | 65.8 deg at 78 MHz |
+| lsense, I/O rail, 60 mA | 53.8 deg at 6.6 MHz | 50.5 deg at 7.3 MHz | 58.0 deg at 5.6 MHz |
+| Timer I_REF loop | 70.3 deg at 95 kHz | 81.1 deg at 45 kHz | 50.7 deg at 190 kHz |
 | Start-up, 1 us and 100 us ramps | 9.06 and 0 us | 12.18 and 0 us | 5.03 and 1.60 us |
 
 The figures come from the sign-off run above. The least margin is the I/O lsense loop
@@ -280,27 +274,27 @@ its sizing (`sizing/retdet.py`); the leak is zero in the circuit now.
 
 | Parameter (block simulation) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Sense gain and pedestal | 2.99 V/A, 0.345 V | 3.31 V/A, 0.308 V | 2.69 V/A, 0.401 V |
-| Ramp slope at the comparator | 1.32 V/us | 1.19 V/us | 1.71 V/us |
-| Blanking, comparator delay | 10.4, 6.4 ns | 12.2, 7.0 ns | 8.9, 5.7 ns |
-| Trip lag from 10 and 150 mA, core / I/O | 2.2 to 4.8 / 1.7 to 4.9 ns | 6.1 to 10.5 / 7.0 to 12.6 ns | 1.6 to 3.2 / 1.1 to 3.1 ns |
+| Sense gain and pedestal | 3.00 V/A, 0.329 V | 3.32 V/A, 0.296 V | 2.70 V/A, 0.385 V |
+| Ramp slope at the comparator | 1.35 V/us | 1.23 V/us | 1.75 V/us |
+| Blanking, comparator delay | 10.4, 5.5 ns | 12.2, 6.2 ns | 8.9, 4.5 ns |
+| Trip lag from 10 and 150 mA, core / I/O | 1.1 to 3.2 / 0.1 to 2.7 ns | 5.2 to 9.0 / 5.3 to 10.2 ns | 0.6 to 1.9 / -0.3 to 1.4 ns |
 | lvl_dn, lvl_up, MP off | 0.19, 0.84, 2.23 ns | 0.22, 0.92, 2.20 ns | 0.16, 0.80, 2.38 ns |
 | Error amplifier: gain, poles | 109 k, 50 Hz, 6.7 MHz | 129 k, 40 Hz, 6.3 MHz | 84 k, 72 Hz, 7.2 MHz |
 | Rz, Cz, Cp | 0.54 MOhm, 31.3 pF, 0.36 pF | 0.79 MOhm, 34.4 pF, 0.40 pF | 0.34 MOhm, 28.2 pF, 0.33 pF |
 | t_D at 0 and at the 60 mA current (drawn timer) | 84.5, 230.5 ns | 82.7, 204.9 ns | 85.7, 286.7 ns |
 | MP, MN, MA, MB, MF with route | 0.36, 0.24, 0.32, 0.44, 0.46 Ohm | 0.45, 0.22, 0.37, 0.46, 0.41 Ohm | 0.32, 0.27, 0.32, 0.43, 0.52 Ohm |
 | Return detector late by (core, I/O) | 0.0, 3.0 ns | 0.1, 2.6 ns | 0.0, 3.1 ns |
-| Zero-current floor late by (core, I/O) | -10.2, -7.4 ns | -6.3, +1.1 ns | -16.2, -15.5 ns |
-| Loop margin, core and I/O (model) | 61.2 deg at 47 kHz, 56.6 deg at 39 kHz | 56.5 deg at 56 kHz, 52.0 deg at 47 kHz | 56.4 deg at 39 kHz, 50.2 deg at 30 kHz |
+| Zero-current floor late by (core, I/O) | -10.2, -7.4 ns | -6.3, +1.1 ns | -16.2, -15.4 ns |
+| Loop margin, core and I/O (model) | 61.2 deg at 47 kHz, 56.7 deg at 39 kHz | 56.6 deg at 56 kHz, 52.3 deg at 46 kHz | 56.3 deg at 39 kHz, 50.1 deg at 29 kHz |
 
 The regulation loops were compensated again on the model. At the first crossover of
 100 kHz the error amplifier's gain-bandwidth of about 6 MHz was close to the type-II
 network's noise gain (55 on the 1.2 V rail, 82 on the 1.8 V rail), and the loops kept 20
 to 36 degrees. With the crossover at 40 kHz (Rz 0.45 MOhm, Cz 31 pF, zero at 11 kHz) they
-keep 50.2 to 61.2 degrees over the corners, and the amplifiers' own loops in the stab
-bench 92 to 94 degrees. The model then gives 0.035 to 0.126 mV/mA of cross regulation (the
+keep 50.1 to 61.2 degrees over the corners, and the amplifiers' own loops in the stab
+bench 92 to 94 degrees. The model then gives 0.033 to 0.125 mV/mA of cross regulation (the
 stretch row). A planted fault that draws the 1.2 V rail's Cz at the old 7 pF reads
-27.0 degrees at tt.
+26.9 degrees at tt.
 
 The model bench prints the least phase margin (loop_stability) and the cross regulation
 over both load steps (the stretch row). The dc bench runs the transistor deck, the same
@@ -336,19 +330,21 @@ On the parameters that the model bench of the sign-off run wrote (model, run aga
 
 | Law (model) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Exact return (the circuit): pairs and supplies that settle within 5 us, never below zero, V_C at least 0.4 V | 22 of 27 | 17 of 27 | 25 of 27 |
-| MF at 2.0 Ohm (`--set r_mf=2.0`) | 27 of 27 | 22 of 27 | 27 of 27 |
+| Exact return (the circuit): pairs and supplies that settle within 5 us, never below zero, V_C at least 0.4 V | 22 of 27 | 18 of 27 | 25 of 27 |
+| MF at 2.0 Ohm (`--set r_mf=2.0`) | 27 of 27 | 25 of 27 | 27 of 27 |
 
-With the exact return the misses are settling times of 5.25 to 7.0 us at 30/10, 30/30 and
-60/60 mA (and 10/30 mA at ff_hot), and at ss_cold a least level of -1.6 mA at 10/10 mA.
+With the exact return the misses are settling times of 5.25 to 7.25 us at 30/10, 30/30 and
+60/60 mA (10/30 mA at ff_hot), and at ss_cold a least level of -1.6 mA at 10/10 mA.
 The level of a returned slot only falls by the freewheel's loss, R/L over each FREEWHEEL,
 so a larger freewheel resistance is a leak in proportion to the level itself, with no
 measurement and no floor needed: MF at 2.0 Ohm instead of 0.46 settles every pair at tt
-and ff_hot, and leaves at ss_cold only 10/10 mA at each supply (least level -1.5 to
--0.5 mA, from the I/O slot's return 2.6 ns and floor 1.1 ns late there) and the listed
-pair 10/60 mA at 3.3 and 3.6 V, where V_C1 falls to 0.27 and 0.01 V (pulse skipping). It
-costs at most 0.15 points of modelled efficiency (60/60, 30/30 and 10/10 mA), and the
-freewheel at 60/60 mA, 3.6 V and the load-sense gain 10% high stays at 1.22 to 1.23%. It is the law chosen on the model for the
+and ff_hot, and leaves at ss_cold only 10/10 mA at 3.0 and 3.3 V (least level -1.5 and
+-0.9 mA, from the I/O slot's return 2.6 ns and floor 1.1 ns late there). With the
+pedestal in the comparator, the pair 10/60 mA at ss_cold now settles with V_C1 at 0.56 V
+or more; on the earlier parameters (sign-off run of f10658e) V_C1 fell to 0.27 and 0.01 V
+there. MF at 2.0 Ohm cost at most 0.15 points of modelled efficiency on those earlier
+parameters (60/60, 30/30 and 10/10 mA), and the freewheel at 60/60 mA, 3.6 V and the
+load-sense gain 10% high stays at 1.22 to 1.23%. It is the law chosen on the model for the
 circuit; the circuit does not carry it yet (`signoff/pending`). From a V_C preset 0.2 V off
 the 40 kHz loops take 13 us or more to come within 10 mV under either law, so the
 converter benches start V_C at the model's steady state for their loads (`make presets`,
@@ -377,13 +373,13 @@ for each sample, with `alterparam` and `reset` for the codes and the supply and
 `option temp` for the temperature. The sense bench trims at 27 C and 3.3 V and then
 measures at the corner's own temperature and supply.
 
-In the sign-off run the trimmed error is at most 0.57% at tt (codes 14 to 17), 1.09% at
-ss_cold (codes 5 to 8) and 0.45% at ff_hot (codes 24 to 28) over ten seeds, from
-untrimmed errors of -1.4 to +1.9%, +9.4 to +12.3% and -11.7 to -7.9%. Codes 0 and 31 move
-the gain by -16.6 to -16.0% and +16.0 to +16.5%. A sample takes 104 to 210 s of CPU, 4 to
-8 readings of about 1.2 us each. `make trim-clock` picked code 14 with CLK stopped and
-with CLK running (tt, seed 1, every reading within 0.1 uV), because the ramp is held in
-reset in test mode (R5). `doc/trim_codes.png` plots the sign-off run's samples
+In the sign-off run the trimmed error is at most 0.60% at tt (codes 13 to 17), 1.05% at
+ss_cold (codes 5 to 7) and 0.43% at ff_hot (codes 24 to 28) over ten seeds, from
+untrimmed errors of -1.0 to +2.2%, +9.7 to +12.7% and -11.2 to -7.8%. Codes 0 and 31 move
+the gain by -16.6 to -16.0% and +16.0 to +16.5%. A sample takes 44 to 139 s of CPU, 4 to
+8 readings of about 1.2 us each. `make trim-clock` picked code 13 with CLK stopped and
+with CLK running (tt, seed 1, a development run on the circuit of 3092988; the trimmed
+gain errors agree within 0.00001%), because the ramp is held in reset in test mode (R5). `doc/trim_codes.png` plots the sign-off run's samples
 (`doc/plot_trim.py`, which `make trim-plot` runs after the bench).
 
 ## Sequencer
@@ -429,39 +425,40 @@ that finish with either cap agree (`doc/failures.rst`).
   (43) keep it over.
 - Time points and CPU of the converter runs, from ngspice's own counts (points, and
   the transient analysis time as CPU) in the run of `.ci/run` on a clean clone of
-  6cafe48 with an empty HOME on this host (eight cores, up to eight runs at once), which
-  ended SIGNOFF PASS for both the timer and cendual in 78.5 minutes of wall time:
+  3092988 with an empty HOME on this host (eight cores, up to eight runs at once), which
+  ended SIGNOFF PASS for both the timer and cendual in 48.9 minutes of wall time:
 
   | Bench | Corner | CPU (s) | Accepted points | Rejected points |
   |---|---|---|---|---|
-  | step_core | tt / ss_cold / ff_hot | 1791 / 1892 / 1831 | 59,807 / 59,890 / 61,428 | 24,565 / 24,768 / 25,181 |
-  | step_io | tt / ss_cold / ff_hot | 1871 / 1833 / 1914 | 61,967 / 59,960 / 62,595 | 25,736 / 24,794 / 25,915 |
-  | dc | tt / ss_cold / ff_hot | 1944 / 1980 / 2029 | 65,330 / 61,290 / 65,299 | 27,391 / 25,207 / 27,229 |
-  | full | tt / ss_cold / ff_hot | 1698 / 1861 / 1755 | 54,889 / 56,441 / 58,219 | 22,107 / 22,874 / 23,434 |
-  | full at 3.3 V | ss_cold / ff_hot | 1917 / 1685 | 57,957 / 54,886 | 23,366 / 22,014 |
+  | step_core | tt / ss_cold / ff_hot | 1088 / 1083 / 1121 | 66,476 / 65,452 / 68,604 | 26,212 / 25,830 / 27,524 |
+  | step_io | tt / ss_cold / ff_hot | 1106 / 1087 / 1113 | 68,313 / 65,481 / 69,765 | 27,170 / 25,789 / 28,191 |
+  | dc | tt / ss_cold / ff_hot | 1186 / 1116 / 1218 | 71,395 / 66,492 / 72,153 | 28,667 / 26,067 / 29,139 |
+  | full | tt / ss_cold / ff_hot | 1025 / 1085 / 1065 | 61,653 / 62,168 / 65,050 | 23,371 / 23,728 / 25,208 |
+  | full at 3.3 V | ss_cold / ff_hot | 1040 / 1026 | 61,468 / 61,711 | 23,067 / 23,678 |
 
-  Each run takes 76,900 to 92,721 points against the 40,000 of the budget. The fourteen
-  converter runs took 433 CPU-minutes. The same commit's figures and points came out of
-  the run of f10658e to the last digit, but that run took 608 CPU-minutes and 108.9
-  minutes of wall time on the same host earlier the same day, with each step run about
-  48 minutes against its 60-minute time-out: the CPU a point costs moves by 40% with the
-  host's state, which is why the budget is a count (`signoff/pending`). The model's block
-  simulations (with the four CHARGE-path runs) add a few minutes a corner in the model
-  and dc benches. A switching event (clock edge, trip, end of DISCHARGE) costs about 200
-  accepted points at 10 to 60 ps, six of them a 500 ns pair of slots, against about 80
-  points for the rest of the pair, and each point about 3.8 iterations. The load of the
-  PSP models takes about 83% of a run. KLU, a looser chgtol or reltol and `xtrtol=1`
-  each stopped converter runs (`doc/failures.rst`).
-- AVIN current at 30/30 mA: 0.520 mA at tt (dc), against the 0.8 mA limit; 0.442 mA at
-  ss_cold and 0.648 mA at ff_hot. The zero stage of the return detector draws 20 uA more
-  than before.
+  Each run takes 84,535 to 101,292 points against the 40,000 of the budget, about 10%
+  more than with the 4 ns step cap of the run of 6cafe48 (76,900 to 92,721), and 28% of
+  them are rejected. The fourteen converter runs took 256 CPU-minutes. The run of 6cafe48
+  took 433 CPU-minutes and 78.5 minutes of wall time on the same host, and the run of
+  f10658e, point for point the same as 6cafe48's, 608 CPU-minutes and 108.9 minutes: the
+  CPU a point costs moves by a factor of two with the host's state, which is why the
+  budget is a count (`signoff/pending`). The model's block simulations (with the four
+  CHARGE-path runs) add a few minutes a corner in the model and dc benches. A switching
+  event (clock edge, trip, end of DISCHARGE) costs about 200 accepted points at 10 to
+  60 ps, six of them a 500 ns pair of slots, against about 80 points for the rest of the
+  pair, and each point about 3.7 iterations. The load of the PSP models takes about 83%
+  of a run. KLU, a looser chgtol or reltol and `xtrtol=1` each stopped converter runs
+  (`doc/failures.rst`).
+- Control current at 30/30 mA: 0.590 mA at tt (dc), against the 0.8 mA limit: the AVIN
+  pin draws 0.521 mA and the sense cell 0.069 mA from PVIN and its Kelvin tap. The same
+  sum is 0.518 mA at ss_cold and 0.719 mA at ff_hot (AVIN 0.443 and 0.649 mA).
 
 ## Known limits
 
 - The converter has no soft start and no current limit. A start from discharged rails fails,
   even with VDDL from an always-on 1.2 V source: the inductor current runs away and both
   rails overshoot their 3% band. Every transient here starts with the rails preset.
-- The dead-time excursions of LX stress MP up to 4.33 V drain to source for a few ns
+- The dead-time excursions of LX stress MP up to 4.27 V drain to source for a few ns
   at ff_hot (R8).
 - The freewheel level has no law of its own in the circuit; the return is exact. In
   the step benches it meets every level figure at ss_cold now, but the bench's start
@@ -474,14 +471,15 @@ that finish with either cap agree (`doc/failures.rst`).
   timer as a schematic, or with KLU, dc or step_core at tt stopped, and the timer with
   a 12 uA dummy stopped step_core at ff_hot (`doc/failures.rst`).
 - At the crossed corners every block does its job (`make crossed`,
-  `doc/crossed_corners.rst`). The LX dead time reaches 4.97 ns at ss_wcs_hot_low,
-  the return detector ends the core slot up to 9.4 ns early at the hot crossings
-  with the 3.0 V supply, and the timer's schematic stops its own bench at tt, where
-  the extracted timer finishes it. step_core meets its rows at ss_wcs_hot_low and
-  ff_wcs_cold but stops at 4.39 us at ff_bcs_cold_high (`signoff/pending`). The ramp slope follows the
-  bias current, so at ss_cold it is 0.73 of half rail B's sensed falling slope. The timer's dummy source for the unselected sense input gives
-  0.8 times the bias branch, too little when the bias cell runs 20% low at ss_cold,
-  and a 12 uA one stopped a converter run (`doc/failures.rst`).
+  `doc/crossed_corners.rst`). The LX dead time reaches 4.97 ns at ss_wcs_hot_low, the
+  return detector ends the core slot up to 9.4 ns early at the hot crossings with the
+  3.0 V supply, and the timer's schematic stops its own bench at tt, where the
+  extracted timer finishes it. step_core meets its rows at ss_wcs_hot_low and
+  ff_wcs_cold but stops at 4.39 us at ff_bcs_cold_high (`signoff/pending`). The ramp
+  slope follows the bias current, so at ss_cold it is 0.73 of half rail B's sensed
+  falling slope. The timer's dummy source for the unselected sense input gives 0.8
+  times the bias branch, too little when the bias cell runs 20% low at ss_cold, and a
+  12 uA one stopped a converter run (`doc/failures.rst`).
 - The return detector's zero-current stage fires up to 16.2 ns before the zero
   crossing at ff_hot and 1.1 ns after it at ss_cold for the I/O slot on the bias cell
   (model bench), and later when the crossing comes sooner than 25 ns after CHARGE.
