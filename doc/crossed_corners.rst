@@ -309,7 +309,7 @@ Two findings stand as listed items in ``signoff/pending``:
   slot. The I/O slot returns within 3 ns late at every corner. The cause is not traced
   yet. The LX converter's tracking error during CHARGE is about the same at
   ff_bcs_hot_low (26 mV on 0.86 V) as at ff_hot (28 mV on 1.02 V), where the core slot
-  returns on time, so it is not that.
+  returns on time, so it is not the cause.
 - The timer's schematic stops its own bench at tt ("timestep too small" at 3.51 us,
   on the input of the shifter of tmr_run, at the edge that opens a timer window).
   The drawn timer's extracted netlist, which the converter runs and the timer's
