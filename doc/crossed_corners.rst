@@ -289,7 +289,7 @@ Every block does its job at every crossing. The figures nearest their bounds are
   ``drv_hsls``). At 2 um the LX dead time at ff_bcs_cold_high fell to 0.07 ns, and
   both 2 and 4 um stopped the bench at ss_bcs_cold, so a faster MP sense needs a
   different sense circuit (``doc/failures.rst``).
-- The pedestal, least at ff_wcs_cold (0.293 V), 3 mV under that of ss_cold, where
+- The pedestal, least at ff_wcs_cold (0.293 V, 3 mV under that of ss_cold), where
   the bias cell runs 20% low and the rppd runs high.
 - t_D at 7.5 uA, least at ff_wcs_cold (187.0 ns, 30 us of settling), with the
   capacitor corner.
@@ -299,17 +299,17 @@ Every block does its job at every crossing. The figures nearest their bounds are
   at bcs), inside the trim range.
 - Every load-sense gain error stays within the 10% budget of the architecture.
 
-Two findings stand as listed items in ``signoff/pending``:
+Two findings on the blocks stand as listed items in ``signoff/pending``:
 
 - The return detector ends the core slot early at the hot crossings with the low
   supply: 9.4 ns at ff_bcs_hot_low and 2.9 ns at ss_wcs_hot_low on the bias cell
   (7.3 and 5.8 ns on an ideal 10 uA), against at most 0.15 ns at the locked corners.
   At 1.2 V across 2.2 uH, 9.4 ns is 5.1 mA, so each returned core slot there hands
   on about 5 mA more than it started with, until the timer or the clock ends a
-  slot. The I/O slot returns within 3 ns late at every corner. The cause is not traced
-  yet. The LX converter's tracking error during CHARGE is about the same at
-  ff_bcs_hot_low (26 mV on 0.86 V) as at ff_hot (28 mV on 1.02 V), where the core slot
-  returns on time, so it is not the cause.
+  slot. The I/O slot returns within 3 ns late at every corner. The cause is not
+  traced yet. The LX converter's tracking error during CHARGE is about the same at
+  ff_bcs_hot_low (26 mV on 0.86 V) as at ff_hot (28 mV on 1.02 V), where the core
+  slot returns on time, so it is not the cause.
 - The timer's schematic stops its own bench at tt ("timestep too small" at 3.51 us,
   on the input of the shifter of tmr_run, at the edge that opens a timer window).
   The drawn timer's extracted netlist, which the converter runs and the timer's
@@ -317,9 +317,9 @@ Two findings stand as listed items in ``signoff/pending``:
   nets carry no wiring capacitance: with 1 fF on each of its 38 nets it finishes at
   all ten corners, within 3 ns of the unloaded figures where both finish. Two other
   changes only moved the stop: 5 fF of wire on the inputs of the shifters of tmr_run
-  and sel_b, and Gear integration in the bench (``doc/failures.rst``). On the schematic the
-  bench's readings at 4 to 4.5 us are not settled, because its presets are those of
-  the extracted layout, so the blk_timer row is the timer's figure here.
+  and sel_b, and Gear integration in the bench (``doc/failures.rst``). On the
+  schematic the bench's readings at 4 to 4.5 us are not settled, because its presets
+  are those of the extracted layout, so the blk_timer row is the timer's figure here.
 
 How each figure moves
 ---------------------
