@@ -381,7 +381,8 @@ untrimmed errors of -1.0 to +2.2%, +9.7 to +12.7% and -11.2 to -7.8%. Codes 0 an
 the gain by -16.6 to -16.0% and +16.0 to +16.5%. A sample takes 44 to 139 s of CPU, 4 to
 8 readings of about 1.2 us each. `make trim-clock` picked code 13 with CLK stopped and
 with CLK running (tt, seed 1, a development run on the circuit of 3092988; the trimmed
-gain errors agree within 0.00001%), because the ramp is held in reset in test mode (R5). `doc/trim_codes.png` plots the sign-off run's samples
+gain errors agree within 0.00001%), because the ramp is held in reset in test mode
+(R5). `doc/trim_codes.png` plots the sign-off run's samples
 (`doc/plot_trim.py`, which `make trim-plot` runs after the bench).
 
 ## Sequencer
@@ -441,9 +442,9 @@ that finish with either cap agree (`doc/failures.rst`).
   Each run takes 84,535 to 101,292 points against the 40,000 of the budget, about 10%
   more than with the 4 ns step cap of the run of 6cafe48 (76,900 to 92,721), and 28% of
   them are rejected. The fourteen converter runs took 256 CPU-minutes. The run of 6cafe48
-  took 433 CPU-minutes and 78.5 minutes of wall time on the same host, and the run of
+  took 433 CPU-minutes and 78.5 minutes of wall time on an eight-core host, and the run of
   f10658e, point for point the same as 6cafe48's, 608 CPU-minutes and 108.9 minutes: the
-  CPU a point costs moves by a factor of two with the host's state, which is why the
+  CPU a point costs has moved by a factor of two between these runs, which is why the
   budget is a count (`signoff/pending`). The model's block simulations (with the four
   CHARGE-path runs) add a few minutes a corner in the model and dc benches. A switching
   event (clock edge, trip, end of DISCHARGE) costs about 200 accepted points at 10 to
